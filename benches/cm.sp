@@ -27,7 +27,7 @@ cload   outp    outn    2p
 
 .option gmin=1e-18
 .nodeset v(xdut.xp)={vcm} v(xdut.xn)={vcm} v(outp)={vcm} v(outn)={vcm}
-+ v(xdut.xcore.xota1.bp)={vcm} v(xdut.xcore.xota1.bn)={vcm} v(xdut.xcore.xota2.bp)={vcm} v(xdut.xcore.xota2.bn)={vcm}
++ v(xdut.xcore.ota1_bp)={vcm} v(xdut.xcore.ota1_bn)={vcm} v(xdut.xcore.ota2_bp)={vcm} v(xdut.xcore.ota2_bn)={vcm}
 
 * ----------------------------------------------------------------------------
 * Analysis

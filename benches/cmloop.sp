@@ -40,7 +40,7 @@ iinject2n  0        sense2n  dc 0  ac 0
 
 .option gmin=1e-18
 .nodeset v(xp)={vcm} v(xn)={vcm} v(outp)={vcm} v(outn)={vcm}
-+ v(xdut.xota1.bp)={vcm} v(xdut.xota1.bn)={vcm} v(xdut.xota2.bp)={vcm} v(xdut.xota2.bn)={vcm}
++ v(xdut.ota1_bp)={vcm} v(xdut.ota1_bn)={vcm} v(xdut.ota2_bp)={vcm} v(xdut.ota2_bn)={vcm}
 
 * Gear integration keeps the 10 s steps of the optran run from leaving the
 * fast nodes ringing around their DC, which trapezoidal steps do. This deck

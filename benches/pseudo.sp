@@ -23,9 +23,35 @@ rinn    sourcen inn     100k
 
 cload   outp    outn    2p
 
+* ----------------------------------------------------------------------------
+* Probes
+* ----------------------------------------------------------------------------
+* An AC current into the middle well of each pseudo-resistor, one at a time
+iprobe11  0  xdut.xcore.ota1_r1  dc 0  ac 0
+iprobe12  0  xdut.xcore.ota1_r2  dc 0  ac 0
+iprobe13  0  xdut.xcore.ota1_r3  dc 0  ac 0
+iprobe14  0  xdut.xcore.ota1_r4  dc 0  ac 0
+iprobe21  0  xdut.xcore.ota2_r1  dc 0  ac 0
+iprobe22  0  xdut.xcore.ota2_r2  dc 0  ac 0
+iprobe23  0  xdut.xcore.ota2_r3  dc 0  ac 0
+iprobe24  0  xdut.xcore.ota2_r4  dc 0  ac 0
+
+* A replica of the OTA's input capacitor, 31.6 um square as in ota, driven
+* alone so that its capacitance at this corner can be read.
+vcref   cref    0       dc 0  ac 0
+xcref   cref    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
 .option gmin=1e-18
 .nodeset v(xdut.xp)={vcm} v(xdut.xn)={vcm} v(outp)={vcm} v(outn)={vcm}
-+ v(xdut.xcore.xota1.bp)={vcm} v(xdut.xcore.xota1.bn)={vcm} v(xdut.xcore.xota2.bp)={vcm} v(xdut.xcore.xota2.bn)={vcm}
++ v(xdut.xcore.ota1_bp)={vcm} v(xdut.xcore.ota1_bn)={vcm} v(xdut.xcore.ota2_bp)={vcm} v(xdut.xcore.ota2_bn)={vcm}
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+
+* Gear integration keeps the 10 s steps of the optran run from leaving the
+* fast nodes ringing around their DC, which trapezoidal steps do.
+.option method=gear
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -37,44 +63,54 @@ cload   outp    outn    2p
 * 1000 s there, so a shorter run leaves them away from their DC.
 optran 0 0 0 10 10000 0
 
-save xdut.xcore.xota1.bp xdut.xcore.xota1.bn xdut.xcore.xota2.bp xdut.xcore.xota2.bn vcm
+save xdut.xcore.ota1_bp xdut.xcore.ota1_bn xdut.xcore.ota2_bp xdut.xcore.ota2_bn vcm vcref#branch
+save xdut.xcore.ota1_r1 xdut.xcore.ota1_r2 xdut.xcore.ota1_r3 xdut.xcore.ota1_r4
+save xdut.xcore.ota2_r1 xdut.xcore.ota2_r2 xdut.xcore.ota2_r3 xdut.xcore.ota2_r4
 tran 100u 60m 0 500u
 
 * Bulk DC against VCM
 foreach ota 1 2
   foreach bulk bp bn
-    meas tran bulk_v find v(xdut.xcore.xota{$ota}.{$bulk}) at=60m
+    meas tran bulk_v find v(xdut.xcore.ota{$ota}_{$bulk}) at=60m
     let bulk_dc_mv = 1000 * (bulk_v - v(vcm)[length(vcm) - 1])
     echo "xota{$ota} {$bulk}"
     print bulk_dc_mv
   end
 end
 
+* Capacitance of one input capacitor
+alter @vcref[acmag] = 1
+ac lin 1 10 10
+let cb = imag(-i(vcref)) / (2 * pi * 10)
+set cb = "$&cb"
+alter @vcref[acmag] = 0
+
 * Corner of each input capacitor with its own pseudo-resistor
-* The devices are read at the last point of the transient. Each leg has its
-* well on the middle node, so its source junction conducts in parallel with
-* its channel and gbs is added to gds.
-let corners = vector(8)
-let entry = 0
+* The middle well's admittance at 10 Hz has the two legs' conductances, ga and
+* gb, as its real part, because both outer ends are held by far lower
+* impedances there. The legs' series resistance 1/ga + 1/gb is at least
+* 4/(ga + gb), so the corner printed is an upper bound, exact for equal legs.
+set worst = 0
 foreach ota 1 2
   foreach pair 1 2 3 4
-    let ga = @m.xdut.xcore.xota{$ota}.xpr{$pair}a.msky130_fd_pr__pfet_01v8[gds]
-    let ga = ga + @m.xdut.xcore.xota{$ota}.xpr{$pair}a.msky130_fd_pr__pfet_01v8[gbs]
-    let gb = @m.xdut.xcore.xota{$ota}.xpr{$pair}b.msky130_fd_pr__pfet_01v8[gds]
-    let gb = gb + @m.xdut.xcore.xota{$ota}.xpr{$pair}b.msky130_fd_pr__pfet_01v8[gbs]
-    if (ga le 0) or (gb le 0)
-      echo "Error: xota{$ota} xpr{$pair} has a leg conductance at or below zero"
+    alter @iprobe{$ota}{$pair}[acmag] = 1
+    ac lin 1 10 10
+    let conductance = real(1 / v(xdut.xcore.ota{$ota}_r{$pair}))
+    alter @iprobe{$ota}{$pair}[acmag] = 0
+    if conductance le 0
+      echo "Error: xota{$ota} pseudo-resistor {$pair} has a conductance at or below zero"
     end
-    let cb = @c.xdut.xcore.xota{$ota}.xcb{$pair}.c1[capacitance]
-    let resistance = 1 / ga + 1 / gb
-    let corner = 1 / (2 * pi * resistance * cb)
-    let corners[entry] = corner
-    echo "xota{$ota} xpr{$pair} with xcb{$pair}: $&resistance ohm, $&corner Hz"
-    let entry = entry + 1
+    let corner = conductance / (8 * pi * $cb)
+    let resistance = 4 / conductance
+    echo "xota{$ota} pseudo-resistor {$pair}: $&resistance ohm, $&corner Hz"
+    if corner gt $worst
+      set worst = "$&corner"
+    end
   end
 end
-let corner_hz = vecmax(corners)
+let corner_hz = $worst
 print corner_hz
+echo "input capacitor $cb F"
 .endc
 
 .end

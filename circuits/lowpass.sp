@@ -7,6 +7,7 @@
 
 .include ota.sp
 .include bias.sp
+.include wells.sp
 
 .subckt lowpass vdd vss inp inn outp outn vcm iref range
 xcore   vdd vss inp inn outp outn vcm iref range xp xn xp xn outp outn lowpass_core
@@ -25,8 +26,15 @@ xcore   vdd vss inp inn outp outn vcm iref range xp xn xp xn outp outn lowpass_c
 * Integrators
 * ----------------------------------------------------------------------------
 * OTA1 integrates IN - OUT onto C1, OTA2 integrates X - OUT onto C2
-xota1   vdd vss inp inn outn outp xp xn vcm vbg ib1 sensexp sensexn ota
-xota2   vdd vss xp xn outn outp outp outn vcm vbg ib2 senseoutp senseoutn ota
+xota1   vdd vss inp inn outn outp xp xn vcm vbg ib1 sensexp sensexn
++       ota1_bp ota1_bn ota1_r1 ota1_r2 ota1_r3 ota1_r4 ota
+xota2   vdd vss xp xn outn outp outp outn vcm vbg ib2 senseoutp senseoutn
++       ota2_bp ota2_bn ota2_r1 ota2_r2 ota2_r3 ota2_r4 ota
+
+xwells1 vdd vss vcm sensexp sensexn
++       ota1_bp ota1_bn ota1_r1 ota1_r2 ota1_r3 ota1_r4 ota_wells
+xwells2 vdd vss vcm senseoutp senseoutn
++       ota2_bp ota2_bn ota2_r1 ota2_r2 ota2_r3 ota2_r4 ota_wells
 
 xbias   vdd vss iref range ib1 ib2 vbg bias
 
@@ -110,6 +118,14 @@ xdnp2   vss  vbg  vss  np   sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 p
 xdnn0   vss  vbg  vss  nn   sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xdnn1   vss  vbg  vss  nn   sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xdnn2   vss  vbg  vss  nn   sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+* well diodes of the divider n-wells
+dwrp1   vss  rp1  sky130_fd_pr__model__parasitic__diode_ps2nw area=220 pj=96
+dwrp2   vss  rp2  sky130_fd_pr__model__parasitic__diode_ps2nw area=220 pj=96
+dwrn1   vss  rn1  sky130_fd_pr__model__parasitic__diode_ps2nw area=220 pj=96
+dwrn2   vss  rn2  sky130_fd_pr__model__parasitic__diode_ps2nw area=220 pj=96
+dwnp    vss  np   sky130_fd_pr__model__parasitic__diode_ps2nw area=300 pj=80
+dwnn    vss  nn   sky130_fd_pr__model__parasitic__diode_ps2nw area=300 pj=80
 
 * ----------------------------------------------------------------------------
 * Wire loads

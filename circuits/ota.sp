@@ -7,8 +7,12 @@
 * senp and senn are the bulks of the CMFB halves. The level above ties them to
 * outp and outn; they are separate pins so that a bench can break the
 * common-mode loop at the sense taps.
+* bp, bn and r1 to r4 are the floating n-wells of the pair and of the
+* pseudo-resistors. They are pins so that the well diodes, which extraction
+* does not see, hang on them at the level above (ota_wells).
 
 .subckt ota vdd vss inp1 inn1 inp2 inn2 outp outn vcm vbg ib senp senn
++ bp bn r1 r2 r3 r4
 
 * ----------------------------------------------------------------------------
 * Input dividers

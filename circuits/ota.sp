@@ -140,14 +140,4 @@ xm16a1  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.193 ad
 xm16b0  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.193 ad=0.193 ps=1.12  pd=1.12
 xm16b1  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.193 ad=0.193 ps=1.12  pd=1.12
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-cwbp    bp   vss  4f
-cwbn    bn   vss  4f
-cwd1    d1   vss  3f
-cwd2    d2   vss  3f
-cwt1    t1   vss  3f
-cwt2    t2   vss  3f
-
 .ends ota

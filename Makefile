@@ -5,7 +5,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac thd60 thd15 cm mismatch power function cmloop startup pseudo
 
-.PHONY: sim check review mismatch300 clean
+.PHONY: sim check layout layout-png review mismatch300 clean
 
 # ----------------------------------------------------------------------------
 # Benches at typical
@@ -20,11 +20,22 @@ sim:
 	exit $$status
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+layout:
+	$${PYTHON_EXE:-python3} layout/ota.py
+
+# Kept out of CI: doc/ota_layout.png is committed.
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/render.py
+
+# ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
 # Every configuration runs even after one fails, so that CI shows all verdicts.
-check:
+check: layout
 	@[ -n "$(CONFIGS)" ] || { echo "no configuration in signoff/"; exit 1; }; \
 	status=0; \
 	for config in $(CONFIGS); do \

@@ -120,12 +120,12 @@ xdnn1   vss  vbg  vss  nn   sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 p
 xdnn2   vss  vbg  vss  nn   sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * well diodes of the divider n-wells
-dwrp1   vss  rp1  sky130_fd_pr__model__parasitic__diode_ps2nw area=220 pj=96
-dwrp2   vss  rp2  sky130_fd_pr__model__parasitic__diode_ps2nw area=220 pj=96
-dwrn1   vss  rn1  sky130_fd_pr__model__parasitic__diode_ps2nw area=220 pj=96
-dwrn2   vss  rn2  sky130_fd_pr__model__parasitic__diode_ps2nw area=220 pj=96
-dwnp    vss  np   sky130_fd_pr__model__parasitic__diode_ps2nw area=300 pj=80
-dwnn    vss  nn   sky130_fd_pr__model__parasitic__diode_ps2nw area=300 pj=80
+dwrp1   vss  rp1  sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=220 pj=96
+dwrp2   vss  rp2  sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=220 pj=96
+dwrn1   vss  rn1  sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=220 pj=96
+dwrn2   vss  rn2  sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=220 pj=96
+dwnp    vss  np   sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=300 pj=80
+dwnn    vss  nn   sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=300 pj=80
 
 * ----------------------------------------------------------------------------
 * Wire loads

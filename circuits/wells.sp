@@ -10,27 +10,27 @@
 * ----------------------------------------------------------------------------
 * Pair and pseudo-resistor n-wells to substrate
 * ----------------------------------------------------------------------------
-dbp     vss  bp   sky130_fd_pr__model__parasitic__diode_ps2nw area=226.5  pj=86.2
-dbn     vss  bn   sky130_fd_pr__model__parasitic__diode_ps2nw area=226.5  pj=86.2
-dr1     vss  r1   sky130_fd_pr__model__parasitic__diode_ps2nw area=160.2  pj=92.5
-dr2     vss  r2   sky130_fd_pr__model__parasitic__diode_ps2nw area=160.2  pj=92.5
-dr3     vss  r3   sky130_fd_pr__model__parasitic__diode_ps2nw area=160.2  pj=92.5
-dr4     vss  r4   sky130_fd_pr__model__parasitic__diode_ps2nw area=160.2  pj=92.5
+dbp     vss  bp   sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=226.5  pj=86.2
+dbn     vss  bn   sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=226.5  pj=86.2
+dr1     vss  r1   sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=160.2  pj=92.5
+dr2     vss  r2   sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=160.2  pj=92.5
+dr3     vss  r3   sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=160.2  pj=92.5
+dr4     vss  r4   sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=160.2  pj=92.5
 
 * ----------------------------------------------------------------------------
 * PMOS CMFB half n-wells to substrate
 * ----------------------------------------------------------------------------
-dnvcm   vss  vcm  sky130_fd_pr__model__parasitic__diode_ps2nw area=57.7   pj=38.2
-dnsenp  vss  senp sky130_fd_pr__model__parasitic__diode_ps2nw area=57.7   pj=38.2
-dnsenn  vss  senn sky130_fd_pr__model__parasitic__diode_ps2nw area=57.7   pj=38.2
+dnvcm   vss  vcm  sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=57.7   pj=38.2
+dnsenp  vss  senp sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=57.7   pj=38.2
+dnsenn  vss  senn sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=57.7   pj=38.2
 
 * ----------------------------------------------------------------------------
 * NMOS CMFB half p-wells to the deep n-well, deep n-well to substrate
 * ----------------------------------------------------------------------------
 * The deep n-well is tied to vdd inside the OTA.
-dpvcm   vcm  vdd  sky130_fd_pr__model__parasitic__diode_pw2dn area=260.9  pj=146.3
-dpsenp  senp vdd  sky130_fd_pr__model__parasitic__diode_pw2dn area=132.9  pj=78.2
-dpsenn  senn vdd  sky130_fd_pr__model__parasitic__diode_pw2dn area=132.9  pj=78.2
+dpvcm   vcm  vdd  sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=260.9  pj=146.3
+dpsenp  senp vdd  sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=132.9  pj=78.2
+dpsenn  senn vdd  sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=132.9  pj=78.2
 ddnw    vss  vdd  sky130_fd_pr__model__parasitic__diode_ps2dn area=1578.9 pj=193.8
 
 .ends ota_wells

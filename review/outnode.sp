@@ -7,12 +7,19 @@ alabulk-lowpass output-node testbench
 * One OTA with its bias, outputs held at VCM
 * ----------------------------------------------------------------------------
 
+.include ../circuits/wells.sp
+
 .param range_75 = 0
 
 xbias   vdd 0 iref range ib1 ib2 vbg bias
-xota    vdd 0 vcm vcm vcm vcm outp outn vcm vbg ib1 outp outn ota
+xota    vdd 0 vcm vcm vcm vcm outp outn vcm vbg ib1 outp outn
++       bp bn r1 r2 r3 r4 ota
+xwells  vdd 0 vcm outp outn bp bn r1 r2 r3 r4 ota_wells
+
 * a second OTA loads ib2, as in the filter
-xload   vdd 0 vcm vcm vcm vcm loadp loadn vcm vbg ib2 loadp loadn ota
+xload   vdd 0 vcm vcm vcm vcm loadp loadn vcm vbg ib2 loadp loadn
++       loadbp loadbn loadr1 loadr2 loadr3 loadr4 ota
+xloadwells vdd 0 vcm loadp loadn loadbp loadbn loadr1 loadr2 loadr3 loadr4 ota_wells
 
 vdd     vdd     0       {vdd}
 vcm     vcm     0       {vcm}

@@ -5,7 +5,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac thd60 thd15 cm mismatch power function cmloop startup pseudo
 
-.PHONY: sim check layout layout-png review mismatch300 clean
+.PHONY: sim check layout layout-png review mismatch300 crossings clean
 
 # ----------------------------------------------------------------------------
 # Benches at typical
@@ -56,6 +56,10 @@ review:
 # About ten minutes on 8 cores, so it stays out of CI.
 mismatch300:
 	signoff sim signoff/lowpass.toml mismatch --corner tt --samples 300 -j 8 --out build/mismatch300
+
+# The shortest benches at the supply and temperature crossings, on 3 cores.
+crossings: layout
+	bash crossings/run.sh
 
 clean:
 	rm -rf build

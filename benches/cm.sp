@@ -34,10 +34,11 @@ cload   outp    outn    2p
 * ----------------------------------------------------------------------------
 
 .control
-* Operating point by a 10000 s transient from zero. Newton iteration fails at
-* the slow corner, and the input bulks settle with time constants of up to
-* 1000 s there, so a shorter run leaves them away from their DC.
-optran 0 0 0 10 10000 0
+* Operating point by Newton's iteration, then gmin and source stepping, and
+* where all of them fail, as at the slow corner, by a 10000 s transient from
+* zero. The transient is that long because the input bulks settle with time
+* constants of up to 1000 s there.
+optran 1 1 1 10 10000 0
 
 save xdut.xp xdut.xn outp outn vcm
 
@@ -54,7 +55,7 @@ set out_300 = "$&cm_out_300"
 * The optran setting is given again, because reset drops it.
 alterparam range_75 = 1
 reset
-optran 0 0 0 10 10000 0
+optran 1 1 1 10 10000 0
 tran 100u 50m 0 500u
 let cm_x = (v(xdut.xp) + v(xdut.xn)) / 2 - v(vcm)
 let cm_out = (v(outp) + v(outn)) / 2 - v(vcm)

@@ -61,11 +61,10 @@ foreach range_75 0 1
   alterparam range_75 = $range_75
   reset
 
-  * Operating point by a 10000 s transient from zero, given after each reset
-  * because reset drops it. Newton iteration fails at the slow corner, and the
-  * input bulks settle with time constants of up to 1000 s there, so a shorter
-  * run leaves them away from their DC.
-  optran 0 0 0 10 10000 0
+  * Operating point as in the other benches, given after each reset because
+  * reset drops it: Newton's iteration, gmin and source stepping, then a
+  * 10000 s transient from zero where those fail, as at the slow corner.
+  optran 1 1 1 10 10000 0
 
   foreach ota 1 2
     save sense{$ota}p sense{$ota}n vinject{$ota}p#branch vinject{$ota}n#branch

@@ -33,10 +33,11 @@ cload   outp    outn    2p
 
 * The reference current is drawn from vdd, so the supply source carries it.
 .control
-* Operating point by a 10000 s transient from zero. Newton iteration fails at
-* the slow corner, and the input bulks settle with time constants of up to
-* 1000 s there, so a shorter run leaves them away from their DC.
-optran 0 0 0 10 10000 0
+* Operating point by Newton's iteration, then gmin and source stepping, and
+* where all of them fail, as at the slow corner, by a 10000 s transient from
+* zero. The transient is that long because the input bulks settle with time
+* constants of up to 1000 s there.
+optran 1 1 1 10 10000 0
 
 save vdd vdd#branch
 tran 100u 60m 0 500u

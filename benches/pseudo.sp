@@ -58,10 +58,11 @@ xcref   cref    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * ----------------------------------------------------------------------------
 
 .control
-* Operating point by a 10000 s transient from zero. Newton iteration fails at
-* the slow corner, and the input bulks settle with time constants of up to
-* 1000 s there, so a shorter run leaves them away from their DC.
-optran 0 0 0 10 10000 0
+* Operating point by Newton's iteration, then gmin and source stepping, and
+* where all of them fail, as at the slow corner, by a 10000 s transient from
+* zero. The transient is that long because the input bulks settle with time
+* constants of up to 1000 s there.
+optran 1 1 1 10 10000 0
 
 save xdut.xcore.ota1_bp xdut.xcore.ota1_bn xdut.xcore.ota2_bp xdut.xcore.ota2_bn vcm vcref#branch
 save xdut.xcore.ota1_r1 xdut.xcore.ota1_r2 xdut.xcore.ota1_r3 xdut.xcore.ota1_r4

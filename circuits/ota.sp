@@ -1,9 +1,8 @@
 * ----------------------------------------------------------------------------
 * ota.sp  two-input bulk-driven OTA with self-embedded CMFB
 * ----------------------------------------------------------------------------
-* A lone diffusion is W x 0.29 um with a perimeter of 2 W + 0.58 um. Where the
-* layout shares a diffusion between two fingers, each device carries half of
-* it, and the pair and the output halves are drawn that way.
+* as, ad, ps and pd are those that Magic extracts from layout/ota.py, where a
+* diffusion shared by two fingers is split between them.
 * senp and senn are the bulks of the CMFB halves. The level above ties them to
 * outp and outn; they are separate pins so that a bench can break the
 * common-mode loop at the sense taps.
@@ -27,14 +26,14 @@ xcb4    bn   inn2 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * cut off (gate on source) and its p+ junctions set about 3 Tohm at tt, so W
 * sets the value. Lower would shorten the bulks' settling but lift the corner
 * above 0.1 Hz.
-xpr1a   r1   inp1 inp1 r1   sky130_fd_pr__pfet_01v8     w=40   l=0.5 as=11.6  ad=11.6  ps=80.58 pd=80.58
-xpr1b   r1   bp   bp   r1   sky130_fd_pr__pfet_01v8     w=40   l=0.5 as=11.6  ad=11.6  ps=80.58 pd=80.58
-xpr2a   r2   inp2 inp2 r2   sky130_fd_pr__pfet_01v8     w=40   l=0.5 as=11.6  ad=11.6  ps=80.58 pd=80.58
-xpr2b   r2   bp   bp   r2   sky130_fd_pr__pfet_01v8     w=40   l=0.5 as=11.6  ad=11.6  ps=80.58 pd=80.58
-xpr3a   r3   inn1 inn1 r3   sky130_fd_pr__pfet_01v8     w=40   l=0.5 as=11.6  ad=11.6  ps=80.58 pd=80.58
-xpr3b   r3   bn   bn   r3   sky130_fd_pr__pfet_01v8     w=40   l=0.5 as=11.6  ad=11.6  ps=80.58 pd=80.58
-xpr4a   r4   inn2 inn2 r4   sky130_fd_pr__pfet_01v8     w=40   l=0.5 as=11.6  ad=11.6  ps=80.58 pd=80.58
-xpr4b   r4   bn   bn   r4   sky130_fd_pr__pfet_01v8     w=40   l=0.5 as=11.6  ad=11.6  ps=80.58 pd=80.58
+xpr1a   r1   inp1 inp1 r1   sky130_fd_pr__pfet_01v8     w=40   l=0.5 as=11.6   ad=5.8    ps=80.58  pd=40.29
+xpr1b   r1   bp   bp   r1   sky130_fd_pr__pfet_01v8     w=40   l=0.5 as=11.6   ad=5.8    ps=80.58  pd=40.29
+xpr2a   r2   inp2 inp2 r2   sky130_fd_pr__pfet_01v8     w=40   l=0.5 as=11.6   ad=5.8    ps=80.58  pd=40.29
+xpr2b   r2   bp   bp   r2   sky130_fd_pr__pfet_01v8     w=40   l=0.5 as=11.6   ad=5.8    ps=80.58  pd=40.29
+xpr3a   r3   inn1 inn1 r3   sky130_fd_pr__pfet_01v8     w=40   l=0.5 as=11.6   ad=5.8    ps=80.58  pd=40.29
+xpr3b   r3   bn   bn   r3   sky130_fd_pr__pfet_01v8     w=40   l=0.5 as=11.6   ad=5.8    ps=80.58  pd=40.29
+xpr4a   r4   inn2 inn2 r4   sky130_fd_pr__pfet_01v8     w=40   l=0.5 as=11.6   ad=5.8    ps=80.58  pd=40.29
+xpr4b   r4   bn   bn   r4   sky130_fd_pr__pfet_01v8     w=40   l=0.5 as=11.6   ad=5.8    ps=80.58  pd=40.29
 
 * ----------------------------------------------------------------------------
 * Linearised input pair
@@ -44,25 +43,25 @@ xpr4b   r4   bn   bn   r4   sky130_fd_pr__pfet_01v8     w=40   l=0.5 as=11.6  ad
 * p+ edge in the well loads the bulk and weakens the pseudo-resistor divider.
 
 * main pair, two fingers a side
-xm1a    d1   vbg  s1   bn   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=2.9   ad=2.9   ps=20.3  pd=20.3
-xm1b    d1   vbg  s1   bn   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=2.9   ad=2.9   ps=20.3  pd=20.3
-xm2a    d2   vbg  s2   bp   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=2.9   ad=2.9   ps=20.3  pd=20.3
-xm2b    d2   vbg  s2   bp   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=2.9   ad=2.9   ps=20.3  pd=20.3
+xm1a    d1   vbg  s1   bn   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=4.35   ad=2.9    ps=30.87  pd=20.58
+xm1b    d1   vbg  s1   bn   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=4.35   ad=2.9    ps=30.87  pd=20.58
+xm2a    d2   vbg  s2   bp   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=4.35   ad=2.9    ps=30.87  pd=20.58
+xm2b    d2   vbg  s2   bp   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=4.35   ad=2.9    ps=30.87  pd=20.58
 
 * auxiliary pair between the sources, one finger a side (m = 0.5)
-xm11    s2   vbg  s1   bn   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=2.9   ad=2.9   ps=20.3  pd=20.3
-xm12    s1   vbg  s2   bp   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=2.9   ad=2.9   ps=20.3  pd=20.3
+xm11    s2   vbg  s1   bn   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=2.9    ad=5.8    ps=20.58  pd=41.16
+xm12    s1   vbg  s2   bp   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=2.9    ad=5.8    ps=20.58  pd=41.16
 
 * ----------------------------------------------------------------------------
 * Pair current sources
 * ----------------------------------------------------------------------------
 * 256 um2 tops, because a 1% mismatch of the two Iset is 9 mV at the input
-xmbt    ib   ib   mb   vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28  ad=9.28  ps=64.58 pd=64.58
-xmbb    mb   ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=4   as=9.28  ad=9.28  ps=64.58 pd=64.58
-xm9t    s1   ib   m9   vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28  ad=9.28  ps=64.58 pd=64.58
-xm9b    m9   ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=4   as=9.28  ad=9.28  ps=64.58 pd=64.58
-xm10t   s2   ib   m10  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28  ad=9.28  ps=64.58 pd=64.58
-xm10b   m10  ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=4   as=9.28  ad=9.28  ps=64.58 pd=64.58
+xmbt    ib   ib   mb   vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=4.64   ad=9.28   ps=32.58  pd=65.16
+xmbb    mb   ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=4   as=4.64   ad=4.64   ps=32.58  pd=32.58
+xm9t    s1   ib   m9   vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=4.64   ad=9.28   ps=32.58  pd=65.16
+xm9b    m9   ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=4   as=4.64   ad=4.64   ps=32.58  pd=32.58
+xm10t   s2   ib   m10  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=4.64   ad=9.28   ps=32.58  pd=65.16
+xm10b   m10  ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=4   as=4.64   ad=4.64   ps=32.58  pd=32.58
 
 * ----------------------------------------------------------------------------
 * NMOS self-cascode mirrors
@@ -75,38 +74,38 @@ xm10b   m10  ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=4   as=9.28  ad
 * pair keeps about 90 mV of source-drain voltage.
 
 * diode at d1, halves on vcm
-xm3t    d1   d1   m3   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28  ad=9.28  ps=64.58 pd=64.58
-xm3a    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.365 ad=0.365 ps=3.1   pd=3.1
-xm3b    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.365 ad=0.365 ps=3.1   pd=3.1
+xm3t    d1   d1   m3   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=4.64   ps=65.16  pd=32.58
+xm3a    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm3b    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 
 * diode at d2
-xm5t    d2   d2   m5   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28  ad=9.28  ps=64.58 pd=64.58
-xm5a    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.365 ad=0.365 ps=3.1   pd=3.1
-xm5b    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.365 ad=0.365 ps=3.1   pd=3.1
+xm5t    d2   d2   m5   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=4.64   ps=65.16  pd=32.58
+xm5a    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm5b    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 
 * translating sinks into the PMOS diodes
-xm6t    t1   d1   m6   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28  ad=9.28  ps=64.58 pd=64.58
-xm6a    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.365 ad=0.365 ps=3.1   pd=3.1
-xm6b    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.365 ad=0.365 ps=3.1   pd=3.1
-xm8t    t2   d2   m8   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28  ad=9.28  ps=64.58 pd=64.58
-xm8a    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.365 ad=0.365 ps=3.1   pd=3.1
-xm8b    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.365 ad=0.365 ps=3.1   pd=3.1
+xm6t    t1   d1   m6   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=4.64   ps=65.16  pd=32.58
+xm6a    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm6b    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm8t    t2   d2   m8   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=4.64   ps=65.16  pd=32.58
+xm8a    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm8b    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 
 * output sink at outn, gain 2 by repeated units, CMFB halves on senp and senn
-xm4t0   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28  ad=9.28  ps=64.58 pd=64.58
-xm4t1   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28  ad=9.28  ps=64.58 pd=64.58
-xm4a0   m4   d1   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.193 ad=0.193 ps=1.12  pd=1.12
-xm4a1   m4   d1   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.193 ad=0.193 ps=1.12  pd=1.12
-xm4b0   m4   d1   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.193 ad=0.193 ps=1.12  pd=1.12
-xm4b1   m4   d1   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.193 ad=0.193 ps=1.12  pd=1.12
+xm4t0   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=4.64   ps=65.16  pd=32.58
+xm4t1   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=4.64   ps=65.16  pd=32.58
+xm4a0   m4   d1   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm4a1   m4   d1   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm4b0   m4   d1   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm4b1   m4   d1   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 
 * output sink at outp
-xm7t0   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28  ad=9.28  ps=64.58 pd=64.58
-xm7t1   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28  ad=9.28  ps=64.58 pd=64.58
-xm7a0   m7   d2   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.193 ad=0.193 ps=1.12  pd=1.12
-xm7a1   m7   d2   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.193 ad=0.193 ps=1.12  pd=1.12
-xm7b0   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.193 ad=0.193 ps=1.12  pd=1.12
-xm7b1   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.193 ad=0.193 ps=1.12  pd=1.12
+xm7t0   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=4.64   ps=65.16  pd=32.58
+xm7t1   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=4.64   ps=65.16  pd=32.58
+xm7a0   m7   d2   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm7a1   m7   d2   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm7b0   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm7b1   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 
 * ----------------------------------------------------------------------------
 * PMOS self-cascode mirrors
@@ -115,29 +114,29 @@ xm7b1   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.193 ad
 * and carry a smaller triode drop. Their area still matters for the offset.
 
 * diode at t1, halves on vcm in their own n-well
-xm13t   t1   t1   m13  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28  ad=9.28  ps=64.58 pd=64.58
-xm13a   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.365 ad=0.365 ps=3.1   pd=3.1
-xm13b   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.365 ad=0.365 ps=3.1   pd=3.1
+xm13t   t1   t1   m13  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=4.64   ps=65.16  pd=32.58
+xm13a   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm13b   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 
 * diode at t2
-xm15t   t2   t2   m15  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28  ad=9.28  ps=64.58 pd=64.58
-xm15a   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.365 ad=0.365 ps=3.1   pd=3.1
-xm15b   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.365 ad=0.365 ps=3.1   pd=3.1
+xm15t   t2   t2   m15  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=4.64   ps=65.16  pd=32.58
+xm15a   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm15b   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 
 * output source into outp, CMFB halves on senp and senn
-xm14t0  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28  ad=9.28  ps=64.58 pd=64.58
-xm14t1  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28  ad=9.28  ps=64.58 pd=64.58
-xm14a0  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.193 ad=0.193 ps=1.12  pd=1.12
-xm14a1  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.193 ad=0.193 ps=1.12  pd=1.12
-xm14b0  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.193 ad=0.193 ps=1.12  pd=1.12
-xm14b1  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.193 ad=0.193 ps=1.12  pd=1.12
+xm14t0  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=4.64   ps=65.16  pd=32.58
+xm14t1  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=4.64   ps=65.16  pd=32.58
+xm14a0  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm14a1  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm14b0  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm14b1  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 
 * output source into outn
-xm16t0  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28  ad=9.28  ps=64.58 pd=64.58
-xm16t1  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28  ad=9.28  ps=64.58 pd=64.58
-xm16a0  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.193 ad=0.193 ps=1.12  pd=1.12
-xm16a1  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.193 ad=0.193 ps=1.12  pd=1.12
-xm16b0  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.193 ad=0.193 ps=1.12  pd=1.12
-xm16b1  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.193 ad=0.193 ps=1.12  pd=1.12
+xm16t0  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=4.64   ps=65.16  pd=32.58
+xm16t1  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=4.64   ps=65.16  pd=32.58
+xm16a0  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm16a1  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm16b0  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm16b1  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 
 .ends ota

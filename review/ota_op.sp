@@ -32,7 +32,7 @@ cload   outp    outn    2p
 * ----------------------------------------------------------------------------
 
 .control
-optran 0 0 0 10 10000 0
+optran 1 1 1 10 10000 0
 op
 let iset_300 = @m.xdut.xcore.xbias.xo1.msky130_fd_pr__nfet_01v8_lvt[id]
 let ipair = @m.xdut.xcore.xota1.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xota1.xm1b.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -49,7 +49,7 @@ print iset_300 pair_ratio_300 vsd_pair_mv_300 vsd_source_mv_300 vds_nmos_out_mv_
 
 alterparam range_75 = 1
 reset
-optran 0 0 0 10 10000 0
+optran 1 1 1 10 10000 0
 op
 let iset_75 = @m.xdut.xcore.xbias.xo1.msky130_fd_pr__nfet_01v8_lvt[id]
 let ipair = @m.xdut.xcore.xota1.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xota1.xm1b.msky130_fd_pr__pfet_01v8_lvt[id]

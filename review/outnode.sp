@@ -38,7 +38,7 @@ cloadn  loadn   0       10p
 * ----------------------------------------------------------------------------
 
 .control
-optran 0 0 0 10 10000 0
+optran 1 1 1 10 10000 0
 op
 
 * net current the OTA sinks from each held output at VCM

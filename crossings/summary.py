@@ -10,9 +10,10 @@ import tomllib
 
 MET, MISSED, NO_RESULT = "met", "MISSED", "NO RESULT"
 
-ROW = re.compile(r"^row (\S+), (met|missed)(?: on the (\S+))?: (\S+) ?([^ (]*) \(.*\) at (\S+)")
+ROW = re.compile(r"^row (\S+), (met|missed)(?: on the \S+)?: (\S+) ?([^ (]*) \(.*\) at \S+")
 OTHER_ROW = re.compile(r"^row (\S+), (.*)")
-FOOTER = re.compile(r"^Not a sign-off\. (\w+)")
+FOOTER = re.compile(r"^Not a sign-off\. ([^;]+);")
+NO_VALUE = re.compile(r"^\S+: not measured: \d+ of \d+ runs gave no value: at \S+, ")
 
 
 # ----------------------------------------------------------------------------
@@ -61,17 +62,16 @@ def read_run(out, config, bench, corner, scopes):
     for line in lines:
         match = ROW.match(line)
         if match:
-            row, judged, netlist, value, unit, _ = match.groups()
+            row, judged, value, unit = match.groups()
             scope = scopes.get(row)
             verdict = MISSED if judged == "missed" else MET
             if scope and corner not in scope:
                 verdict = judged + ", " + " ".join(scope) + " only"
             run["rows"].append({"row": row, "value": value, "unit": unit,
                                 "judged": judged, "verdict": verdict})
-            run["netlist"] = netlist or run["netlist"]
             continue
         match = FOOTER.match(line)
-        if match and not run["netlist"]:
+        if match:
             run["netlist"] = match.group(1).lower()
         match = OTHER_ROW.match(line)
         if match:
@@ -109,14 +109,17 @@ def main(out):
 
     changed = state["fingerprint"] != state.get("fingerprint_after")
     lines = [f"commit {state['commit']}, {state['tree']}", ""]
-    header = ("corner", "bench", "netlist", "row", "figure", "unit", "verdict")
+    header = ("corner", "bench", "netlists", "row", "figure", "unit", "verdict")
     table = []
     for run in runs:
         where = (run["corner"], run["bench"], run["netlist"] or "-")
         if run["verdict"] == NO_RESULT:
-            table.append(where + ("-", "-", "", f"{NO_RESULT}: {run['reason']}"))
+            reason = NO_VALUE.sub("", run["reason"])
+            reason = reason if len(reason) <= 100 else reason[:97] + "..."
+            table.append(where + ("-", "-", "", f"{NO_RESULT}: {reason}"))
         for row in run["rows"]:
-            table.append(where + (row["row"], row["value"] or "-", row["unit"], row["verdict"]))
+            if row["verdict"] != NO_RESULT:
+                table.append(where + (row["row"], row["value"], row["unit"], row["verdict"]))
     widths = [max(len(str(entry[column])) for entry in table + [header]) for column in range(len(header) - 1)]
     for entry in [header] + table:
         lines.append("  ".join(str(value).ljust(width) for value, width in zip(entry, widths)) + "  " + entry[-1])

@@ -7,6 +7,7 @@ import os
 import re
 import sys
 import tomllib
+import traceback
 
 MET, MISSED, NO_RESULT = "met", "MISSED", "NO RESULT"
 
@@ -147,5 +148,10 @@ def main(out):
     return 1 if counts[MISSED] else 0
 
 
+# A summary that fails must not read as a missed row, which is status 1.
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1]))
+    try:
+        sys.exit(main(sys.argv[1]))
+    except Exception:
+        traceback.print_exc()
+        sys.exit(2)

@@ -38,7 +38,9 @@ vinject2n  sense2n  outn     dc 0  ac 0
 iinject2p  0        sense2p  dc 0  ac 0
 iinject2n  0        sense2n  dc 0  ac 0
 
-.option gmin=1e-18
+* itl1 is raised from 100 because the operating point's first transient step
+* at ss and 0 C runs out of iterations on a pseudo-resistor's middle well.
+.option gmin=1e-18 itl1=1000
 .nodeset v(xp)={vcm} v(xn)={vcm} v(outp)={vcm} v(outn)={vcm}
 + v(xdut.ota1_bp)={vcm} v(xdut.ota1_bn)={vcm} v(xdut.ota2_bp)={vcm} v(xdut.ota2_bn)={vcm}
 

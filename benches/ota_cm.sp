@@ -44,7 +44,9 @@ xc2n2   outn    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2n3   outn    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2n4   outn    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-.option gmin=1e-18
+* itl1 is raised from 100 because the operating point's first transient step
+* at ss and 0 C runs out of iterations on a pseudo-resistor's middle well.
+.option gmin=1e-18 itl1=1000
 .nodeset v(xp)={vcm} v(xn)={vcm} v(outp)={vcm} v(outn)={vcm} v(bp)={vcm} v(bn)={vcm}
 
 * ----------------------------------------------------------------------------

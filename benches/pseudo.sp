@@ -41,7 +41,9 @@ iprobe24  0  xdut.xcore.ota2_r4  dc 0  ac 0
 vcref   cref    0       dc 0  ac 0
 xcref   cref    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-.option gmin=1e-18
+* itl1 is raised from 100 because the operating point's first transient step
+* at ss and 0 C runs out of iterations on a pseudo-resistor's middle well.
+.option gmin=1e-18 itl1=1000
 .nodeset v(xdut.xp)={vcm} v(xdut.xn)={vcm} v(outp)={vcm} v(outn)={vcm}
 + v(xdut.xcore.ota1_bp)={vcm} v(xdut.xcore.ota1_bn)={vcm} v(xdut.xcore.ota2_bp)={vcm} v(xdut.xcore.ota2_bn)={vcm}
 

@@ -23,7 +23,9 @@ rinn    sourcen inn     100k
 
 cload   outp    outn    2p
 
-.option gmin=1e-18
+* itl1 is raised from 100 because the operating point's first transient step
+* at ss and 0 C runs out of iterations on a pseudo-resistor's middle well.
+.option gmin=1e-18 itl1=1000
 .nodeset v(xdut.xp)={vcm} v(xdut.xn)={vcm} v(outp)={vcm} v(outn)={vcm}
 + v(xdut.xcore.ota1_bp)={vcm} v(xdut.xcore.ota1_bn)={vcm} v(xdut.xcore.ota2_bp)={vcm} v(xdut.xcore.ota2_bn)={vcm}
 

@@ -39,7 +39,7 @@ xwells2 vdd vss vcm senseoutp senseoutn
 xbias   vdd vss iref range ib1 ib2 vbg bias
 
 * ----------------------------------------------------------------------------
-* C1, 34 pF per side
+* C1, 48 pF per side
 * ----------------------------------------------------------------------------
 xc1p0   xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc1p1   xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -58,6 +58,13 @@ xc1p13  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc1p14  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc1p15  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc1p16  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1p17  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1p18  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1p19  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1p20  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1p21  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1p22  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1p23  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 xc1n0   xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc1n1   xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -76,21 +83,34 @@ xc1n13  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc1n14  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc1n15  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc1n16  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1n17  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1n18  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1n19  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1n20  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1n21  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1n22  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1n23  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * ----------------------------------------------------------------------------
-* C2, 10 pF per side on top of the load and the divider loading
+* C2, 16 pF per side on top of the load and the divider loading
 * ----------------------------------------------------------------------------
 xc2p0   outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2p1   outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2p2   outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2p3   outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2p4   outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2p5   outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2p6   outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2p7   outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 xc2n0   outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2n1   outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2n2   outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2n3   outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2n4   outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2n5   outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2n6   outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2n7   outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * ----------------------------------------------------------------------------
 * Neutralising dividers

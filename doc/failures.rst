@@ -10,12 +10,20 @@ named, simulated in ngspice on the kit's models.
 ===========================================
 
 The p-well to deep n-well diodes of the CMFB halves were first modelled with
-the kit's ``sky130_fd_pr__model__parasitic__diode_pw2dn``. With them in
-place the operating point of the filter put OTA2's outputs at 0.62 V, above
-the supply, and the VCM source sank 0.8 uA that no device in the netlist
-drew. A lone instance, forward biased by 0.3 V, reported no current at all.
-The diodes were removed. The well junctions of the floating nodes stay
-unsimulated and are listed in ``signoff/pending``.
+the combined kit library's ``sky130_fd_pr__model__parasitic__diode_pw2dn``.
+With them in place OTA2's outputs sat at 0.62 V, above the supply, and the
+VCM source sank 0.8 uA that no device drew. The cause is the subcircuit
+itself. Its diode reports a junction current but does not put it into the
+circuit, and it can push current out of its anode. The ``kit_wells`` bench
+shows it with 0.3 V applied through 10 Mohm at 100 um2: the subcircuit's
+anode sits at 2.1 mV at tt and at 329 mV at ff_hot, against 299.5 mV and
+278.8 mV for the same junction as a plain diode. The kit's ngspice parasitic
+models, used as plain diodes with the area in um2 and the perimeter in um,
+behave. At ff_hot pw2dn of 100 um2 and 40 um carries 4.13 nA at 0.3 V
+forward and 0.34 pA at 0.33 V reverse, and ps2nw and ps2dn of the same size
+0.17 pA and 7.7 pA reverse (``kit_wells``). The OTA now brings its floating
+wells out on pins, and the subcircuit ``ota_wells`` hangs these diodes on
+them at the level above, for the schematic and the extracted OTA alike.
 
 2 Mirror output conductance
 ===========================
@@ -93,3 +101,37 @@ A first reading of the pseudo-resistor from the channel conductance alone
 gave 7e-5 Hz. The channel is cut off, and the source junction across it
 carries almost all of the small-signal current. The ``pseudo`` bench counts
 both.
+
+10 Series resistance of the well diodes
+======================================
+
+The kit's ps2nw and pw2dn models carry a series resistance of 900 ohm m2,
+which becomes teraohms at the areas of these wells. On the middle well of a
+pseudo-resistor that internal node stalled the operating-point transient:
+``cm`` at tt ran for more than 7 minutes against 11 s without it. The well
+diodes use the kit's variants without series resistance, which carry the same
+junction current.
+
+11 Operating point without wire loads
+=====================================
+
+Once the drawn OTA lost its wire-load capacitors, the 10000 s transient that
+found every operating point stalled on the schematic, and on the extracted
+OTA ``cmloop`` stopped with a timestep too small at tt. Every bench now tries
+Newton's iteration, gmin stepping and source stepping first, and falls back
+to the 10000 s transient only where they fail, as at ss_cold. At ss_cold the
+fallback gives a common-mode error of 1.98 mV (``cm``, extracted), as the
+transient alone did.
+
+12 Junctions of the drawn CMFB halves
+=====================================
+
+The schematic had given each CMFB half a perimeter below its width, which
+under the kit's perimeter model counts no sidewall junction at all. The drawn
+halves sit four to a p-well in one diffusion, and the two end strips carry a
+sidewall of about 1.8 um each. On the extracted OTA the output junction
+current rose accordingly. At tt THD at 15 Hz went from 0.64% to 2.09% and the
+15 Hz gain of the 75 Hz range to -1.001 dB, and at ff_hot the 1 Hz gain of
+the 300 Hz range fell from -4.6 dB to -10.8 dB (``thd15``, ``ac``). The
+schematic now carries the extracted areas and perimeters, and the halves were
+resized as recorded in "Attempts: junction rows at the hot corner".

@@ -25,7 +25,9 @@ rinn    sourcen inn     100k
 
 cload   outp    outn    2p
 
-.option gmin=1e-18
+* itl1 is raised from 100 because the operating point's first transient step
+* at ss and 0 C runs out of iterations on a pseudo-resistor's middle well.
+.option gmin=1e-18 itl1=1000
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -44,7 +46,7 @@ let vds_nmos_bottom_mv_300 = 1000 * v(xdut.xcore.xota2.m7)
 let vsd_pmos_out_mv_300 = 1000 * (v(vdd) - v(outp))
 let vsd_pmos_bottom_mv_300 = 1000 * (v(vdd) - v(xdut.xcore.xota2.m14))
 let vbg_mv_300 = 1000 * v(xdut.xcore.vbg)
-let vsb_pair_mv_300 = 1000 * (v(xdut.xcore.xota1.s1) - v(xdut.xcore.xota1.bn))
+let vsb_pair_mv_300 = 1000 * (v(xdut.xcore.xota1.s1) - v(xdut.xcore.ota1_bn))
 print iset_300 pair_ratio_300 vsd_pair_mv_300 vsd_source_mv_300 vds_nmos_out_mv_300 vds_nmos_bottom_mv_300 vsd_pmos_out_mv_300 vsd_pmos_bottom_mv_300 vbg_mv_300 vsb_pair_mv_300
 
 alterparam range_75 = 1
@@ -61,7 +63,7 @@ let vds_nmos_bottom_mv_75 = 1000 * v(xdut.xcore.xota2.m7)
 let vsd_pmos_out_mv_75 = 1000 * (v(vdd) - v(outp))
 let vsd_pmos_bottom_mv_75 = 1000 * (v(vdd) - v(xdut.xcore.xota2.m14))
 let vbg_mv_75 = 1000 * v(xdut.xcore.vbg)
-let vsb_pair_mv_75 = 1000 * (v(xdut.xcore.xota1.s1) - v(xdut.xcore.xota1.bn))
+let vsb_pair_mv_75 = 1000 * (v(xdut.xcore.xota1.s1) - v(xdut.xcore.ota1_bn))
 print iset_75 pair_ratio_75 vsd_pair_mv_75 vsd_source_mv_75 vds_nmos_out_mv_75 vds_nmos_bottom_mv_75 vsd_pmos_out_mv_75 vsd_pmos_bottom_mv_75 vbg_mv_75 vsb_pair_mv_75
 .endc
 

@@ -31,7 +31,9 @@ voutn   outn    0       dc {vcm} ac -0.5
 cloadp  loadp   0       10p
 cloadn  loadn   0       10p
 
-.option gmin=1e-18
+* itl1 is raised from 100 because the operating point's first transient step
+* at ss and 0 C runs out of iterations on a pseudo-resistor's middle well.
+.option gmin=1e-18 itl1=1000
 
 * ----------------------------------------------------------------------------
 * Analysis

@@ -14,12 +14,16 @@ summary="$out/summary.txt"
 # Helpers
 # ----------------------------------------------------------------------------
 
-# A variant is a copy of the circuits, benches and configuration, changed by
-# the commands that follow its creation.
+# A variant is a copy of the circuits, benches, configuration and drawn OTA,
+# changed by the commands that follow its creation. A change to ota.sp reaches
+# the simulation only with --schematic, because the filter's rows otherwise
+# simulate the extracted OTA.
 variant() {
   local dir="$out/$1"
   mkdir -p "$dir"
-  cp -r circuits benches review signoff "$dir/"
+  cp -r circuits benches review signoff layout "$dir/"
+  mkdir -p "$dir/build"
+  cp -r build/gds "$dir/build/"
   echo "$dir"
 }
 
@@ -46,11 +50,11 @@ plain=$(variant plain)
 for corner in tt ss_cold ff_hot; do
   run "B1 kit pfet_01v8 against pfet_01v8_lvt, $corner" "$plain" kit_pfet "$corner"
 done
-run "B1, L3 OTA operating point, ss_cold" "$plain" ota_op ss_cold
+run "B1, L3 OTA operating point, ss_cold, schematic" "$plain" ota_op ss_cold --schematic
 
 # O1: output-node conductance and junction current, and distortion
 for corner in tt ff_hot; do
-  run "O1 output node, $corner" "$plain" outnode "$corner"
+  run "O1 output node, $corner, schematic" "$plain" outnode "$corner" --schematic
 done
 run "O1 thd15, tt" "$plain" thd15 tt
 run "O1 thd60, tt" "$plain" thd60 tt
@@ -64,17 +68,27 @@ run "O2 function without dividers, tt" "$bare" function tt
 # O3: distortion with the CMFB halves' bulks on VCM
 flat=$(variant halves_on_vcm)
 (cd "$flat" && patch -s -p1 < review/halves_on_vcm.patch)
-run "O3 thd60 with the halves' bulks on VCM, tt" "$flat" thd60 tt
+run "O3 thd60 with the halves' bulks on VCM, tt, schematic" "$flat" thd60 tt --schematic
+run "O3 thd60 as designed, tt, schematic" "$plain" thd60 tt --schematic
 
 # L2: bulk DC and pseudo-resistor corner with and without junction areas
 for corner in tt ff_hot; do
-  run "L2 pseudo with junction areas, $corner" "$plain" pseudo "$corner"
+  run "L2 pseudo with junction areas, $corner, schematic" "$plain" pseudo "$corner" --schematic
 done
 dry=$(variant no_junctions)
 sed -i -E 's/\b(as|ad|ps|pd)=[0-9.]+/\1=0/g' "$dry"/circuits/*.sp
 for corner in tt ff_hot; do
-  run "L2 pseudo without junction areas, $corner" "$dry" pseudo "$corner"
+  run "L2 pseudo without junction areas, $corner, schematic" "$dry" pseudo "$corner" --schematic
 done
+
+# R1: bulk DC with and without the well diodes
+dry_wells=$(variant no_wells)
+sed -i 's/^xwells/* xwells/' "$dry_wells"/circuits/lowpass.sp
+for corner in tt ss_cold ff_hot; do
+  run "R1 pseudo with the well diodes, $corner" "$plain" pseudo "$corner"
+  run "R1 pseudo without the well diodes, $corner" "$dry_wells" pseudo "$corner"
+done
+run "R1 kit well diodes, ff_hot" "$plain" kit_wells ff_hot
 
 # L4: gmin at the slow corner, and two mismatch samples
 loose=$(variant gmin_1e-15)

@@ -213,3 +213,80 @@ The cases found by the second review are listed below.
      - medium
      - Not built yet.
      - Listed as sampler in ``signoff/pending``.
+
+3 Review of the first landing
+=============================
+
+The findings of the review of the first landing are listed below. Their
+figures come from ``signoff sim`` with the extracted OTA in both positions,
+unless a row names the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 36 8 28 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The well junctions were dropped for a wrong cause. The kit's
+       parasitic diodes take their area in um2 and their perimeter in um,
+       and the well diodes of the floating bulks were never simulated.
+     - high
+     - The combined library's pw2dn subcircuit was found to report a current
+       that it does not put into the circuit (Failures, section 1). The OTA
+       brings its floating wells out on pins, and ``ota_wells`` hangs the
+       kit's ngspice parasitic diodes, sized from the drawn wells, on them at
+       the level above, for the schematic and the extracted OTA alike.
+     - ``kit_wells`` at ff_hot: pw2dn of 100 um2 carries 4.13 nA at 0.3 V
+       forward and 0.34 pA at 0.33 V reverse. ``pseudo`` prints each bulk's
+       DC against VCM; the runs with and without the wells are in the
+       ``review`` target (R1 rows). With the wells the bulks sit 15 to 18 mV
+       above VCM at tt, 64 mV above at ss_cold and 14 to 16 mV below at
+       ff_hot.
+   * - R2
+     - The hot corner is set by temperature, and the halves' size trades it
+       against the mismatch rows.
+     - high
+     - Attempt 2 raises the output gain to three without more halves on
+       each output; attempt 3 narrows the halves to the minimum width. Both
+       are recorded with all three corners and the mismatch rows. The rows
+       still missed are listed with their best figures and an analysis that
+       shows them out of reach.
+     - "Attempts: junction rows at the hot corner": offset sigma 27.3 mV
+       (attempt 2, kept) and 69.2 mV (attempt 3) at tt.
+   * - R3
+     - The range ratio sits low on every corner, 3.74 to 3.83 against a
+       minimum of 3.68.
+     - medium
+     - Not centred. Extra n1 diode units in the 75 Hz range raised the ratio
+       to 3.95 at tt but left ss_cold at 3.70 and cost the 15 Hz gain of the
+       75 Hz range at tt (-1.009 dB), so they were not kept.
+     - ``ac``: 3.85 at tt and 3.73 at ss_cold, met with a margin of 1.4% at
+       ss_cold.
+   * - R4
+     - A fault patched into ota.sp no longer reaches the filter once the OTA
+       is extracted.
+     - medium
+     - The circuit fault crosses the neutralising dividers in lowpass.sp and
+       is aimed at function_typ; the layout fault crosses the common-centroid
+       pair in layout/ota.py and is rebuilt with ``make layout``.
+     - ``[[fault]]`` entries crossed_neutraliser (signoff/lowpass.toml) and
+       crossed_pair (signoff/ota.toml), caught in ``signoff run``.
+   * - R5
+     - A mismatch sample that does not converge voids its rows.
+     - medium
+     - Every bench tries Newton's iteration, gmin and source stepping before
+       the 10000 s transient, with 1000 iterations allowed (Failures,
+       section 11).
+     - ``mismatch`` at tt and ff_hot: all 30 samples gave a value.
+   * - Crossings
+     - ss at 70 C and 0.66 V with low passives is harder than ff_hot for
+       the common mode, and cm and power found no operating point at ss,
+       0.54 V, 0 C with typical passives.
+     - medium
+     - The operating point was mended (R5). The hot slow crossing is not a
+       sign-off corner and stays listed.
+     - ``make crossings`` (Corner crossings).

@@ -46,36 +46,35 @@ The top-level ports are listed below.
 
 ## 3 Results
 
-Every figure below comes from the schematic netlist, simulated in ngspice 45 by the bench named, one run per bench and corner through `signoff sim`. No layout is drawn yet, so no figure is extracted, and the model rows have no bench yet. The corners are tt (0.60 V, 27 C), ss_cold (ss, 0.54 V, 0 C, high R and C) and ff_hot (ff, 0.66 V, 70 C, low R and C).
+Every figure below comes from one run per bench and corner through `signoff sim signoff/lowpass.toml`, in ngspice 45, with the drawn OTA extracted (capacitance only) in both positions, the bias block and the top level as schematic, and the well diodes of `circuits/wells.sp` on the OTA's well pins. The model rows have no bench yet. The corners are tt (0.60 V, 27 C), ss_cold (ss, 0.54 V, 0 C, high R and C) and ff_hot (ff, 0.66 V, 70 C, low R and C).
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 |--------|-------|----|---------|--------|-------|
-| -3 dB frequency, 300 Hz range | `ac` | 297.0 Hz | 264.5 Hz | 277.0 Hz | 240 to 360 Hz at tt |
-| -3 dB frequency, 75 Hz range | `ac` | 77.66 Hz | 70.63 Hz | 87.40 Hz | 60 to 90 Hz at tt |
-| Ratio of the -3 dB frequencies | `ac` | 3.83 | 3.74 | 3.17 (missed) | 3.68 to 4.32 |
-| Peaking above the 1 Hz gain | `ac` | 0 dB | 0 dB | 0 dB | at most 1 dB |
-| Gain at 1 Hz, 300 Hz range | `ac` | -0.27 dB | -0.18 dB | -4.59 dB (missed) | -1 to 1 dB |
-| Gain at 1 Hz, 75 Hz range | `ac` | -0.53 dB | -0.21 dB | -11.80 dB (missed) | -1 to 1 dB |
-| Gain at 15 Hz, 75 Hz range | `ac` | -0.56 dB | -0.23 dB | -12.47 dB (missed) | -1 to 1 dB |
-| THD, 200 mV peak at 60 Hz | `thd60` | 0.53% | 0.71% | 1.20% (missed) | at most 1% |
-| THD, 200 mV peak at 15 Hz | `thd15` | 0.64% | 0.75% | 2.11% (missed) | at most 1% |
-| Output common mode from VCM | `cm` | 0.17 mV | 1.95 mV | 25.09 mV (missed) | at most 25 mV |
-| Output common-mode sigma, 30 samples | `mismatch` | 3.85 mV | | | at most 10 mV at tt |
-| Output offset sigma, 30 samples | `mismatch` | 24.8 mV | | | at most 30 mV at tt |
-| Output offset sigma at 70 C, 30 samples | `mismatch` | | | 16.2 mV | at most 30 mV at ff_hot |
-| The two sigmas, 300 samples (`make mismatch300`) | `mismatch` | 3.40 mV, 21.4 mV | | | not a row |
-| Supply power, 300 Hz range | `power` | 66.5 nW | 55.8 nW | 81.6 nW | at most 100 nW at tt |
-| Passband gain at 60 Hz | `function` | -0.28 dB | -0.21 dB | -4.99 dB (missed) | -1 to 1 dB |
-| Rejection at 3 kHz against 60 Hz | `function` | 39.2 dB | 40.8 dB | 34.2 dB | at least 36 dB at tt |
-| Common-mode loop phase margin | `cmloop` | 90.9 deg | 90.5 deg | 107.7 deg | at least 45 deg |
-| Start-up to settled outputs | `startup` | 0.70 ms | 1.83 ms | no value (missed) | at most 50 ms |
-| Pseudo-resistor corner | `pseudo` | 0.025 Hz | 0.0006 Hz | 2.98 Hz (missed) | at most 0.1 Hz |
+| -3 dB frequency, 300 Hz range | `ac` | 297.0 Hz | 264.7 Hz | 314.2 Hz | 240 to 360 Hz at tt |
+| -3 dB frequency, 75 Hz range | `ac` | 77.14 Hz | 70.87 Hz | 129.6 Hz | 60 to 90 Hz at tt |
+| Ratio of the -3 dB frequencies | `ac` | 3.85 | 3.73 | 2.42 (missed) | 3.68 to 4.32 |
+| Peaking above the 1 Hz gain | `ac` | 0.002 dB | 0 dB | 0 dB | at most 1 dB |
+| Gain at 1 Hz, 300 Hz range | `ac` | -0.38 dB | -0.23 dB | -8.92 dB (missed) | -1 to 1 dB |
+| Gain at 1 Hz, 75 Hz range | `ac` | -0.87 dB | -0.26 dB | -21.56 dB (missed) | -1 to 1 dB |
+| Gain at 15 Hz, 75 Hz range | `ac` | -0.91 dB | -0.28 dB | -22.77 dB (missed) | -1 to 1 dB |
+| THD, 200 mV peak at 60 Hz | `thd60` | 0.75% | 0.75% | 3.29% (missed) | at most 1% |
+| THD, 200 mV peak at 15 Hz | `thd15` | 1.63% (missed) | 0.78% | 1.80% (missed) | at most 1% |
+| Output common mode from VCM | `cm` | 9.58 mV | 9.13 mV | 9.98 mV | at most 25 mV |
+| Output common-mode sigma, 30 samples | `mismatch` | 3.62 mV | | | at most 10 mV at tt |
+| Output offset sigma, 30 samples | `mismatch` | 27.3 mV | | 9.74 mV | at most 30 mV at tt and ff_hot |
+| Supply power, 300 Hz range | `power` | 78.1 nW | 65.2 nW | 96.6 nW | at most 100 nW at tt |
+| Passband gain at 60 Hz | `function` | -0.40 dB | -0.25 dB | -9.33 dB (missed) | -1 to 1 dB |
+| Rejection at 3 kHz against 60 Hz | `function` | 39.7 dB | 41.5 dB | 30.4 dB | at least 36 dB at tt |
+| Common-mode loop phase margin | `cmloop` | 91.2 deg | 90.6 deg | no crossing in the 75 Hz range (not measured) | at least 45 deg |
+| Start-up to settled outputs | `startup` | 0.71 ms | 2.32 ms | 1.03 ms | at most 50 ms |
+| Pseudo-resistor corner | `pseudo` | 0.026 Hz | 0.0015 Hz | 3.13 Hz (missed) | at most 0.1 Hz |
+| Output common mode of the OTA alone | `ota_cm` (`signoff/ota.toml`) | see the sign-off report | | | at most 25 mV |
 
-Every row missed at ff_hot is listed in `signoff/pending` with its cause. At 70 C the forward-biased junctions of the CMFB halves load each output with about as much conductance as the OTA's transconductance; the analysis and attempts are in "Attempts: junction rows at the hot corner" and "Attempts: pseudo-resistor corner" under `doc/`. The design failures met on the way are in "Failures", and the design review, with the run that covers each finding, is in "Design review".
+Every row missed is listed in `signoff/pending` with its cause. At 70 C the forward-biased junctions of the NMOS CMFB halves load each output with about as much conductance as the OTA's transconductance, and THD at 15 Hz is missed at tt as well, because the drawn halves carry sidewall junctions that the first schematic left out. Each of these rows has three recorded attempts and an analysis in "Attempts: junction rows at the hot corner" and "Attempts: pseudo-resistor corner" under `doc/`. The drawn OTA is described in "OTA layout" (`doc/layout.rst`, with `doc/ota_layout.png`), the runs at the crossings of supply, temperature and passives in "Corner crossings" (`doc/crossings.rst`), the design failures in "Failures", and the design review, with the run that covers each finding, in "Design review".
 
 ## 4 Tools
 
-The project needs `signoff`, which is installed on the machine and is not part of the repository. Only a last line of SIGNOFF PASS is signed off. The other tools are ngspice 45, Magic, Netgen, KLayout, GNU Make and Python 3 with pytest and NumPy. `.ci/run` installs any of them that is missing, from Debian's packages and PyPI. Note that Debian 13 has no Magic package and serves ngspice 44, so Magic and ngspice 45 must already be on the machine.
+The project needs `signoff`, which is installed on the machine and is not part of the repository. Only a last line of SIGNOFF PASS is signed off. The other tools are ngspice 45, Magic, Netgen, KLayout, GNU Make and Python 3 with pytest, NumPy and the klayout module, which `layout/ota.py` uses to draw the OTA. `.ci/run` installs any of them that is missing, from Debian's packages and PyPI. Note that Debian 13 has no Magic package and serves ngspice 44, so Magic and ngspice 45 must already be on the machine.
 
 The last line of a `signoff run` is its verdict, as listed below.
 
@@ -88,19 +87,22 @@ The last line of a `signoff run` is its verdict, as listed below.
 
 ## 5 Testing
 
-The test command is `make check`. It runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, runs the model tests under `tests/` once there are any, and fails on a FAIL or ERROR verdict. CI runs `.ci/run`, which installs the tools and then runs `make check`.
+The test command is `make check`. It draws the OTA (`make layout`, which writes `build/gds/ota.gds`), runs `signoff run` on every configuration in `signoff/` (the filter in `signoff/lowpass.toml`, the drawn OTA with its DRC, LVS and extraction in `signoff/ota.toml`), prints `signoff/pending`, runs the model tests under `tests/` once there are any, and fails on a FAIL or ERROR verdict. CI runs `.ci/run`, which installs the tools and then runs `make check`.
 
 The make targets are listed below.
 
 | Target        | Action |
 |---------------|--------|
-| `check`       | Whole sign-off run and model tests |
+| `check`       | Layout, whole sign-off run and model tests |
+| `layout`      | Draws the OTA into `build/gds/ota.gds` |
+| `layout-png`  | Redraws `doc/ota_layout.png` from the GDS |
 | `sim`         | Filter benches at tt, printing their figures |
 | `review`      | Diagnostic runs of the design review (`review/run.sh`) |
 | `mismatch300` | 300-sample mismatch run at tt, outside CI |
+| `crossings`   | Shortest benches at the crossings of supply, temperature and passives, outside CI |
 | `clean`       | Removes `build/` |
 
-Every bench finds its operating point by a 10000 s transient from zero (ngspice's `optran`). Newton's iteration does not converge at ss_cold with gmin at 1e-18, and the input bulks settle with time constants of seconds at tt and of about 1000 s at ss_cold.
+Every bench finds its operating point by Newton's iteration, gmin stepping and source stepping, and where all of them fail, as at ss_cold with gmin at 1e-18, by a 10000 s transient from zero (ngspice's `optran`). The transient is that long because the input bulks settle with time constants of about 1000 s at ss_cold.
 
 ## 6 Departures from the specification
 
@@ -116,4 +118,4 @@ The `kit_pfet` bench measured the source-gate voltage at 5 nA given below, for W
 
 At tt and ss_cold the pfet_01v8 needs more than the supply. At ff_hot the pfet_01v8_lvt carries 5 nA with its gate slightly above its source.
 
-The specification leaves the well junctions of the floating bulks to the kit's models. They are not simulated, because the kit's p-well to deep n-well diode misbehaved in ngspice here ("Failures", section 1); the item is open in `signoff/pending`.
+The combined kit library has no n-well to substrate diode, and its p-well to deep n-well diode does not put its current into the circuit ("Failures", section 1). The well diodes therefore use the kit's ngspice parasitic models (`libs.tech/ngspice/parasitics`, the variants without series resistance for ps2nw and pw2dn), with their junction capacitance scales held at one at every corner (`circuits/kit_models.sp`).

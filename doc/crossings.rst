@@ -13,8 +13,9 @@ sign-off configurations unchanged and add the corners of
 ``crossings/corners.toml``.
 
 Every figure below comes from the record run ``make crossings`` at commit
-3ba9323, whose circuits and benches are those of commit 1366564, unless a
-section names another run. In every filter run the OTA is the extracted
+2f95f7b (attempt 2 of "Attempts: junction rows at the hot corner", clean
+work tree), unless a section names another run. A first record, at commit
+3ba9323 before attempt 2, is summarised in section 6. In every filter run the OTA is the extracted
 netlist in both positions and the bias block is the schematic (signoff reports
 "schematic of bias"). The ``ota_cm`` runs use the extracted OTA with the bias
 schematic that the deck includes.
@@ -156,7 +157,7 @@ run never counts as met. The exit status of the script is listed below.
      - At least one run gave no result, or the circuits, benches or
        configurations changed while the runs went on.
 
-The record run ended with status 2.
+The record run ended with status 1.
 
 4 Results
 =========
@@ -178,135 +179,131 @@ belongs to a row held at tt only.
    * - startup
      - startup
      - at most 50 ms
-     - 1.94 ms, met
-     - 0.149 ms, met
-     - 1.56 ms, met
-     - no result, outputs not settled
+     - 2.33 ms, met
+     - 0.194 ms, met
+     - 1.16 ms, met
+     - 2.56 ms, met
    * - power
      - power
      - at most 100 nW
-     - no result, no operating point
-     - 63.9 nW (met)
-     - 81.7 nW (met)
-     - 76.1 nW (met)
+     - 65.2 nW (met)
+     - 75.3 nW (met)
+     - 96.6 nW (met)
+     - 89.5 nW (met)
    * - ac
      - f3db_300
      - 240 to 360 Hz
-     - 275.1 Hz (met)
-     - 239.96 Hz (outside)
-     - 274.1 Hz (met)
-     - 419.7 Hz (outside)
+     - 294.6 Hz (met)
+     - 249.9 Hz (met)
+     - 262.0 Hz (met)
+     - 398.7 Hz (outside)
    * - ac
      - f3db_75
      - 60 to 90 Hz
-     - 73.7 Hz (met)
-     - 65.0 Hz (met)
-     - 133.9 Hz (outside)
-     - 190.5 Hz (outside)
+     - 78.9 Hz (met)
+     - 61.6 Hz (met)
+     - 115.2 Hz (outside)
+     - 157.1 Hz (outside)
    * - ac
      - f3db_ratio
      - 3.68 to 4.32
-     - 3.733, met
-     - 3.690, met
-     - 2.046, missed
-     - 2.203, missed
+     - 3.734, met
+     - 4.055, met
+     - 2.275, missed
+     - 2.538, missed
    * - ac
      - loop_peaking
      - at most 1 dB
-     - 0.003 dB, met
-     - 0.256 dB, met
-     - 0.166 dB, met
-     - 1.667 dB, missed
+     - 0 dB, met
+     - 0.041 dB, met
+     - 0 dB, met
+     - 1.233 dB, missed
    * - ac
      - gain_1hz_300
      - -1 to 1 dB
      - -0.23 dB, met
-     - -3.30 dB, missed
-     - -10.73 dB, missed
-     - -11.76 dB, missed
+     - -2.59 dB, missed
+     - -8.90 dB, missed
+     - -9.89 dB, missed
    * - ac
      - gain_1hz_75
      - -1 to 1 dB
      - -0.26 dB, met
-     - -11.49 dB, missed
-     - -24.63 dB, missed
-     - -24.39 dB, missed
+     - -9.65 dB, missed
+     - -21.57 dB, missed
+     - -20.82 dB, missed
    * - ac
      - gain_15hz_75
      - -1 to 1 dB
-     - -0.26 dB, met
-     - -12.34 dB, missed
-     - -25.32 dB, missed
-     - -23.80 dB, missed
+     - -0.27 dB, met
+     - -10.71 dB, missed
+     - -22.44 dB, missed
+     - -20.54 dB, missed
    * - cm
      - cm_error
      - at most 25 mV
-     - no result, no operating point
-     - 5.19 mV, met
-     - 19.25 mV, met
-     - 31.80 mV, missed
+     - 9.14 mV, met
+     - 14.69 mV, met
+     - 9.98 mV, met
+     - 23.48 mV, met
    * - ota_cm
      - ota_cm
      - at most 25 mV
-     - 1.97 mV, met
-     - 5.18 mV, met
-     - 19.21 mV, met
-     - 31.77 mV, missed
+     - 9.14 mV, met
+     - 14.69 mV, met
+     - 9.95 mV, met
+     - 23.43 mV, met
 
-Of the 20 runs, 12 met every row, 5 missed at least one row and 3 gave no
-result. No crossing meets every row.
+Of the 20 runs, 17 met every row, the ac run missed at least one row at
+three crossings, and none gave no result. Every bench found its operating
+point at every crossing. The only rows missed are those of the ac bench,
+which are missed at ff_hot as well and for the same cause, the junctions at
+70 C ("Attempts: junction rows at the hot corner"). They are listed in
+``signoff/pending`` under ``crossings``.
 
 4.1 ss_cold_rc_typ
 ------------------
 
-The cm and power benches found no operating point in the 300 Hz range. Newton
-iteration, gmin stepping and source stepping failed, and then the 10000 s
-transient operating point stopped with "timestep too small" (cm and power
-logs). The 75 Hz pass of cm converged after its reset (-1.23 mV), and ac,
-startup and ota_cm ran. This corner differs from ss_cold only in the MIM
-capacitance, which carries no DC current, and both benches converge at
-ss_cold (cm 1.98 mV, power 55.7 nW, run ``signoff sim signoff/lowpass.toml ac
-cm power startup --corner ss_cold,ff_hot`` at commit 3ba9323). The failure is
-therefore in the operating-point search, but cm_error and power remain
-unverified at this crossing until the benches converge here.
+Every row is met. This corner differs from ss_cold only in the MIM
+capacitance, so cm_error (9.14 mV) and power (65.2 nW) equal those of
+ss_cold, and only the cutoffs move, in proportion to the capacitance.
 
 4.2 ff_hot_low_vdd
 ------------------
 
 The three gain rows are missed. At 0.54 V the CMFB halves are forward biased
-by 0.27 V instead of 0.33 V, which brings the common-mode error down to
-5.19 mV from 19.25 mV at ff_hot (same run as in 4.1). At 70 C their output
-conductance still costs 3.3 dB in the 300 Hz range and 11.5 dB in the 75 Hz
-range. The range ratio of 3.690 meets its limit by 0.3%.
+by 0.27 V instead of 0.33 V, so their junctions conduct less than at ff_hot:
+the 1 Hz gain falls by 2.59 dB in the 300 Hz range and by 9.65 dB in the 75 Hz
+range, against 8.92 and 21.56 dB at ff_hot. The range ratio, 4.055, is met.
+The common-mode error, 14.69 mV, is the largest of the ff crossings.
 
 4.3 ff_hot_rc_high
 ------------------
 
-The range ratio and the three gain rows are missed, as at ff_hot (2.161 and
--10.77, -24.64 and -25.67 dB in the run of 4.1). The common-mode error and
-the power equal those of ff_hot to the last digit, because the capacitors
-carry no DC current. The high capacitors move only the cutoffs.
+The range ratio and the three gain rows are missed, as at ff_hot. The
+common-mode error and the power equal those of ff_hot (9.98 mV and 96.6 nW),
+because the capacitors carry no DC current. The high capacitors move only the
+cutoffs.
 
 4.4 ss_hot_rc_low
 -----------------
 
-This is the worst crossing, and the sign-off corners do not cover it.
-cm_error and ota_cm are missed at 31.8 mV, where ff_hot gives 19.2 mV. The
-output common mode falls 15.1 mV below VCM in the 300 Hz range and 31.8 mV in
-the 75 Hz range (cm log), so the error grows as Iset falls to a quarter. The
-startup run ends with the outputs outside its 25 mV window, which follows from
-the same common-mode error. The response has its maximum at 27.5 Hz, 1.67 dB
-above the gain at 1 Hz, so the missed loop_peaking row reflects the droop of
-the 1 Hz gain rather than a resonance near the cutoff. The ratio and the gain
-rows are missed as at ff_hot.
+This is the worst crossing, and the sign-off corners do not cover it. The
+ratio and the gain rows are missed as at ff_hot. The common-mode error,
+23.48 mV, meets its limit with 1.5 mV to spare: the output common mode sits
+4.9 mV below VCM in the 300 Hz range and 23.5 mV below it in the 75 Hz range
+(cm log), so the error grows as Iset falls to a quarter. loop_peaking is
+missed at 1.23 dB: in the 300 Hz range the response's maximum is -8.66 dB
+against -9.89 dB at 1 Hz, so the row reflects the droop of the 1 Hz gain from
+the output junctions rather than a resonance near the cutoff.
 
 5 Cold ends of the passive crossings
 ====================================
 
 The passive crossings were also run at 0 C and 0.54 V
-(``bash crossings/run.sh ff_cold_rc_high ss_cold_rc_low`` at commit 3ba9323).
-Every row was met in all 10 runs. The binding rows are compared with the hot
-ends of section 4 below.
+(``bash crossings/run.sh ff_cold_rc_high ss_cold_rc_low`` at commit 2f95f7b,
+135 s on 3 cores). Every row was met in all 10 runs. The binding rows are
+compared with the hot ends of section 4 below.
 
 .. list-table::
    :header-rows: 1
@@ -318,37 +315,50 @@ ends of section 4 below.
      - ss_cold_rc_low
      - ss_hot_rc_low
    * - cm_error
-     - 1.26 mV
-     - 19.25 mV
-     - 1.98 mV
-     - 31.80 mV
+     - 10.30 mV
+     - 9.98 mV
+     - 9.14 mV
+     - 23.48 mV
    * - ota_cm
-     - 1.26 mV
-     - 19.21 mV
-     - 2.08 mV
-     - 31.77 mV
+     - 10.32 mV
+     - 9.95 mV
+     - 9.14 mV
+     - 23.43 mV
    * - f3db_ratio
-     - 3.725
-     - 2.046
-     - 3.735
-     - 2.203
+     - 3.726
+     - 2.275
+     - 3.738
+     - 2.538
    * - loop_peaking
      - 0 dB
-     - 0.166 dB
-     - 0.018 dB
-     - 1.667 dB
+     - 0 dB
+     - 0.005 dB
+     - 1.233 dB
    * - gain_1hz_300
      - -0.25 dB
-     - -10.73 dB
+     - -8.90 dB
      - -0.24 dB
-     - -11.76 dB
+     - -9.89 dB
    * - gain_15hz_75
-     - -0.31 dB
-     - -25.32 dB
-     - -0.26 dB
-     - -23.80 dB
+     - -0.32 dB
+     - -22.44 dB
+     - -0.27 dB
+     - -20.54 dB
    * - startup
-     - 0.74 ms
-     - 1.56 ms
-     - 2.00 ms
-     - not settled
+     - 0.67 ms
+     - 1.16 ms
+     - 2.37 ms
+     - 2.56 ms
+
+6 First record, before attempt 2
+================================
+
+The first record run (``make crossings`` at commit 3ba9323, circuits and
+benches of commit 1366564) differed as follows. At ss_cold_rc_typ the cm and
+power benches found no operating point in the 300 Hz range, because Newton's
+iteration was then given too few iterations and the transient operating point
+stopped with "timestep too small"; the operating-point options of every bench
+were changed since ("Failures", section 13). At ss_hot_rc_low cm_error and ota_cm were
+missed at 31.8 mV and the start-up run ended with the outputs outside its
+window. Attempt 2 raised the output mirrors' gain to three without more CMFB
+halves, which brought both rows within their limits at every crossing.

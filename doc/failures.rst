@@ -135,3 +135,15 @@ current rose accordingly. At tt THD at 15 Hz went from 0.64% to 2.09% and the
 the 300 Hz range fell from -4.6 dB to -10.8 dB (``thd15``, ``ac``). The
 schematic now carries the extracted areas and perimeters, and the halves were
 resized as recorded in "Attempts: junction rows at the hot corner".
+
+13 Operating point at ss and 0 C with typical capacitors
+=======================================================
+
+The first crossing record ("Corner crossings", section 6) found no operating
+point for ``cm`` and ``power`` in the 300 Hz range at ss, 0.54 V and 0 C with
+typical capacitors: Newton's iteration failed, and the transient fallback
+stopped with a timestep too small, because its first step ran out of
+iterations on a pseudo-resistor's middle well. Every bench now allows 1000
+iterations for the operating point (``itl1``, from 100), and the record of
+the crossings at commit 2f95f7b finds an operating point for every bench at
+every crossing.

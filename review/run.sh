@@ -62,12 +62,14 @@ run "O1 thd60, tt" "$plain" thd60 tt
 # O2: rejection with and without the neutralising dividers
 run "O2 function with dividers, tt" "$plain" function tt
 bare=$(variant no_neutraliser)
-(cd "$bare" && patch -s -p1 < review/no_neutraliser.patch)
+# the dividers' capacitors, pseudo-resistors, dummies and well diodes
+sed -i -E 's/^(xcn|xrn|xdn|dw(rp|rn|np|nn))/* \1/' "$bare"/circuits/lowpass.sp
 run "O2 function without dividers, tt" "$bare" function tt
 
 # O3: distortion with the CMFB halves' bulks on VCM
 flat=$(variant halves_on_vcm)
-(cd "$flat" && patch -s -p1 < review/halves_on_vcm.patch)
+# every output-side CMFB half, NMOS and PMOS, with its bulk on VCM
+sed -i -E '/^xm(4|7|14|16)[ab]/s/ sen[pn] / vcm  /' "$flat"/circuits/ota.sp
 run "O3 thd60 with the halves' bulks on VCM, tt, schematic" "$flat" thd60 tt --schematic
 run "O3 thd60 as designed, tt, schematic" "$plain" thd60 tt --schematic
 

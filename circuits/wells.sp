@@ -21,16 +21,16 @@ dr4     vss  r4   sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=16
 * PMOS CMFB half n-wells to substrate
 * ----------------------------------------------------------------------------
 dnvcm   vss  vcm  sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=57.7   pj=38.2
-dnsenp  vss  senp sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=57.7   pj=38.2
-dnsenn  vss  senn sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=57.7   pj=38.2
+dnsenp  vss  senp sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=82.5   pj=51.4
+dnsenn  vss  senn sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=82.5   pj=51.4
 
 * ----------------------------------------------------------------------------
 * NMOS CMFB half p-wells to the deep n-well, deep n-well to substrate
 * ----------------------------------------------------------------------------
 * The deep n-well is tied to vdd inside the OTA.
 dpvcm   vcm  vdd  sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=260.9  pj=146.3
-dpsenp  senp vdd  sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=132.9  pj=78.2
-dpsenn  senn vdd  sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=132.9  pj=78.2
-ddnw    vss  vdd  sky130_fd_pr__model__parasitic__diode_ps2dn area=1578.9 pj=193.8
+dpsenp  senp vdd  sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=92.8   pj=56.9
+dpsenn  senn vdd  sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=92.8   pj=56.9
+ddnw    vss  vdd  sky130_fd_pr__model__parasitic__diode_ps2dn area=1520.8 pj=188.2
 
 .ends ota_wells

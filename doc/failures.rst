@@ -147,3 +147,15 @@ iterations on a pseudo-resistor's middle well. Every bench now allows 1000
 iterations for the operating point (``itl1``, from 100), and the record of
 the crossings at commit 2f95f7b finds an operating point for every bench at
 every crossing.
+
+14 Well diodes behind the drawing
+=================================
+
+Attempt 2 of "Attempts: junction rows at the hot corner" redrew the output
+halves (L = 5.33 um in the NMOS wells, six halves in each PMOS output n-well),
+and the drawn senp and senn wells and the deep n-well changed, while
+``circuits/wells.sp`` kept the areas of the first drawing (pw2dn 132.9 um2
+against 92.8 um2 drawn, ps2nw 57.7 um2 against 82.5 um2, ps2dn 1578.9 um2
+against 1520.8 um2). ``layout/ota.py`` now compares every well it draws with
+the diodes of ``circuits/wells.sp`` and stops the build where they differ, and
+the file carries the drawn figures.

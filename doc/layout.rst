@@ -7,7 +7,8 @@ two-input OTA with its four input capacitors, pseudo-resistors and CMFB
 halves. ``layout/ota.py`` reads every instance's W, L and nets from the
 netlist, places the devices from those sizes and writes
 ``build/gds/ota.gds`` with the top cell ``ota`` (``make layout``). The cell
-measures 175.0 x 193.3 um (33,824 um2). The plot in ``doc/ota_layout.png`` is
+measures 208.2 x 193.3 um (40,233 um2; ``make layout`` prints it, and signoff
+reports ota.area_um2). The plot in ``doc/ota_layout.png`` is
 generated from the GDS by ``layout/render.py`` (``make layout-png``).
 
 1 Floorplan
@@ -33,28 +34,28 @@ The bands are listed below from the bottom of the cell to the top.
      - Fingers
      - Well
    * - NMOS mirror tops
-     - xm3t, xm5t, xm6t, xm8t, xm4t*, xm7t* (16 x 4)
-     - 16
+     - xm3t, xm5t, xm6t, xm8t, xm4t0 to xm4t2, xm7t0 to xm7t2 (16 x 4)
+     - 20
      - substrate, p-tap ring on vss
    * - NMOS reference halves
      - xm3, xm5, xm6, xm8 halves (1.26 x 8)
      - 8
      - p-well on vcm in deep n-well
    * - NMOS output halves
-     - xm4a*, xm7a* and xm4b*, xm7b* (1.26 x 8)
+     - xm4a*, xm7a* and xm4b*, xm7b* (1.26 x 5.33)
      - 4 + 4
      - p-wells on senp and senn in the same deep n-well
    * - PMOS halves
      - xm13, xm15 halves, xm14a*, xm16a*, xm14b*, xm16b* (1.26 x 3)
-     - 4 + 4 + 4
+     - 4 + 6 + 6
      - n-wells on vcm, senp and senn
    * - Pair current sources
      - xmbt, xmbb, xm9t, xm9b, xm10t, xm10b (16 x 8 and 16 x 4)
      - 12
      - n-well on vdd
    * - PMOS mirror tops
-     - xm13t, xm15t, xm14t*, xm16t* (16 x 8)
-     - 12
+     - xm13t, xm15t, xm14t0 to xm14t2, xm16t0 to xm16t2 (16 x 8)
+     - 16
      - n-well on vdd
    * - Input pair and pseudo-resistors
      - xm1a, xm1b, xm2a, xm2b, xm11, xm12 (10 x 2); xpr1a to xpr4b (40 x 0.5)
@@ -87,19 +88,31 @@ The other groups are arranged as follows.
      - (xm9t xm9b xm10b xm10t) (xmbt xmbb xmbb xmbt) (xm10t xm10b xm9b xm9t):
        each self-cascode is split in halves, xm9 and xm10 common-centroid
    * - NMOS mirror tops
-     - xm4t0 xm7t0 xm3t xm5t xm8t xm6t xm7t1 xm4t1, each a pair of fingers
-       with its drain in the middle
+     - xm4t0 xm7t0 xm7t1 xm3t xm5t xm8t xm6t xm4t1 xm4t2 xm7t2, each a pair
+       of fingers with its drain in the middle
    * - PMOS mirror tops
-     - xm14t0 xm16t0 xm13t xm15t xm16t1 xm14t1, as the NMOS tops
-   * - CMFB halves, every well
+     - xm14t0 xm16t0 xm16t1 xm13t xm15t xm14t1 xm14t2 xm16t2, as the NMOS
+       tops
+   * - CMFB halves, wells of four
      - A B B A in one diffusion (xm3 xm5 xm5 xm3, xm6 xm8 xm8 xm6,
-       xm4 xm7 xm7 xm4, xm13 xm15 xm15 xm13, xm14 xm16 xm16 xm14)
+       xm4 xm7 xm7 xm4, xm13 xm15 xm15 xm13)
+   * - CMFB halves, PMOS output wells
+     - A B B A A B in one diffusion (xm14 xm16 xm16 xm14 xm14 xm16)
 
-In each well of halves, A's drains lie at the two ends of the diffusion and
-B's drain in the middle. The reference halves (xm3, xm6, xm13) and the output
-halves that they mirror to (xm4, xm14) have the same drain junction per half,
-and so do xm5, xm8, xm15 and xm7, xm16. Each mirror side therefore keeps its
-current ratio when the forward-biased bulk junctions conduct at 70 C. An
+Three units of each output top cannot lie symmetrically in one row. The
+centroids of the xm4 and xm7 tops, and of the xm14 and xm16 tops, lie half a
+unit pitch on either side of the band's centre.
+
+In each well of four halves, A's drains lie at the two ends of the diffusion
+and B's drain in the middle. The NMOS reference halves (xm3, xm6) and the
+output halves that they mirror to (xm4) have the same drain junction per half,
+and so do xm5, xm8 and xm7. Each NMOS mirror side therefore keeps its current
+ratio when the forward-biased bulk junctions conduct at 70 C. In the PMOS
+output wells of six halves, only one xm14 and one xm16 half end the diffusion,
+so xm14 carries 0.73 um2 of drain junction per well where the reference xm13
+would ask for 1.10 um2, and xm16 0.73 um2 where xm15 would ask for 0.55 um2.
+The PMOS junctions carry about an eighth of the NMOS ones' current at 70 C,
+and ``ota_cm`` on the extracted netlist stays at 9.95 mV at ff_hot. An
 arrangement with equal drains for A and B in every well (A B | B A for the
 reference halves, A A B B and B B A A for the output halves) breaks that
 ratio. On the extracted netlist it gave 31.4 mV in ``ota_cm`` at ff_hot, so
@@ -146,8 +159,8 @@ diodes sit in ``ota_wells`` of ``circuits/wells.sp``, are drawn as follows
    * - dnsenp, dnsenn
      - senp, senn
      - ps2nw
-     - 57.7 each
-     - 38.2 each
+     - 82.5 each
+     - 51.4 each
    * - dpvcm
      - vcm
      - pw2dn
@@ -156,13 +169,13 @@ diodes sit in ``ota_wells`` of ``circuits/wells.sp``, are drawn as follows
    * - dpsenp, dpsenn
      - senp, senn
      - pw2dn
-     - 132.9 each
-     - 78.2 each
+     - 92.8 each
+     - 56.9 each
    * - ddnw
      - vdd
      - ps2dn
-     - 1578.9
-     - 193.8
+     - 1520.8
+     - 188.2
 
 The bp and bn figures are the sums of their two islands. The ddnw figures are
 those of the deep n-well alone. The 0.4 um of its n-well ring outside it is
@@ -200,7 +213,9 @@ The density and antenna rules are not run on this cell.
 The ``ota_cm`` testbench wires the OTA as the filter's second integrator with
 its capacitors, load and well diodes, biased by ``circuits/bias.sp``. Its
 figures, the output common mode from VCM at the end of a 50 ms transient in
-each range, are listed below. The limit is 25 mV on the worst of both ranges.
+each range, are listed below (``signoff sim signoff/ota.toml ota_cm --corner
+CORNER``, with ``--schematic`` for the last column). The limit is 25 mV on the
+worst of both ranges.
 
 .. list-table::
    :header-rows: 1
@@ -212,72 +227,46 @@ each range, are listed below. The limit is 25 mV on the worst of both ranges.
      - error_mv, extracted (mV)
      - error_mv, schematic (mV)
    * - tt
-     - 0.02
-     - 0.15
-     - 0.15
-     - 0.17
+     - 9.52
+     - 9.58
+     - 9.58
+     - 9.58
    * - ss_cold
-     - -2.02
-     - -1.23
-     - 2.02
-     - 1.95
+     - 8.44
+     - 9.14
+     - 9.14
+     - 9.14
    * - ff_hot
-     - -11.45
-     - -19.21
-     - 19.21
-     - 25.08
+     - -2.01
+     - -9.95
+     - 9.95
+     - 9.88
 
-The schematic misses the row at ff_hot by 0.08 mV. Its as, ad, ps and pd
-differ from the drawing (section 5), and the row is judged on the extracted
-netlist.
+The common mode sits about 9 mV above VCM at tt and ss_cold. The output
+halves are shorter than the reference halves (L = 5.33 against 8 um) so that
+three tops share four halves per well, and the triode drop that they set
+differs slightly from the reference side's.
 
 5 Junction areas
 ================
 
 Magic gives each device the full perimeter of its diffusion strips, gate
 edges included, and splits a strip shared by two fingers equally between
-them. The table below compares the schematic's values with those of
-``build/extracted/ota.spice`` (``signoff extract signoff/ota.toml ota``),
-summed over each instance's fingers. Where parallel instances are merged, the
-total is shared equally among them. Areas are um2 and perimeters um.
+them. The schematic carries the as, ad, ps and pd that the drawing gives, so
+that a schematic run sees the same junctions as an extracted one. Grouped by
+gate, bulk, model, length and the pair of source and drain nets, with widths
+and junctions summed over fingers, all 42 groups of ``circuits/ota.sp`` agree
+with ``build/extracted/ota.spice`` (``signoff extract signoff/ota.toml ota``)
+within 0.001 um2 and um. Two groups keep an equal split where the drawing
+shares unequally:
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
+- the three output tops of each mirror (xm4t, xm7t, xm14t, xm16t) share their
+  inner source strips, and the schematic gives each a third of the drawn total
+  (7.73 um2 and 54.3 um);
+- in each PMOS output n-well, xm14 and xm16 have one half each that ends the
+  diffusion with a drain strip of its own (0.3654 um2, 3.1 um) and two halves
+  on shared strips (0.1827 um2, 1.55 um); the schematic follows the drawing.
 
-   * - Instances
-     - Schematic as / ad / ps / pd
-     - Extracted as / ad / ps / pd
-   * - xpr1a to xpr4b
-     - 11.6 / 11.6 / 80.58 / 80.58
-     - 11.6 / 5.8 / 80.58 / 40.29
-   * - xm1a, xm1b, xm2a, xm2b
-     - 2.9 / 2.9 / 20.3 / 20.3
-     - 4.35 / 2.9 / 30.87 / 20.58
-   * - xm11, xm12
-     - 2.9 / 2.9 / 20.3 / 20.3
-     - 2.9 / 5.8 / 20.58 / 41.16
-   * - xmbt, xm9t, xm10t
-     - 9.28 / 9.28 / 64.58 / 64.58
-     - 4.64 / 9.28 / 32.58 / 65.16
-   * - xmbb, xm9b, xm10b
-     - 9.28 / 9.28 / 64.58 / 64.58
-     - 4.64 / 4.64 / 32.58 / 32.58
-   * - xm3t, xm5t, xm6t, xm8t, xm4t*, xm7t*, xm13t, xm15t, xm14t*, xm16t*
-     - 9.28 / 9.28 / 64.58 / 64.58
-     - 9.28 / 4.64 / 65.16 / 32.58
-   * - xm3a, xm3b, xm6a, xm6b, xm13a, xm13b
-     - 0.365 / 0.365 / 3.1 / 3.1
-     - 0.1827 / 0.3654 / 1.55 / 3.1
-   * - xm5a, xm5b, xm8a, xm8b, xm15a, xm15b
-     - 0.365 / 0.365 / 3.1 / 3.1
-     - 0.1827 / 0.1827 / 1.55 / 1.55
-   * - xm4a*, xm4b*, xm14a*, xm14b*
-     - 0.193 / 0.193 / 1.12 / 1.12
-     - 0.1827 / 0.3654 / 1.55 / 3.1
-   * - xm7a*, xm7b*, xm16a*, xm16b*
-     - 0.193 / 0.193 / 1.12 / 1.12
-     - 0.1827 / 0.1827 / 1.55 / 1.55
-
-The pseudo-resistors' sources (inp1 to inn2, bp, bn) keep the schematic's
-junctions. Their drains, on the middle well, share one strip.
+The first schematic gave each CMFB half a perimeter below its width, which
+counts no sidewall junction under the kit's model; "Failures", section 12,
+records what the drawn sidewalls did to the outputs.

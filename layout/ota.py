@@ -603,9 +603,35 @@ def well_figures():
     return figures
 
 
-print(f"{'diode':8} {'well':6} {'area um2':>10} {'pj um':>8}")
-for (kind, net), (area, perimeter) in sorted(well_figures().items()):
-    print(f"{kind:8} {net:6} {area:10.1f} {perimeter:8.1f}")
+def wells_netlist():
+    """The diodes of ota_wells: (kind, well net) -> (area, pj)."""
+    figures = {}
+    for line in (ROOT / "circuits" / "wells.sp").read_text().splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("d"):
+            continue
+        anode, cathode, model = fields[1:4]
+        kind = model.split("diode_")[1].split("_")[0]
+        net = cathode if kind != "pw2dn" else anode
+        params = dict(field.split("=") for field in fields[4:])
+        figures[(kind, net)] = (float(params["area"]), float(params["pj"]))
+    return figures
+
+
+# The well diodes are sized from the drawing, so a drawing that no longer
+# matches circuits/wells.sp stops the build.
+drawn_wells, netlist_wells = well_figures(), wells_netlist()
+print(f"{'diode':8} {'well':6} {'area um2':>10} {'pj um':>8}  circuits/wells.sp")
+stale = []
+for key in sorted(set(drawn_wells) | set(netlist_wells)):
+    area, perimeter = drawn_wells.get(key, (float("nan"), float("nan")))
+    listed = netlist_wells.get(key)
+    same = listed is not None and abs(listed[0] - area) < 0.1 and abs(listed[1] - perimeter) < 0.1
+    print(f"{key[0]:8} {key[1]:6} {area:10.1f} {perimeter:8.1f}  {'same' if same else 'differs: ' + str(listed)}")
+    if not same:
+        stale.append(key)
+if stale:
+    sys.exit(f"error: circuits/wells.sp does not match the drawn wells {stale}")
 
 # ----------------------------------------------------------------------------
 # Output

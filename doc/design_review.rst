@@ -242,10 +242,8 @@ unless a row names the schematic.
        the level above, for the schematic and the extracted OTA alike.
      - ``kit_wells`` at ff_hot: pw2dn of 100 um2 carries 4.13 nA at 0.3 V
        forward and 0.34 pA at 0.33 V reverse. ``pseudo`` prints each bulk's
-       DC against VCM; the runs with and without the wells are in the
-       ``review`` target (R1 rows). With the wells the bulks sit 15 to 18 mV
-       above VCM at tt, 64 mV above at ss_cold and 14 to 16 mV below at
-       ff_hot.
+       DC against VCM, with and without the wells (section 3.1, and the R1
+       rows of the ``review`` target).
    * - R2
      - The hot corner is set by temperature, and the halves' size trades it
        against the mismatch rows.
@@ -280,13 +278,61 @@ unless a row names the schematic.
      - medium
      - Every bench tries Newton's iteration, gmin and source stepping before
        the 10000 s transient, with 1000 iterations allowed (Failures,
-       section 11).
+       sections 11 and 13).
      - ``mismatch`` at tt and ff_hot: all 30 samples gave a value.
    * - Crossings
-     - ss at 70 C and 0.66 V with low passives is harder than ff_hot for
-       the common mode, and cm and power found no operating point at ss,
-       0.54 V, 0 C with typical passives.
+     - The first crossing record found ss at 70 C and 0.66 V with low
+       passives harder than ff_hot for the common mode (31.8 mV), and cm and
+       power found no operating point at ss, 0.54 V, 0 C with typical
+       passives.
      - medium
-     - The operating point was mended (R5). The hot slow crossing is not a
-       sign-off corner and stays listed.
-     - ``make crossings`` (Corner crossings).
+     - The operating point was mended (R5), and attempt 2 brought the common
+       mode within its limit at every crossing. The crossings at 70 C miss
+       the ac rows that ff_hot misses, and loop_peaking at the hot slow
+       crossing; they are not sign-off corners and stay listed.
+     - ``make crossings`` at commit 2f95f7b (Corner crossings): cm_error
+       23.48 mV at the hot slow crossing, every bench converged.
+
+3.1 Well diodes (R1)
+--------------------
+
+The ``pseudo`` bench was run with the OTAs' well diodes (``ota_wells`` on
+both OTAs) and without them (both instances commented out, the neutralising
+dividers' well diodes kept), at each corner, on the extracted OTA at commit
+d84cb45, which sized the diodes from the present drawing. The figures are listed
+below. bulk_dc is the range of the four input bulks' DC against VCM.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - bulk_dc with wells (mV)
+     - bulk_dc without (mV)
+     - pseudo_corner with wells (Hz)
+     - pseudo_corner without (Hz)
+   * - tt
+     - 15.1 to 18.4
+     - 17.1 to 20.3
+     - 0.0263
+     - 0.0259
+   * - ss_cold
+     - 64.0 to 65.0
+     - 62.5 to 63.0
+     - 0.0019
+     - 0.00085
+   * - ff_hot
+     - -16.1 to -14.1
+     - -7.3 to -5.2
+     - 3.13
+     - 2.95
+
+At ff_hot the rows of the other benches were also run without the wells
+(``ac``, ``cm``, ``thd60``, ``thd15`` and ``function`` in the same variant)
+and compared with ``signoff run signoff/lowpass.toml``. The wells move every
+missed row by a few percent and change no verdict: f3db_ratio 2.42 with the
+wells against 2.35 without, gain_1hz_300 -8.92 against -8.79 dB, gain_1hz_75
+-21.56 against -21.34 dB, gain_15hz_75 -22.77 against -22.37 dB, function
+-9.33 against -9.13 dB, thd_60hz 3.29% against 3.32%, thd_15hz 1.80% against
+1.85%, and cm_error 9.98 against 9.97 mV. The rows at ff_hot are set by the
+CMFB halves' source and drain junctions, not by the wells.

@@ -85,7 +85,7 @@ done
 
 # R1: bulk DC with and without the well diodes
 dry_wells=$(variant no_wells)
-sed -i 's/^xwells/* xwells/' "$dry_wells"/circuits/lowpass.sp
+sed -i -E '/^xwells/,/ota_wells$/s/^/* /' "$dry_wells"/circuits/lowpass.sp
 for corner in tt ss_cold ff_hot; do
   run "R1 pseudo with the well diodes, $corner" "$plain" pseudo "$corner"
   run "R1 pseudo without the well diodes, $corner" "$dry_wells" pseudo "$corner"

@@ -68,7 +68,7 @@ Every figure below comes from one run per bench and corner through `signoff sim 
 | Common-mode loop phase margin | `cmloop` | 91.2 deg | 90.6 deg | no crossing in the 75 Hz range (not measured) | at least 45 deg |
 | Start-up to settled outputs | `startup` | 0.71 ms | 2.32 ms | 1.03 ms | at most 50 ms |
 | Pseudo-resistor corner | `pseudo` | 0.026 Hz | 0.0015 Hz | 3.13 Hz (missed) | at most 0.1 Hz |
-| Output common mode of the OTA alone | `ota_cm` (`signoff/ota.toml`) | see the sign-off report | | | at most 25 mV |
+| Output common mode of the OTA alone | `ota_cm` (`signoff/ota.toml`) | 9.58 mV | 9.14 mV | 9.95 mV | at most 25 mV |
 
 Every row missed is listed in `signoff/pending` with its cause. At 70 C the forward-biased junctions of the NMOS CMFB halves load each output with about as much conductance as the OTA's transconductance, and THD at 15 Hz is missed at tt as well, because the drawn halves carry sidewall junctions that the first schematic left out. Each of these rows has three recorded attempts and an analysis in "Attempts: junction rows at the hot corner" and "Attempts: pseudo-resistor corner" under `doc/`. The drawn OTA is described in "OTA layout" (`doc/layout.rst`, with `doc/ota_layout.png`), the runs at the crossings of supply, temperature and passives in "Corner crossings" (`doc/crossings.rst`), the design failures in "Failures", and the design review, with the run that covers each finding, in "Design review".
 

@@ -5,8 +5,10 @@ Design review
 The architecture was reviewed before design work by working concrete cases
 through it at the worst corner, and it was changed wherever a case failed. No
 requirement was eased. Each row below names the run that covers the finding
-and its result. Figures come from the schematic; the diagnostic runs are made
-by ``make review`` (``review/run.sh``).
+and its result. The diagnostic runs are made by ``make review``
+(``review/run.sh``). Sections 1 and 2 give the figures of the first landing,
+on the schematic before the OTA was drawn; section 3.2 gives the same runs on
+the present design.
 
 1 Review of the architecture
 ============================
@@ -336,3 +338,69 @@ wells against 2.35 without, gain_1hz_300 -8.92 against -8.79 dB, gain_1hz_75
 -9.33 against -9.13 dB, thd_60hz 3.29% against 3.32%, thd_15hz 1.80% against
 1.85%, and cm_error 9.98 against 9.97 mV. The rows at ff_hot are set by the
 CMFB halves' source and drain junctions, not by the wells.
+
+3.2 The diagnostic runs on the present design
+---------------------------------------------
+
+``make review`` was run at commit 8e473aa (attempt 2, well diodes from the
+present drawing). Where a run names the schematic, the OTA is the schematic
+netlist; elsewhere it is extracted in both positions. The O3 variant of that
+run also put the PMOS output halves' bulks on VCM, which opens the
+common-mode loop (thd60 5.02%); ``review/run.sh`` now puts only the NMOS
+output halves on VCM, as the first landing's diagnostic did, and that case
+was run on its own at the same commit. The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Finding
+     - Run
+     - Result
+   * - B1
+     - ``kit_pfet`` at tt, ss_cold, ff_hot
+     - pfet_01v8 666, 738 and 562 mV; pfet_01v8_lvt 134, 287 and -54 mV
+   * - B1, L3
+     - ``ota_op`` at ss_cold, schematic, 300 Hz range
+     - pair carries 0.975 of Iset, its VSD 78 mV, its source-to-bulk 68 mV,
+       current source 146 mV, NMOS output top 279 mV and its halves 44 mV,
+       PMOS output top 261 mV and its halves 11 mV, vbg 65 mV
+   * - O1
+     - ``outnode`` at tt and ff_hot, schematic
+     - 2.2 nS and 24 pA of NMOS-half junction current per output at tt;
+       58.2 nS and 1.93 nA at ff_hot
+   * - O1
+     - ``thd15`` and ``thd60`` at tt
+     - 1.63% (missed, listed) and 0.75%
+   * - O2
+     - ``function`` at tt with and without the neutralising dividers
+     - rejection 39.7 dB with them, 26.0 dB without
+   * - O3
+     - ``thd60`` at tt, schematic, as designed and with the NMOS output
+       halves' bulks on VCM
+     - 0.71% as designed, 0.34% with the bulks on VCM: the NMOS output
+       halves set about half of the distortion at tt
+   * - L2
+     - ``pseudo`` at tt and ff_hot, schematic, with and without junction
+       areas
+     - with them the bulks sit 15.0 to 18.3 mV above VCM at tt and 14.1 to
+       16.1 mV below at ff_hot, corners 0.026 and 3.13 Hz; without them
+       37.6 to 38.2 mV above and 158 to 159 mV below, corners 0.012 and
+       0.20 Hz
+   * - R1
+     - ``pseudo`` with and without the well diodes; ``kit_wells`` at ff_hot
+     - section 3.1; pw2dn 4.13 nA forward at 0.3 V, 0.34 pA reverse
+   * - L4
+     - ``pseudo`` and ``cm`` at ss_cold with gmin 1e-15, 1e-18 and 1e-19
+     - cm_error 9.137, 9.125 and 9.138 mV. The bulks sit 15.8 to 16.3 mV
+       below VCM with gmin 1e-15 and 64.0 to 65.0 mV above with 1e-18, so
+       1e-15 moves them by 80 mV and every deck keeps 1e-18. With 1e-19 the
+       pseudo bench found no operating point (the transient fallback stopped
+       with a timestep too small), so that case gave no figure.
+   * - L4
+     - ``mismatch``, two samples at tt
+     - offset -35.4 and -11.5 mV at the operating point and at the end of
+       the transient alike, common mode 4.9 and 12.0 mV
+   * - L5
+     - ``ac`` at tt
+     - 1 Hz gains -0.38 and -0.87 dB, ratio 3.85

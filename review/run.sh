@@ -68,8 +68,9 @@ run "O2 function without dividers, tt" "$bare" function tt
 
 # O3: distortion with the CMFB halves' bulks on VCM
 flat=$(variant halves_on_vcm)
-# every output-side CMFB half, NMOS and PMOS, with its bulk on VCM
-sed -i -E '/^xm(4|7|14|16)[ab]/s/ sen[pn] / vcm  /' "$flat"/circuits/ota.sp
+# the NMOS output-side CMFB halves with their bulks on VCM; the PMOS halves
+# keep sensing, so that the common-mode loop stays closed
+sed -i -E '/^xm(4|7)[ab]/s/ sen[pn] / vcm  /' "$flat"/circuits/ota.sp
 run "O3 thd60 with the halves' bulks on VCM, tt, schematic" "$flat" thd60 tt --schematic
 run "O3 thd60 as designed, tt, schematic" "$plain" thd60 tt --schematic
 

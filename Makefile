@@ -3,20 +3,22 @@
 # ----------------------------------------------------------------------------
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac thd60 thd15 cm mismatch power function cmloop startup pseudo
+BENCHES := ac thd60 thd15 cm mismatch power function cmloop startup pseudo sampler model
 
-.PHONY: sim check layout layout-png review mismatch300 crossings clean
+.PHONY: sim check layout layout-png datasheet review mismatch300 crossings clean
 
 # ----------------------------------------------------------------------------
 # Benches at typical
 # ----------------------------------------------------------------------------
 
-sim:
+sim: layout
 	@status=0; \
 	for bench in $(BENCHES); do \
 	  samples=; [ $$bench = mismatch ] && samples="--samples 0"; \
 	  signoff sim signoff/lowpass.toml $$bench --corner tt $$samples || status=1; \
 	done; \
+	[ $$status = 0 ] && python3 -m model.plots response build/plots/response_tt.png \
+	  build/signoff/lowpass.sim.model/spec/model/tt; \
 	exit $$status
 
 # ----------------------------------------------------------------------------
@@ -29,6 +31,16 @@ layout:
 # Kept out of CI: doc/ota_layout.png is committed.
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/render.py
+
+# ----------------------------------------------------------------------------
+# Datasheet curves
+# ----------------------------------------------------------------------------
+
+# The model at the three corners, three more transistor tones at typical,
+# then the plots under doc/. About ten minutes on 3 cores.
+datasheet: layout
+	signoff sim signoff/lowpass.toml model -j 3 --out datasheet
+	python3 -m model.plots datasheet build/signoff/datasheet/spec/model build/datasheet doc
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests
@@ -44,7 +56,7 @@ check: layout
 	echo "signoff/pending:"; \
 	if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no file)"; fi; \
 	exit $$status
-	@if [ -n "$$(find tests -name 'test_*.py' 2>/dev/null)" ]; then python3 -m pytest -q tests; fi
+	python3 -m pytest -q tests
 
 # ----------------------------------------------------------------------------
 # Design-review diagnostics

@@ -159,3 +159,40 @@ against 92.8 um2 drawn, ps2nw 57.7 um2 against 82.5 um2, ps2dn 1578.9 um2
 against 1520.8 um2). ``layout/ota.py`` now compares every well it draws with
 the diodes of ``circuits/wells.sp`` and stops the build where they differ, and
 the file carries the drawn figures.
+
+15 Model distortion without the common-mode loop
+================================================
+
+The first large-signal model took the OTA's differential output current
+from a DC sweep with the output common mode left to the OTA's own CMFB, so
+that the common mode followed the swing at once. At tt it put the THD at
+200 mV and 60 Hz at 0.62%, against 0.75% from the transistors' transient, and
+with the common mode held at rest it gave 1.51%. The common-mode loop crosses
+unity near the 120 Hz of the common-mode ripple, so it follows the swing only
+in part, and the output junctions see the difference. The OTA fixture now
+sets both outputs from sources, sweeping the common mode as well, and the
+model gives X and OUT a common-mode state each, with the side capacitances
+measured in the filter. The model bench at tt then gives 0.743% against
+0.747%.
+
+16 Fitted transconductance at the hot corner
+============================================
+
+The small-signal model first fitted the OTA's transconductance with one bulk
+corner and one mirror pole. At ff_hot the transconductance rises by 8% below
+about 3 Hz in the 75 Hz range, where the forward-biased bulk junctions and
+pseudo-resistors take over from the input dividers, and the fit missed it
+by 2%. The loop there is so lossy (node conductance 24 nS against a
+transconductance of 8 nS) that the -3 dB point, taken against the 1 Hz gain,
+moved from 129.6 Hz to 149.7 Hz, a model error of 15.5%. The model now
+interpolates the transconductance measured over 0.5 Hz to 2 kHz, and the
+error at ff_hot is 1.1%.
+
+17 Forced-output DC sweep in HSPICE mode
+========================================
+
+The model bench's first OTA sweep took twenty minutes at tt. In ngspice's
+HSPICE compatibility mode, which signoff's start-up file selects for the
+benches, every point of a DC sweep with the outputs held by sources fell back
+to gmin stepping. The model bench starts its own ngspice runs with a start-up
+file of its own, without that mode, and the sweep takes ten seconds.

@@ -39,10 +39,12 @@ The top-level ports are listed below.
 |------------|-----------|-------------|
 | VDD, VSS   | supply    | 0.54 to 0.66 V |
 | INP, INN   | input     | Differential input around VCM, from a 100 kohm source per pin |
-| OUTP, OUTN | output    | Differential output, loaded by 2 pF across the pins |
+| OUTP, OUTN | output    | Differential output into the 2 pF sampling capacitor, as defined below |
 | VCM        | input     | Common-mode reference, VDD/2; it drives bulks only |
 | IREF       | input     | 5 nA reference current, sourced into the pin from VDD |
 | RANGE      | input     | Static CMOS level: 0 selects the 300 Hz range, VDD the 75 Hz range |
+
+OUTP and OUTN drive the 2 pF differential sampling capacitor of the next stage through its switches. Before each connection the capacitor is reset to zero differential by a switch across its plates, which opens before the track switches close. The track switches then hold it across OUTP and OUTN for the tracking window, at least 3.5 ms in the 300 Hz range and 10.5 ms in the 75 Hz range, and open to hold the sample. The held value is then within 1 mV of the settled output (`sampler` bench, all three corners). The other benches load the outputs with 2 pF across the pins at all times.
 
 ## 3 Results
 

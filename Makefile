@@ -39,7 +39,7 @@ layout-png: layout
 # The model at the three corners, three more transistor tones at typical,
 # then the plots under doc/. About ten minutes on 3 cores.
 datasheet: layout
-	signoff sim signoff/lowpass.toml model -j 3 --out datasheet
+	signoff sim signoff/lowpass.toml model -j 3 --out build/signoff/datasheet
 	python3 -m model.plots datasheet build/signoff/datasheet/spec/model build/datasheet doc
 
 # ----------------------------------------------------------------------------

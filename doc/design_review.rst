@@ -98,8 +98,12 @@ The findings of the review of the architecture are listed below.
        CMFB gain against swing from block runs, caps A1 at the headroom and
        is checked against thd60 at its A1 (within 10%). The model fault is
        chosen to fail a model row that the clean design meets.
-     - ``model`` bench against ``thd60`` at tt, and the model fault. Not run:
-       the model is not built yet and is listed in ``signoff/pending``.
+     - ``model`` bench: its A1 comes from the OTA's output currents fitted
+       against bulk, differential and common-mode output voltage, with the
+       common-mode loop in the model (Failures, section 15). At tt its THD at
+       200 mV and 60 Hz is 0.743% against 0.747% from its own transient of
+       the transistors (row model_thd), and A1 is 213.0 mV. The fault
+       short_unit fails model_agreement.
    * - O5, B2
      - The offset and common-mode budgets left out the mirrors and used the
        wrong gain and mismatch constants. With 10 um2 mirrors and 4 um2
@@ -162,8 +166,9 @@ The findings of the review of the architecture are listed below.
      - high
      - Covered by the fix of O4. The output-node junction I-V is fitted at
        each corner.
-     - ``model`` bench at tt, ss_cold and ff_hot. Not run: the model is not
-       built yet.
+     - ``model`` bench at tt, ss_cold and ff_hot: A1 is 213.0, 232.3 and
+       24.7 mV and dr 56.05, 57.47 and 41.95 dB. The hot corner's junctions
+       set the least figure.
 
 2 Second review
 ===============

@@ -19,7 +19,6 @@ from . import bench, filter, measure, raw
 
 CORNERS = {"tt": ("tt", "tab:blue"), "ss_cold": ("ss_cold", "tab:green"),
            "ff_hot": ("ff_hot", "tab:red")}
-TONES_MV = (100, 300)
 
 
 def vcm(folder):
@@ -79,8 +78,10 @@ def distortion(path, folders, points):
         outputs, thd = filter.distortion(loop, np.geomspace(0.02, 0.5, 16), bench.SIGNAL_HZ)
         inside = outputs <= loop.differential.spans[1]
         axes.loglog(outputs[inside] * 1e3, thd[inside], "-", color=colour, label=f"{label}, model")
-    output_mv, thd = zip(*points)
-    axes.loglog(output_mv, thd, "o", color=CORNERS["tt"][1], label="tt, transistors")
+    for corner, corner_points in points.items():
+        label, colour = CORNERS[corner]
+        output_mv, thd = zip(*corner_points)
+        axes.loglog(output_mv, thd, "o", color=colour, label=f"{label}, transistors")
     axes.axhline(1, color="grey", linewidth=0.8)
     axes.set(xlabel="Output peak, differential (mV)", ylabel="THD (%)")
     axes.grid(True, which="both", alpha=0.3)
@@ -108,29 +109,39 @@ def noise(path, folders):
 
 
 # ----------------------------------------------------------------------------
-# Transistor tones at typical
+# Transistor tones
 # ----------------------------------------------------------------------------
 
-def tones(folder, work):
-    """Output peak and THD of the transistor filter at 60 Hz, for the model
-    bench's own 200 mV tone and for TONES_MV."""
-    folder, work = Path(folder), Path(work)
-    cells = {"HEADER": folder / "header.spice", "NETLIST": folder / "cells.spice",
-             "WELLS": bench.ROOT / "circuits" / "wells.sp"}
-    points = []
-    runs = [(folder, raw.read(folder / "thd.raw"))]
-    for peak_mv in TONES_MV:
-        run = work / f"tone_{peak_mv}"
-        run.mkdir(parents=True, exist_ok=True)
-        cells["TOP"] = bench.top_level(run)
-        tone = bench.simulate("filter_thd", run, dict(cells, AMPLITUDE=peak_mv / 2000), ["thd.raw"])
-        runs.append((run, tone["thd.raw"]))
-    for run, tone in runs:
-        output = np.real(raw.vector(tone, "v(outp)") - raw.vector(tone, "v(outn)"))
-        lines = measure.harmonics(raw.scale(tone), output, bench.SIGNAL_HZ)
-        points.append((lines[0] * 1e3, measure.thd_pct(lines)))
-        print(f"tone in {run}: output peak {lines[0] * 1e3:.1f} mV, THD {measure.thd_pct(lines):.3f} %")
-    return sorted(points)
+# No tone at ss_cold: with trapezoidal steps its 10000 s operating-point
+# transient does not finish in ten minutes there.
+TONES_MV = {"tt": (100, 200, 300), "ff_hot": (75, 200)}
+
+
+def tones(folders, work):
+    """Output peak and THD of the transistor filter at 60 Hz for each input
+    peak of TONES_MV. The model bench's own 200 mV tone at tt is reused."""
+    points = {}
+    for corner, folder in folders.items():
+        if corner not in TONES_MV:
+            continue
+        folder = Path(folder).resolve()
+        cells = {"HEADER": folder / "header.spice", "NETLIST": folder / "cells.spice",
+                 "WELLS": bench.ROOT / "circuits" / "wells.sp"}
+        for peak_mv in TONES_MV[corner]:
+            if corner == "tt" and peak_mv == 200:
+                run, tone = folder, raw.read(folder / "thd.raw")
+            else:
+                run = Path(work).resolve() / f"tone_{corner}_{peak_mv}"
+                run.mkdir(parents=True, exist_ok=True)
+                cells["TOP"] = bench.top_level(run)
+                tone = bench.simulate("filter_thd", run, dict(cells, AMPLITUDE=peak_mv / 2000),
+                                      ["thd.raw"])["thd.raw"]
+            output = np.real(raw.vector(tone, "v(outp)") - raw.vector(tone, "v(outn)"))
+            lines = measure.harmonics(raw.scale(tone), output, bench.SIGNAL_HZ)
+            points.setdefault(corner, []).append((lines[0] * 1e3, measure.thd_pct(lines)))
+            print(f"{corner}, {peak_mv} mV in: output peak {lines[0] * 1e3:.1f} mV, "
+                  f"THD {measure.thd_pct(lines):.3f} % ({run})")
+    return points
 
 
 def main(arguments):
@@ -141,7 +152,7 @@ def main(arguments):
         folders = {corner: runs / corner for corner in CORNERS}
         response(doc / "response.png", folders)
         noise(doc / "noise.png", folders)
-        distortion(doc / "thd_amplitude.png", folders, tones(runs / "tt", work))
+        distortion(doc / "thd_amplitude.png", folders, tones(folders, work))
     else:
         sys.exit(__doc__ or "usage: python3 -m model.plots response OUT RUN | datasheet RUNS WORK DOC")
 

@@ -9,6 +9,8 @@ cshunt  out     0       1n
 
 .temp 27
 
+.option gmin=1e-15
+
 .control
 set num_threads=1
 ac dec 50 0.1 10k

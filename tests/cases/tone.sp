@@ -7,6 +7,8 @@ vfund   in      mid     sin(0 0.2 60 0 0 0)
 vthird  mid     0       sin(0 2m 180 0 0 90)
 rload   in      0       1meg
 
+.option gmin=1e-15
+
 .control
 set num_threads=1
 tran 20u 50m 0 20u

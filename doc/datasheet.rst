@@ -1,0 +1,385 @@
+=====================================
+alabulk-lowpass datasheet
+=====================================
+
+alabulk-lowpass is a fully differential second-order Butterworth low-pass
+filter for a 0.6 V supply, drawing 78 nW, on SKY130 (sky130A). It
+band-limits the vibration channel of a harvester-powered sensor chip ahead
+of its sampling ADC. The RANGE pin selects a cutoff of 300 Hz or 75 Hz.
+
+Two identical bulk-driven OTAs form a two-integrator Gm-C loop with unity DC
+gain. Each OTA's input pair is linearised by a half-size auxiliary pair
+("0.5-V High Linear Fully Differential Multiple-Input Bulk-Driven OTA With
+Effective Self-Embedded CMFB", Section II.A), and its output common mode is
+held by the self-embedded CMFB: the triode halves of its self-cascode mirrors
+sense the outputs through their bulks. There is no trim.
+
+1 Pins
+======
+
+The pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD, VSS
+     - supply
+     - 0.54 to 0.66 V
+   * - INP, INN
+     - input
+     - Differential input around VCM, from a 100 kohm source per pin
+   * - OUTP, OUTN
+     - output
+     - Differential output into the 2 pF sampling capacitor (section 2)
+   * - VCM
+     - input
+     - Common-mode reference, VDD/2. It drives bulks only.
+   * - IREF
+     - input
+     - 5 nA reference current, sourced into the pin from VDD
+   * - RANGE
+     - input
+     - Static CMOS level. 0 selects the 300 Hz range, VDD the 75 Hz range.
+
+2 Operating conditions
+======================
+
+The filter is specified under the conditions below. The three sign-off
+corners are tt (tt models, 0.60 V, 27 C), ss_cold (ss models, 0.54 V, 0 C,
+high resistors and capacitors) and ff_hot (ff models, 0.66 V, 70 C, low
+resistors and capacitors).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Condition
+     - Value
+     - Note
+   * - Supply
+     - 0.54 to 0.66 V
+     -
+   * - Temperature
+     - 0 to 70 C
+     -
+   * - VCM
+     - VDD/2
+     - Drives bulks and wells only
+   * - IREF
+     - 5 nA
+     - Sourced from VDD
+   * - RANGE
+     - 0 or VDD
+     - Static while the filter runs
+   * - Source resistance
+     - 100 kohm per input pin
+     -
+   * - Sampling capacitor
+     - 2 pF differential
+     - Reset to zero differential before each connection
+   * - Tracking window
+     - at least 3.5 ms (300 Hz range), 10.5 ms (75 Hz range)
+     - Held value within 1 mV of the settled output
+
+3 Electrical characteristics
+============================
+
+The table gives the least, typical and greatest value over the three
+corners. Typical is tt. Each figure names the bench that measured it. The
+transistor figures come from ``signoff run signoff/lowpass.toml`` at commit
+ce61ca7, with the OTA drawn and extracted (capacitance only) in both
+positions and the bias block and the top level as schematic. The model
+figures come from the ``model`` bench of the same run, whose fits are taken
+from that run's own block simulations at each corner. A mismatch figure is
+the sigma of 30 fixed-seed samples. The supply power at ss_cold and ff_hot,
+which the power row does not hold, comes from ``signoff sim
+signoff/lowpass.toml power --corner ss_cold,ff_hot`` at the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 10 26
+
+   * - Parameter
+     - Least
+     - Typical
+     - Greatest
+     - Unit
+     - Run
+   * - -3 dB frequency, 300 Hz range
+     - 264.6
+     - 297.1
+     - 314.3
+     - Hz
+     - ``ac``, transistors
+   * - -3 dB frequency, 75 Hz range
+     - 70.89
+     - 77.16
+     - 129.6
+     - Hz
+     - ``ac``, transistors
+   * - Ratio of the -3 dB frequencies
+     - 2.42
+     - 3.85
+     - 3.85
+     -
+     - ``ac``, transistors
+   * - Gain at 60 Hz, 300 Hz range
+     - -9.33
+     - -0.40
+     - -0.25
+     - dB
+     - ``function``, transistors
+   * - Gain at 1 Hz, 75 Hz range
+     - -21.56
+     - -0.87
+     - -0.26
+     - dB
+     - ``ac``, transistors
+   * - Rejection at 3 kHz against 60 Hz
+     - 30.4
+     - 39.7
+     - 41.5
+     - dB
+     - ``function``, transistors
+   * - THD, 200 mV peak at 60 Hz, 300 Hz range
+     - 0.74
+     - 0.75
+     - 3.29
+     - %
+     - ``thd60``, transistors
+   * - THD, 200 mV peak at 15 Hz, 75 Hz range
+     - 0.78
+     - 1.63
+     - 1.80
+     - %
+     - ``thd15``, transistors
+   * - Output peak at 1% THD, 60 Hz
+     - 24.7
+     - 213.0
+     - 232.3
+     - mV
+     - ``model``, model
+   * - Output noise, 1 Hz to 1 kHz, 300 Hz range
+     - 139.7
+     - 237.4
+     - 237.4
+     - uV rms
+     - ``model``, transistors (.noise)
+   * - Dynamic range, 300 Hz range
+     - 41.95
+     - 56.05
+     - 57.47
+     - dB
+     - ``model``, model
+   * - Output common mode from VCM
+     - 9.13
+     - 9.58
+     - 9.98
+     - mV
+     - ``cm``, transistors
+   * - Output common-mode sigma (tt)
+     -
+     - 3.62
+     -
+     - mV
+     - ``mismatch``, transistors
+   * - Output offset sigma (tt, ff_hot)
+     - 9.74
+     - 27.3
+     - 27.3
+     - mV
+     - ``mismatch``, transistors
+   * - Common-mode loop phase margin
+     - 90.6
+     - 91.2
+     - 91.2
+     - deg
+     - ``cmloop``, transistors
+   * - Start-up to settled outputs
+     - 0.66
+     - 0.66
+     - 2.32
+     - ms
+     - ``startup``, transistors
+   * - Pseudo-resistor corner
+     - 0.0019
+     - 0.026
+     - 3.13
+     - Hz
+     - ``pseudo``, transistors
+   * - Supply power, 300 Hz range
+     - 65.2
+     - 78.1
+     - 96.5
+     - nW
+     - ``power``, transistors
+   * - Held error on the sampling capacitor
+     - 0.048
+     - 0.224
+     - 0.418
+     - mV
+     - ``sampler``, transistors
+   * - Model -3 dB frequency against transistors
+     - 0.69
+     - 0.74
+     - 1.15
+     - %
+     - ``model``, model
+
+The output noise is least at ff_hot, where the lossy integrators also lower
+the gain (section 5). The phase margin at ff_hot is not measured, because in
+the 75 Hz range the common-mode loop gain stays below one at every
+frequency. At tt the model puts the THD at 200 mV and 60 Hz at 0.743%, and a
+transient of the transistors in the same bench gives 0.747%.
+
+4 Curves
+========
+
+Every plot below is written by ``model/plots.py`` from the runs of the
+``model`` bench at the three corners. The committed plots come from the runs
+of the ``signoff run`` above, and ``make datasheet`` writes them again from
+runs of its own. The response of
+both ranges is shown in Figure 1, transistors solid and model dashed, from
+the ``model`` bench's ac runs.
+
+.. figure:: response.png
+
+   Figure 1. Gain of both ranges at tt, ss_cold and ff_hot (``model``
+   bench, transistors and model).
+
+The THD at 60 Hz against the output amplitude is shown in Figure 2. The
+lines are the model, and the points are transient runs of the transistors
+(``filter_thd`` deck of the model, 300 Hz range). The model holds only while
+the bulks' differential voltage stays within the swept 40 mV, so its curve at
+ff_hot beyond about 45 mV of output is not a figure. The tones are compared
+in the table below. No tone was run at ss_cold, where the deck's 10000 s
+operating-point transient with trapezoidal steps did not finish in ten
+minutes; the ``thd60`` bench gives 0.74% there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Corner
+     - Input peak
+     - Output, transistors
+     - THD, transistors
+     - Output, model
+     - THD, model
+   * - tt
+     - 100 mV
+     - 95.3 mV
+     - 0.209%
+     - 95.3 mV
+     - 0.201%
+   * - tt
+     - 200 mV
+     - 188.9 mV
+     - 0.747%
+     - 189.0 mV
+     - 0.743%
+   * - tt
+     - 300 mV
+     - 276.8 mV
+     - 2.153%
+     - 276.5 mV
+     - 2.089%
+   * - ff_hot
+     - 75 mV
+     - 25.5 mV
+     - 1.216%
+     - 25.5 mV
+     - 1.032%
+   * - ff_hot
+     - 200 mV
+     - 64.0 mV
+     - 3.291%
+     - 52.2 mV
+     - 12.98% (bulks beyond the fit)
+
+At ff_hot the model puts the 1% THD point at 24.7 mV of output, and the
+transistors give 1.2% near there. With their THD growing as the amplitude or
+as its square, their 1% point lies between 21 and 23 mV, and the dynamic
+range at ff_hot between 40.5 and 41.4 dB against the model's 41.95 dB.
+
+.. figure:: thd_amplitude.png
+
+   Figure 2. THD at 60 Hz against output peak, 300 Hz range (``model``
+   bench, model; transistor points from ``filter_thd`` runs).
+
+The output noise density of the 300 Hz range and its integral from 1 Hz are
+shown in Figure 3.
+
+.. figure:: noise.png
+
+   Figure 3. Output noise density and its integral, 300 Hz range
+   (``model`` bench, transistors, .noise).
+
+The drawn OTA is shown in Figure 4 ("OTA layout").
+
+.. figure:: ota_layout.png
+
+   Figure 4. Layout of one OTA with its input capacitors, 208.2 x 193.3 um
+   (``layout/ota.py``, drawn by ``layout/render.py``).
+
+5 Departures from the specification
+===================================
+
+The input pair is pfet_01v8_lvt, not pfet_01v8, because a pfet_01v8 of
+W/L = 15 needs a source-gate voltage above the supply to carry 5 nA (README,
+section 6). The pseudo-resistors keep pfet_01v8.
+
+At ff_hot the forward-biased junctions of the NMOS CMFB halves load each
+output with about as much conductance as the OTA's transconductance, so the
+integrators are lossy. The rows below are missed there, and each has three
+recorded attempts with its best figure ("Attempts: junction rows at the hot
+corner", "Attempts: pseudo-resistor corner").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 22 22 20
+
+   * - Row
+     - Limit
+     - Present
+     - Best attempt
+   * - Gain at 60 Hz, every corner
+     - -1 to 1 dB
+     - -9.33 dB at ff_hot
+     - -6.51 dB
+   * - Ratio of the -3 dB frequencies
+     - 3.68 to 4.32
+     - 2.42 at ff_hot
+     - 2.90
+   * - THD at 60 Hz
+     - at most 1%
+     - 3.29% at ff_hot
+     - 3.29%
+   * - THD at 15 Hz
+     - at most 1%
+     - 1.63% at tt, 1.80% at ff_hot
+     - 1.28% at tt, 1.56% at ff_hot
+   * - Gain at 1 Hz, 300 Hz range
+     - -1 to 1 dB
+     - -8.92 dB at ff_hot
+     - -5.78 dB
+   * - Gain at 1 Hz and 15 Hz, 75 Hz range
+     - -1 to 1 dB
+     - -21.56 and -22.77 dB at ff_hot
+     - -17.83 and -19.42 dB
+   * - Pseudo-resistor corner
+     - at most 0.1 Hz
+     - 3.13 Hz at ff_hot
+     - 0.33 Hz
+   * - Common-mode loop phase margin
+     - at least 45 deg
+     - no crossing at ff_hot, 75 Hz range
+     -
+
+The dynamic range at ff_hot (41.95 dB) meets the specification's 40 dB with
+little margin. It is set by the 1% THD amplitude of the lossy loop, which the
+model puts at 24.7 mV of output (section 4).

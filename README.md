@@ -48,35 +48,41 @@ OUTP and OUTN drive the 2 pF differential sampling capacitor of the next stage t
 
 ## 3 Results
 
-Every figure below comes from one run per bench and corner through `signoff sim signoff/lowpass.toml`, in ngspice 45, with the drawn OTA extracted (capacitance only) in both positions, the bias block and the top level as schematic, and the well diodes of `circuits/wells.sp` on the OTA's well pins. The model rows have no bench yet. The corners are tt (0.60 V, 27 C), ss_cold (ss, 0.54 V, 0 C, high R and C) and ff_hot (ff, 0.66 V, 70 C, low R and C).
+Every figure below comes from `signoff run signoff/lowpass.toml` at commit ce61ca7 (the OTA alone from `signoff run signoff/ota.toml`, the supply power at ss_cold and ff_hot, which the power row does not hold, from `signoff sim signoff/lowpass.toml power --corner ss_cold,ff_hot`), in ngspice 45, with the drawn OTA extracted (capacitance only) in both positions, the bias block and the top level as schematic, and the well diodes of `circuits/wells.sp` on the OTA's well pins. The rows marked (model) are computed by the Python model of `model/` from the `model` bench's own block runs at the same corner. The datasheet ("alabulk-lowpass datasheet", `doc/datasheet.rst`) gives the same figures as least, typical and greatest, with the main curves. The corners are tt (0.60 V, 27 C), ss_cold (ss, 0.54 V, 0 C, high R and C) and ff_hot (ff, 0.66 V, 70 C, low R and C).
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 |--------|-------|----|---------|--------|-------|
-| -3 dB frequency, 300 Hz range | `ac` | 297.0 Hz | 264.7 Hz | 314.2 Hz | 240 to 360 Hz at tt |
-| -3 dB frequency, 75 Hz range | `ac` | 77.14 Hz | 70.87 Hz | 129.6 Hz | 60 to 90 Hz at tt |
+| -3 dB frequency, 300 Hz range | `ac` | 297.1 Hz | 264.6 Hz | 314.3 Hz | 240 to 360 Hz at tt |
+| -3 dB frequency, 75 Hz range | `ac` | 77.16 Hz | 70.89 Hz | 129.6 Hz | 60 to 90 Hz at tt |
 | Ratio of the -3 dB frequencies | `ac` | 3.85 | 3.73 | 2.42 (missed) | 3.68 to 4.32 |
 | Peaking above the 1 Hz gain | `ac` | 0.002 dB | 0 dB | 0 dB | at most 1 dB |
 | Gain at 1 Hz, 300 Hz range | `ac` | -0.38 dB | -0.23 dB | -8.92 dB (missed) | -1 to 1 dB |
 | Gain at 1 Hz, 75 Hz range | `ac` | -0.87 dB | -0.26 dB | -21.56 dB (missed) | -1 to 1 dB |
 | Gain at 15 Hz, 75 Hz range | `ac` | -0.91 dB | -0.28 dB | -22.77 dB (missed) | -1 to 1 dB |
-| THD, 200 mV peak at 60 Hz | `thd60` | 0.75% | 0.75% | 3.29% (missed) | at most 1% |
+| THD, 200 mV peak at 60 Hz | `thd60` | 0.75% | 0.74% | 3.29% (missed) | at most 1% |
 | THD, 200 mV peak at 15 Hz | `thd15` | 1.63% (missed) | 0.78% | 1.80% (missed) | at most 1% |
 | Output common mode from VCM | `cm` | 9.58 mV | 9.13 mV | 9.98 mV | at most 25 mV |
 | Output common-mode sigma, 30 samples | `mismatch` | 3.62 mV | | | at most 10 mV at tt |
 | Output offset sigma, 30 samples | `mismatch` | 27.3 mV | | 9.74 mV | at most 30 mV at tt and ff_hot |
-| Supply power, 300 Hz range | `power` | 78.1 nW | 65.2 nW | 96.6 nW | at most 100 nW at tt |
+| Supply power, 300 Hz range | `power` | 78.1 nW | 65.2 nW | 96.5 nW | at most 100 nW at tt |
 | Passband gain at 60 Hz | `function` | -0.40 dB | -0.25 dB | -9.33 dB (missed) | -1 to 1 dB |
 | Rejection at 3 kHz against 60 Hz | `function` | 39.7 dB | 41.5 dB | 30.4 dB | at least 36 dB at tt |
 | Common-mode loop phase margin | `cmloop` | 91.2 deg | 90.6 deg | no crossing in the 75 Hz range (not measured) | at least 45 deg |
-| Start-up to settled outputs | `startup` | 0.71 ms | 2.32 ms | 1.03 ms | at most 50 ms |
-| Pseudo-resistor corner | `pseudo` | 0.026 Hz | 0.0015 Hz | 3.13 Hz (missed) | at most 0.1 Hz |
+| Start-up to settled outputs | `startup` | 0.66 ms | 2.32 ms | 1.03 ms | at most 50 ms |
+| Pseudo-resistor corner | `pseudo` | 0.026 Hz | 0.0019 Hz | 3.13 Hz (missed) | at most 0.1 Hz |
 | Output common mode of the OTA alone | `ota_cm` (`signoff/ota.toml`) | 9.58 mV | 9.14 mV | 9.95 mV | at most 25 mV |
+| Held error on the sampling capacitor | `sampler` | 0.224 mV | 0.418 mV | 0.048 mV | at most 1 mV |
+| Output peak at 1% THD, 60 Hz (model) | `model` | 213.0 mV | 232.3 mV | 24.7 mV | |
+| Output noise, 1 Hz to 1 kHz (.noise) | `model` | 237.4 uV | 219.9 uV | 139.7 uV | |
+| Dynamic range, 300 Hz range (model) | `model` | 56.05 dB | 57.47 dB | 41.95 dB | at least 40 dB (46 dB stretch at tt) |
+| Model -3 dB frequency against transistors, worst range (model) | `model` | 0.74% | 0.69% | 1.15% | at most 8% |
+| Model THD at 200 mV and 60 Hz against transistors (model) | `model` | 0.53% | | | at most 10% at tt |
 
 Every row missed is listed in `signoff/pending` with its cause. At 70 C the forward-biased junctions of the NMOS CMFB halves load each output with about as much conductance as the OTA's transconductance, and THD at 15 Hz is missed at tt as well, because the drawn halves carry sidewall junctions that the first schematic left out. Each of these rows has three recorded attempts and an analysis in "Attempts: junction rows at the hot corner" and "Attempts: pseudo-resistor corner" under `doc/`. The drawn OTA is described in "OTA layout" (`doc/layout.rst`, with `doc/ota_layout.png`), the runs at the crossings of supply, temperature and passives in "Corner crossings" (`doc/crossings.rst`), the design failures in "Failures", and the design review, with the run that covers each finding, in "Design review".
 
 ## 4 Tools
 
-The project needs `signoff`, which is installed on the machine and is not part of the repository. Only a last line of SIGNOFF PASS is signed off. The other tools are ngspice 45, Magic, Netgen, KLayout, GNU Make and Python 3 with pytest, NumPy and the klayout module, which `layout/ota.py` uses to draw the OTA. `.ci/run` installs any of them that is missing, from Debian's packages and PyPI. Note that Debian 13 has no Magic package and serves ngspice 44, so Magic and ngspice 45 must already be on the machine.
+The project needs `signoff`, which is installed on the machine and is not part of the repository. Only a last line of SIGNOFF PASS is signed off. The other tools are ngspice 45, Magic, Netgen, KLayout, GNU Make and Python 3 with pytest, NumPy, spicelib (which reads ngspice raw files for the model), Matplotlib (the datasheet's plots) and the klayout module, which `layout/ota.py` uses to draw the OTA. `.ci/run` installs any of them that is missing, from Debian's packages and PyPI. Note that Debian 13 has no Magic package and serves ngspice 44, so Magic and ngspice 45 must already be on the machine.
 
 The last line of a `signoff run` is its verdict, as listed below.
 
@@ -89,7 +95,7 @@ The last line of a `signoff run` is its verdict, as listed below.
 
 ## 5 Testing
 
-The test command is `make check`. It draws the OTA (`make layout`, which writes `build/gds/ota.gds`), runs `signoff run` on every configuration in `signoff/` (the filter in `signoff/lowpass.toml`, the drawn OTA with its DRC, LVS and extraction in `signoff/ota.toml`), prints `signoff/pending`, runs the model tests under `tests/` once there are any, and fails on a FAIL or ERROR verdict. CI runs `.ci/run`, which installs the tools and then runs `make check`.
+The test command is `make check`. It draws the OTA (`make layout`, which writes `build/gds/ota.gds`), runs `signoff run` on every configuration in `signoff/` (the filter in `signoff/lowpass.toml`, the drawn OTA with its DRC, LVS and extraction in `signoff/ota.toml`), prints `signoff/pending`, runs the pytest tests of the model's measurements and equations under `tests/` (their inputs in `tests/cases/`), and fails on a FAIL or ERROR verdict or a failed test. CI runs `.ci/run`, which installs the tools and then runs `make check`.
 
 The make targets are listed below.
 
@@ -98,7 +104,8 @@ The make targets are listed below.
 | `check`       | Layout, whole sign-off run and model tests |
 | `layout`      | Draws the OTA into `build/gds/ota.gds` |
 | `layout-png`  | Redraws `doc/ota_layout.png` from the GDS |
-| `sim`         | Filter benches at tt, printing their figures |
+| `sim`         | Filter benches and the model at tt, printing their figures, and the response plot in `build/plots/` |
+| `datasheet`   | The model at the three corners, transistor tones at 60 Hz, and the plots under `doc/` |
 | `review`      | Diagnostic runs of the design review (`review/run.sh`) |
 | `mismatch300` | 300-sample mismatch run at tt, outside CI |
 | `crossings`   | Shortest benches at the crossings of supply, temperature and passives, outside CI |

@@ -51,7 +51,8 @@ def simulate(name, folder, replacements, outputs):
         (folder / output).unlink(missing_ok=True)
     # ngspice starts in its own mode, not in the HSPICE mode of signoff's
     # start-up file: there, every point of the forced-output DC sweep falls
-    # back to gmin stepping, and ota_dc takes twenty minutes instead of one.
+    # back to gmin stepping, and ota_dc takes about twenty minutes at tt
+    # instead of ten seconds.
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     log = folder / f"{name}.log"
@@ -154,9 +155,11 @@ def large_signal(ota_runs, nodes, vcm):
     return loop, common_mode
 
 
-def transistor_thd(tone):
+def transistor_tone(tone):
+    """Output peak and THD of a transient of the transistors at 60 Hz."""
     output = np.real(raw.vector(tone, "v(outp)") - raw.vector(tone, "v(outn)"))
-    return measure.thd_pct(measure.harmonics(raw.scale(tone), output, SIGNAL_HZ))
+    lines = measure.harmonics(raw.scale(tone), output, SIGNAL_HZ)
+    return lines[0], measure.thd_pct(lines)
 
 
 def figures(ota_runs, nodes, filter_runs, vcm):
@@ -216,7 +219,7 @@ def main():
     # At typical, THD at 200 mV against a transient of the transistors
     if corner == "tt":
         tone = simulate("filter_thd", folder, dict(cells, AMPLITUDE=CHECK_PEAK / 2), ["thd.raw"])
-        thd_transistors = transistor_thd(tone["thd.raw"])
+        _, thd_transistors = transistor_tone(tone["thd.raw"])
         thd_model = filter.distortion(loop, [CHECK_PEAK], SIGNAL_HZ)[1][0]
         difference = 100 * (thd_model / thd_transistors - 1)
         result.update({"thd_pct": thd_transistors, "thd_model_pct": thd_model,

@@ -136,11 +136,9 @@ def tones(folders, work):
                 cells["TOP"] = bench.top_level(run)
                 tone = bench.simulate("filter_thd", run, dict(cells, AMPLITUDE=peak_mv / 2000),
                                       ["thd.raw"])["thd.raw"]
-            output = np.real(raw.vector(tone, "v(outp)") - raw.vector(tone, "v(outn)"))
-            lines = measure.harmonics(raw.scale(tone), output, bench.SIGNAL_HZ)
-            points.setdefault(corner, []).append((lines[0] * 1e3, measure.thd_pct(lines)))
-            print(f"{corner}, {peak_mv} mV in: output peak {lines[0] * 1e3:.1f} mV, "
-                  f"THD {measure.thd_pct(lines):.3f} % ({run})")
+            peak, thd = bench.transistor_tone(tone)
+            points.setdefault(corner, []).append((peak * 1e3, thd))
+            print(f"{corner}, {peak_mv} mV in: output peak {peak * 1e3:.1f} mV, THD {thd:.3f} % ({run})")
     return points
 
 

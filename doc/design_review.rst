@@ -211,15 +211,22 @@ The cases found by the second review are listed below.
      - Neither the well-to-substrate nor the p-well-to-deep-n-well
        junctions of the floating bulks are simulated.
      - high
-     - Open. The kit's p-well to deep n-well diode misbehaved in ngspice
-       (Failures, section 1).
-     - Still open: listed as well_junctions in ``signoff/pending``.
+     - The OTA's floating wells are on pins, and the kit's well diodes,
+       sized from the drawn wells (``circuits/wells.sp``), hang on them at
+       the level above for the schematic and the extracted OTA alike
+       (finding R1 below).
+     - Every row of ``signoff/lowpass.toml`` runs with the well diodes, and
+       the ``pseudo`` bench with and without them is recorded in section 3.1.
    * - 4
      - The sampling capacitor is a switched load rather than a fixed 2 pF,
        and it shares charge with the outputs when it is connected.
      - medium
-     - Not built yet.
-     - Listed as sampler in ``signoff/pending``.
+     - The ``sampler`` bench switches the 2 pF across OUTP and OUTN through
+       kit transmission gates with 1 us edges, reset to zero differential
+       before each connection. The README's port table sets the least
+       tracking time at 3.5 ms (300 Hz range) and 10.5 ms (75 Hz range).
+     - ``sampler`` bench, row sampler_error: 0.224, 0.418 and 0.048 mV at
+       tt, ss_cold and ff_hot against 1 mV, met.
 
 3 Review of the first landing
 =============================

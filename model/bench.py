@@ -66,7 +66,11 @@ def simulate(name, folder, replacements, outputs):
               if line.lower().startswith(("error", "fatal")) or "timestep too small" in line]
     if status or errors:
         raise SimulationError(f"{deck.name}: exit status {status}; " + "; ".join(errors[:3]))
-    return {output: raw.read(folder / output) for output in outputs}
+    return read_runs(folder, outputs)
+
+
+def read_runs(folder, names):
+    return {name: raw.read(Path(folder) / name) for name in names}
 
 
 # ----------------------------------------------------------------------------
@@ -135,9 +139,9 @@ def response(response_run, ota):
     """Frequencies, the transistors' gain and the response's complex value,
     where the transconductance was measured."""
     frequency = raw.scale(response_run)
-    inside = (frequency >= ota.frequency[0] * (1 - 1e-9)) & (frequency <= ota.frequency[-1] * (1 + 1e-9))
+    measured = measure.inside(frequency, ota.frequency)
     gain = raw.vector(response_run, "v(outp)") - raw.vector(response_run, "v(outn)")
-    return frequency[inside], gain[inside]
+    return frequency[measured], gain[measured]
 
 
 def large_signal(ota_runs, nodes, vcm):

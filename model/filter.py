@@ -26,7 +26,7 @@ class Ota:
 
     def transconductance(self, frequency):
         frequency = np.asarray(frequency, dtype=float)
-        if frequency.min() < self.frequency[0] * (1 - 1e-9) or frequency.max() > self.frequency[-1] * (1 + 1e-9):
+        if not np.all(measure.inside(frequency, self.frequency)):
             raise measure.MeasureError("the transconductance was not measured at every frequency asked for")
         position = np.log(frequency)
         scale = np.log(self.frequency)

@@ -9,6 +9,13 @@ class MeasureError(ValueError):
     pass
 
 
+def inside(values, sweep):
+    """Which values lie within a sweep's range, allowing for the rounding of
+    its points as ngspice writes them."""
+    values = np.asarray(values, dtype=float)
+    return (values >= sweep[0] * (1 - 1e-9)) & (values <= sweep[-1] * (1 + 1e-9))
+
+
 # ----------------------------------------------------------------------------
 # Distortion
 # ----------------------------------------------------------------------------
@@ -45,16 +52,16 @@ def noise_rms(frequency, density, low, high):
     """RMS of a noise density in V/sqrt(Hz) integrated from low to high."""
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
-    if low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9):
+    if not np.all(inside([low, high], frequency)):
         raise MeasureError(f"the band {low:g} to {high:g} Hz is not inside the sweep "
                            f"{frequency[0]:g} to {frequency[-1]:g} Hz")
 
     # The band edges are added by interpolation on the log-frequency scale on
     # which .noise sweeps.
-    inside = (frequency > low) & (frequency < high)
+    between = (frequency > low) & (frequency < high)
     edges = np.interp(np.log([low, high]), np.log(frequency), np.square(density))
-    points = np.concatenate(([low], frequency[inside], [high]))
-    power = np.concatenate(([edges[0]], np.square(density[inside]), [edges[1]]))
+    points = np.concatenate(([low], frequency[between], [high]))
+    power = np.concatenate(([edges[0]], np.square(density[between]), [edges[1]]))
     return np.sqrt(np.sum(np.diff(points) * (power[1:] + power[:-1]) / 2))
 
 
@@ -67,7 +74,7 @@ def f3db(frequency, gain_db, reference_hz=1.0):
     value at reference_hz."""
     frequency = np.asarray(frequency, dtype=float)
     gain_db = np.asarray(gain_db, dtype=float)
-    if not frequency[0] * (1 - 1e-9) <= reference_hz <= frequency[-1] * (1 + 1e-9):
+    if not inside(reference_hz, frequency):
         raise MeasureError(f"the reference {reference_hz:g} Hz is outside the sweep")
 
     level = np.interp(np.log(reference_hz), np.log(frequency), gain_db) - 3

@@ -29,10 +29,6 @@ def vcm(folder):
     raise measure.MeasureError(f"{folder}: the header sets no vcm")
 
 
-def read(folder, names):
-    return {name: raw.read(Path(folder) / name) for name in names}
-
-
 def save(figure, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -51,8 +47,8 @@ def response(path, folders):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner, folder in folders.items():
         label, colour = CORNERS[corner]
-        nodes = read(folder, bench.NODE_RUNS)
-        runs = read(folder, ["response_300.raw", "response_75.raw"])
+        nodes = bench.read_runs(folder, bench.NODE_RUNS)
+        runs = bench.read_runs(folder, ["response_300.raw", "response_75.raw"])
         for band, style in (("300", "-"), ("75", "-")):
             ota, c1, g1, c2, g2 = bench.small_signal(nodes, band)
             frequency, transistors = bench.response(runs[f"response_{band}.raw"], ota)
@@ -73,8 +69,8 @@ def distortion(path, folders, points):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner, folder in folders.items():
         label, colour = CORNERS[corner]
-        loop, _ = bench.large_signal(read(folder, bench.OTA_RUNS), read(folder, bench.NODE_RUNS),
-                                     vcm(folder))
+        loop, _ = bench.large_signal(bench.read_runs(folder, bench.OTA_RUNS),
+                                     bench.read_runs(folder, bench.NODE_RUNS), vcm(folder))
         outputs, thd = filter.distortion(loop, np.geomspace(0.02, 0.5, 16), bench.SIGNAL_HZ)
         inside = outputs <= loop.differential.spans[1]
         axes.loglog(outputs[inside] * 1e3, thd[inside], "-", color=colour, label=f"{label}, model")

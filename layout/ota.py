@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # ota.py  OTA core layout from circuits/ota.sp
 # ----------------------------------------------------------------------------
+import json
 import pathlib
 import re
 import sys
@@ -11,6 +12,7 @@ import klayout.db as db
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "circuits" / "ota.sp"
 OUTPUT = ROOT / "build" / "gds" / "ota.gds"
+FINGERS = ROOT / "build" / "gds" / "ota_fingers.json"
 
 # ----------------------------------------------------------------------------
 # Layers (GDS layer, datatype)
@@ -221,9 +223,11 @@ class Block:
     def draw(self, cell, x0, pins):
         implant, ring_implant = ("psdm", "nsdm") if self.kind == "p" else ("nsdm", "psdm")
         x = x0
+        self.placed = []
         for strips, fingers in self.segments:
             w = fingers[0].w
-            box(cell, "diff", x, 0, x + STRIP * len(strips) + sum(f.l for f in fingers), w)
+            start, end = x, x + STRIP * len(strips) + sum(f.l for f in fingers)
+            box(cell, "diff", start, 0, end, w)
             for i, net in enumerate(strips):
                 centre = x + STRIP / 2
                 self.contact_strip(cell, centre, w)
@@ -233,6 +237,7 @@ class Block:
                     finger = fingers[i]
                     gate = x + finger.l / 2
                     self.gate(cell, gate, finger.l, w)
+                    self.placed.append((finger, gate, x - start, end - x - finger.l))
                     pins.append((finger.device.gate, gate, HEAD_Y + CUT / 2 + 0.06, "down"))
                     x += finger.l
             x += SEGMENT_GAP
@@ -637,8 +642,21 @@ if stale:
 # Output
 # ----------------------------------------------------------------------------
 
+# Every finger with its gate centre and diffusion-end distances (sa, sb), for
+# the stress review run
+drawn_fingers = []
+for band in BANDS:
+    for item in band.items:
+        for block in (item.blocks if isinstance(item, Guard) else [item]):
+            for finger, gate, sa, sb in block.placed:
+                drawn_fingers.append({"device": finger.name, "w": finger.w, "l": finger.l,
+                                      "x": round(bands_x0 + gate, 4),
+                                      "y": round(band_y[band.name] + finger.w / 2, 4),
+                                      "sa": round(sa, 4), "sb": round(sb, 4)})
+
 top.flatten(True)
 bbox = top.dbbox()
 print(f"ota: {bbox.width():.1f} x {bbox.height():.1f} um, {bbox.width() * bbox.height():.0f} um2")
 OUTPUT.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(OUTPUT))
+FINGERS.write_text(json.dumps(drawn_fingers, indent=1) + "\n")

@@ -75,44 +75,45 @@ xm10b   m10  ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=4   as=4.64   a
 * The output sinks have gain 3 by three tops, but keep the four halves of two
 * units at L = 5.33, so that each output p-well carries four halves, not six.
 * Gm rises by half against the same junction current.
-* as, ad, ps and pd are those of the drawn OTA. The three output tops of a
-* mirror share inner source strips, and their drawn total is split equally.
+* as, ad, ps and pd are those of the drawn OTA. Every top finger is a
+* diffusion of its own, and in each well of four halves the vss strips end
+* the diffusion, so every half has a shared drain.
 
 * diode at d1, halves on vcm
-xm3t    d1   d1   m3   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=4.64   ps=65.16  pd=32.58
-xm3a    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm3b    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm3t    d1   d1   m3   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm3a    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
+xm3b    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 
 * diode at d2
-xm5t    d2   d2   m5   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=4.64   ps=65.16  pd=32.58
+xm5t    d2   d2   m5   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm5a    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm5b    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm5b    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
 
 * translating sinks into the PMOS diodes
-xm6t    t1   d1   m6   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=4.64   ps=65.16  pd=32.58
-xm6a    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm6b    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm8t    t2   d2   m8   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=4.64   ps=65.16  pd=32.58
+xm6t    t1   d1   m6   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm6a    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
+xm6b    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm8t    t2   d2   m8   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm8a    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm8b    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm8b    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
 
 * output sink at outn, gain 3, CMFB halves on senp and senn
-xm4t0   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=7.7333 ad=4.64   ps=54.3   pd=32.58
-xm4t1   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=7.7333 ad=4.64   ps=54.3   pd=32.58
-xm4t2   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=7.7333 ad=4.64   ps=54.3   pd=32.58
-xm4a0   m4   d1   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm4a1   m4   d1   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm4b0   m4   d1   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm4b1   m4   d1   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm4t0   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm4t1   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm4t2   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm4a0   m4   d1   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.3654 ad=0.1827 ps=3.1    pd=1.55
+xm4a1   m4   d1   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm4b0   m4   d1   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.3654 ad=0.1827 ps=3.1    pd=1.55
+xm4b1   m4   d1   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 
 * output sink at outp
-xm7t0   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=7.7333 ad=4.64   ps=54.3   pd=32.58
-xm7t1   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=7.7333 ad=4.64   ps=54.3   pd=32.58
-xm7t2   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=7.7333 ad=4.64   ps=54.3   pd=32.58
+xm7t0   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm7t1   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm7t2   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm7a0   m7   d2   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm7a1   m7   d2   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm7a1   m7   d2   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.3654 ad=0.1827 ps=3.1    pd=1.55
 xm7b0   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm7b1   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm7b1   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.3654 ad=0.1827 ps=3.1    pd=1.55
 
 * ----------------------------------------------------------------------------
 * PMOS self-cascode mirrors
@@ -121,22 +122,22 @@ xm7b1   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 
 * and carry a smaller triode drop. Their area still matters for the offset.
 
 * diode at t1, halves on vcm in their own n-well
-xm13t   t1   t1   m13  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=4.64   ps=65.16  pd=32.58
-xm13a   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm13b   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm13t   t1   t1   m13  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm13a   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
+xm13b   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 
 * diode at t2
-xm15t   t2   t2   m15  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=4.64   ps=65.16  pd=32.58
+xm15t   t2   t2   m15  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm15a   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm15b   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm15b   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
 
 * output source into outp, gain 3 by repeated units, CMFB halves on senp and senn
 * Each output n-well holds three xm14 and three xm16 halves in one diffusion,
 * so only one half of each ends the diffusion with a drain strip of its own;
 * the drain areas are those of the drawing.
-xm14t0  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=7.7333 ad=4.64   ps=54.3   pd=32.58
-xm14t1  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=7.7333 ad=4.64   ps=54.3   pd=32.58
-xm14t2  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=7.7333 ad=4.64   ps=54.3   pd=32.58
+xm14t0  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm14t1  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm14t2  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm14a0  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 xm14a1  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 xm14a2  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
@@ -145,9 +146,9 @@ xm14b1  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 a
 xm14b2  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 
 * output source into outn
-xm16t0  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=7.7333 ad=4.64   ps=54.3   pd=32.58
-xm16t1  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=7.7333 ad=4.64   ps=54.3   pd=32.58
-xm16t2  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=7.7333 ad=4.64   ps=54.3   pd=32.58
+xm16t0  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm16t1  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm16t2  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm16a0  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 xm16a1  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 xm16a2  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.3654 ps=1.55   pd=3.1

@@ -204,15 +204,17 @@ def chain(fingers):
 # ----------------------------------------------------------------------------
 
 class Block:
-    """Fingers in one well (or on the substrate), with a tap ring on bulk.
+    """Diffusions in one well (or on the substrate), with a tap ring on bulk.
 
     kind is "p" or "n", well is "nwell", "pwell" (isolated, in deep n-well) or
-    "sub". Local origin: x at the left diffusion edge, y at the diffusion bottom.
+    "sub". Each entry of diffusions is a list of fingers that is chained on
+    its own, so that two groups never share a strip by accident. Local origin:
+    x at the left diffusion edge, y at the diffusion bottom.
     """
 
-    def __init__(self, name, kind, well, bulk, fingers, lvt=True):
+    def __init__(self, name, kind, well, bulk, diffusions, lvt=True):
         self.name, self.kind, self.well, self.bulk, self.lvt = name, kind, well, bulk, lvt
-        self.segments = chain(fingers)
+        self.segments = [segment for group in diffusions for segment in chain(group)]
         self.width = sum(STRIP * len(strips) + sum(f.l for f in row) for strips, row in self.segments)
         self.width += SEGMENT_GAP * (len(self.segments) - 1)
         self.height = max(row[0].w for _, row in self.segments)
@@ -231,14 +233,14 @@ class Block:
             for i, net in enumerate(strips):
                 centre = x + STRIP / 2
                 self.contact_strip(cell, centre, w)
-                pins.append((net, centre, CUT_END - 0.06, "up"))
+                pins.append((net, centre, CUT_END - 0.06, "up", False))
                 x += STRIP
                 if i < len(fingers):
                     finger = fingers[i]
                     gate = x + finger.l / 2
                     self.gate(cell, gate, finger.l, w)
                     self.placed.append((finger, gate, x - start, end - x - finger.l))
-                    pins.append((finger.device.gate, gate, HEAD_Y + CUT / 2 + 0.06, "down"))
+                    pins.append((finger.device.gate, gate, HEAD_Y + CUT / 2 + 0.06, "down", False))
                     x += finger.l
             x += SEGMENT_GAP
 
@@ -250,9 +252,7 @@ class Block:
 
         # tap ring on the bulk
         left, bottom, right, top_ = (x0 + self.ring[0], self.ring[1], x0 + self.ring[2], self.ring[3])
-        tap_ring(cell, left, bottom, right, top_, ring_implant)
-        square(cell, "mcon", left, top_, CUT)
-        pins.append((self.bulk, left, top_ - CUT / 2 - 0.06, "up"))
+        tap_ring(cell, left, bottom, right, top_, ring_implant, self.bulk, pins)
 
         outer = (x0 + self.outer[0], self.outer[1], x0 + self.outer[2], self.outer[3])
         if self.well == "nwell":
@@ -277,8 +277,12 @@ class Block:
         square(cell, "mcon", x, HEAD_Y, CUT)
 
 
-def tap_ring(cell, left, bottom, right, top_, implant):
-    """A contacted tap ring on the centre line given, with its li."""
+def tap_ring(cell, left, bottom, right, top_, implant, net=None, pins=None):
+    """A contacted tap ring on the centre line given, with its li.
+
+    The two sides carry a row of mcon under a met1 strap. Each strap is tied
+    at the top corner, so the ring reaches its net through two ties.
+    """
     half = TAP / 2
     for x1, y1, x2, y2 in ((left, bottom, right, bottom), (left, top_, right, top_),
                            (left, bottom, left, top_), (right, bottom, right, top_)):
@@ -291,6 +295,15 @@ def tap_ring(cell, left, bottom, right, top_, implant):
         else:
             for y in cuts_along(y1 + 0.3, y2 - 0.3, CUT, 0.5):
                 square(cell, "licon", x1, y, CUT)
+
+    # met1 straps along the sides; the top and bottom sides stay li, because
+    # the strip and gate straps cross them
+    for x in (left, right):
+        box(cell, "met1", x - STRAP / 2, bottom - 0.2, x + STRAP / 2, top_ + 0.2)
+        for y in cuts_along(bottom + 0.1, top_ - 0.1, CUT, MCON_PITCH):
+            square(cell, "mcon", x, y, CUT)
+        if pins is not None:
+            pins.append((net, x, top_, "up", True))
 
 
 class Guard:
@@ -311,9 +324,7 @@ class Guard:
             block.draw(cell, x - block.outer[0], pins)
             x += block.outer[2] - block.outer[0] + ITEM_GAP
         left, bottom, right, top_ = (x0 + self.ring[0], self.ring[1], x0 + self.ring[2], self.ring[3])
-        tap_ring(cell, left, bottom, right, top_, "psdm")
-        square(cell, "mcon", left, top_, CUT)
-        pins.append((self.net, left, top_ - CUT / 2 - 0.06, "up"))
+        tap_ring(cell, left, bottom, right, top_, "psdm", self.net, pins)
         return (x0 + self.outer[0], self.outer[1], x0 + self.outer[2], self.outer[3])
 
 
@@ -322,8 +333,8 @@ class Guard:
 # ----------------------------------------------------------------------------
 
 class Band:
-    def __init__(self, name, items):
-        self.name, self.items = name, items
+    def __init__(self, name, items, levels=None):
+        self.name, self.items, self.levels = name, items, levels or {}
         self.cell = layout.create_cell(name)
         self.pins, self.outers = [], []
         x = 0.0
@@ -334,19 +345,29 @@ class Band:
         self.top_edge = max(o[3] for o in self.outers)
         self.bottom_edge = min(o[1] for o in self.outers)
 
+    def blocks(self):
+        return [block for item in self.items for block in (item.blocks if isinstance(item, Guard) else [item])]
+
     def nets(self, side):
-        return sorted({net for net, _, _, d in self.pins if d == side})
+        return sorted({pin[0] for pin in self.pins if pin[3] == side})
 
     def route(self, wanted):
-        """Tracks for the nets that wanted(net) keeps, and straps up or down to them."""
+        """Tracks for the nets that wanted(net) keeps, and straps up or down to them.
+
+        A band with written levels gets its tracks in that order, nets of one
+        level sharing a height; any other band takes its nets alphabetically.
+        """
         self.tracks = {}
-        up = [n for n in self.nets("up") if wanted(n)]
-        down = [n for n in self.nets("down") if wanted(n)]
-        for i, net in enumerate(up):
-            self.tracks[(net, "up")] = snap(self.top_edge + TRACK_GAP + i * TRACK_PITCH)
-        for i, net in enumerate(down):
-            self.tracks[(net, "down")] = snap(self.bottom_edge - TRACK_GAP - i * TRACK_PITCH)
-        for net, x, y, side in self.pins:
+        for side, sign, edge in (("up", 1, self.top_edge), ("down", -1, self.bottom_edge)):
+            nets = [n for n in self.nets(side) if wanted(n)]
+            levels = self.levels.get(side, [(n,) for n in nets])
+            listed = [n for level in levels for n in level]
+            if sorted(listed) != sorted(nets):
+                sys.exit(f"{self.name}: written {side} levels {listed} differ from its nets {nets}")
+            for i, level in enumerate(levels):
+                for net in level:
+                    self.tracks[(net, side)] = snap(edge + sign * (TRACK_GAP + i * TRACK_PITCH))
+        for net, x, y, side, tie in self.pins:
             if (net, side) not in self.tracks:
                 continue
             ty = self.tracks[(net, side)]
@@ -354,103 +375,146 @@ class Band:
                 box(self.cell, "met1", x - STRAP / 2, y, x + STRAP / 2, ty + 0.16)
             else:
                 box(self.cell, "met1", x - STRAP / 2, ty - 0.16, x + STRAP / 2, y)
-            via1(self.cell, x, ty)
+            if tie:
+                # two vias where a ring ties to its track
+                box(self.cell, "met1", x - 0.3, ty - 0.16, x + 0.3, ty + 0.16)
+                via1(self.cell, x - 0.16, ty)
+                via1(self.cell, x + 0.16, ty)
+            else:
+                via1(self.cell, x, ty)
         ys = list(self.tracks.values())
         self.extent = (min([self.bottom_edge] + ys) - TRACK / 2, max([self.top_edge] + ys) + TRACK / 2)
 
     def track_span(self, net, side):
-        xs = [x for n, x, _, s in self.pins if n == net and s == side]
-        return min(xs), max(xs)
+        """Left and right ends of a track's pins, a tie's wider landing included."""
+        pins = [pin for pin in self.pins if pin[0] == net and pin[3] == side]
+        reach = 0.3 if any(tie for *_, tie in pins) else 0.0
+        return min(pin[1] for pin in pins) - reach, max(pin[1] for pin in pins) + reach
 
 
 # ----------------------------------------------------------------------------
-# Floorplan
+# Arrangements
 # ----------------------------------------------------------------------------
-
-def centroid_order(first, second):
-    """Units of two devices as A B B A, repeated."""
-    order, a, b = [], list(first), list(second)
-    while a or b:
-        for pick in (a, b, b, a):
-            if pick:
-                order.append(pick.pop(0))
-    return order
-
-
-def fingers(order):
-    return [finger for unit in order for finger in unit]
-
 
 def singles(pattern):
-    return [split(name, 1) for name in units(pattern)]
+    return [Finger(name, DEVICES[name].w) for name in units(pattern)]
 
 
-def halves(pattern_a, pattern_b):
-    """A B B A in one diffusion.
+def end_shared(first, second):
+    """Halves of two mirror sides in one diffusion, each side ending it once.
 
-    A's drains sit at the ends and B's in the middle, in the reference well as
-    at the outputs, so each mirror side keeps its ratio of drain junctions.
+    With n halves a side the order is A^n B^n for even n, and A (B B A A)...B
+    for odd n. Both read the same backwards with A and B exchanged, so the two
+    sides see the same diffusion-end distances (sa, sb) finger by finger.
     """
-    return fingers(centroid_order(singles(pattern_a), singles(pattern_b)))
+    a, b = singles(first), singles(second)
+    if len(a) != len(b):
+        sys.exit(f"{first} and {second} differ in count; no equal end shares")
+    if len(a) % 2 == 0:
+        return a + b
+    order, picks = [a.pop(0)], (b, b, a, a)
+    while b:
+        for pick in picks:
+            if pick and (pick is a or len(b) > 1 or not a):
+                order.append(pick.pop(0))
+    return order + b
 
 
-def mirror_tops(patterns, first, second, middle):
-    """Folded tops: the repeated output units at both ends, the others between."""
-    folded_units = {key: [folded(name, TOP_FINGER) for name in units(p)] for key, p in patterns.items()}
-    outer = centroid_order(folded_units[first], folded_units[second])
-    inner = [unit for key in middle for unit in folded_units[key]]
-    return fingers(outer[:len(outer) // 2] + inner + outer[len(outer) // 2:])
+def two_rows(first, second):
+    """Tops of two mirror sides in two rows, every finger a diffusion of its own.
+
+    Each unit is folded into an even number of fingers, half in each row. The
+    lower row is the upper row reversed, so every unit is centred on the middle
+    of the pair of rows, and every finger has both diffusion ends alike.
+    """
+    upper, lower = [], []
+    units_a = [name for pattern in first for name in units(pattern)]
+    units_b = [name for pattern in second for name in units(pattern)]
+    order = [name for pair in zip(units_a, units_b) for name in pair]
+    order += units_a[len(units_b):] + units_b[len(units_a):]
+    for name in order:
+        per_row = max(1, round(DEVICES[name].w / 2 / TOP_FINGER))
+        for k in range(per_row):
+            upper.append([Finger(name, DEVICES[name].w / 2 / per_row)])
+            lower.append([Finger(name, DEVICES[name].w / 2 / per_row)])
+    return upper, lower[::-1]
 
 
 TOP_FINGER = 16
 PAIR_FINGER = 10
 
-# NMOS mirror tops on the substrate
-nmos_tops = Band("nmos_tops", [Block("nmos_tops", "n", "sub", "vss", mirror_tops(
-    {"3": "xm3t", "5": "xm5t", "6": "xm6t", "8": "xm8t", "4": r"xm4t\d+", "7": r"xm7t\d+"},
-    "4", "7", ("3", "5", "8", "6")))])
+# ----------------------------------------------------------------------------
+# Floorplan, bottom to top
+# ----------------------------------------------------------------------------
+
+# NMOS mirror tops on the substrate, two rows
+rows = two_rows(("xm3t", "xm6t", r"xm4t\d+"), ("xm5t", "xm8t", r"xm7t\d+"))
+nmos_tops = [Band(f"nmos_tops_{row}", [Block(f"nmos_tops_{row}", "n", "sub", "vss", diffusions)])
+             for row, diffusions in zip(("upper", "lower"), rows)]
 
 # NMOS CMFB halves, one isolated p-well per bulk net
 nmos_vcm = Band("nmos_halves_vcm", [Block("nmos_vcm", "n", "pwell", "vcm",
-                                          halves("xm3[ab]", "xm5[ab]") + halves("xm6[ab]", "xm8[ab]"))])
+                                          [end_shared("xm3[ab]", "xm5[ab]"), end_shared("xm6[ab]", "xm8[ab]")])])
 nmos_sense = Band("nmos_halves_sense", [
-    Block(f"nmos_{net}", "n", "pwell", net, halves(rf"xm4{side}\d+", rf"xm7{side}\d+"))
+    Block(f"nmos_{net}", "n", "pwell", net, [end_shared(rf"xm4{side}\d+", rf"xm7{side}\d+")])
     for side, net in (("a", "senp"), ("b", "senn"))])
 
 # PMOS CMFB halves, one n-well per bulk net
 pmos_halves = Band("pmos_halves", [
-    Block("pmos_vcm", "p", "nwell", "vcm", halves("xm13[ab]", "xm15[ab]")),
-    *[Block(f"pmos_{net}", "p", "nwell", net, halves(rf"xm14{side}\d+", rf"xm16{side}\d+"))
+    Block("pmos_vcm", "p", "nwell", "vcm", [end_shared("xm13[ab]", "xm15[ab]")]),
+    *[Block(f"pmos_{net}", "p", "nwell", net, [end_shared(rf"xm14{side}\d+", rf"xm16{side}\d+")])
       for side, net in (("a", "senp"), ("b", "senn"))]])
 
-# Pair current sources: each self-cascode split in halves, M9 and M10 common-centroid
+# Pair current sources: each self-cascode split in halves, M9 and M10
+# common-centroid, every top at a diffusion end and every bottom inside
 stacks = (("xm9t", "xm9b", "xm10b", "xm10t"), ("xmbt", "xmbb", "xmbb", "xmbt"), ("xm10t", "xm10b", "xm9b", "xm9t"))
 pmos_sources = Band("pmos_sources", [Block("pmos_sources", "p", "nwell", "vdd",
-                                           [Finger(name, DEVICES[name].w / 2) for stack in stacks for name in stack])])
+                                           [[Finger(name, DEVICES[name].w / 2) for name in stack]
+                                            for stack in stacks])])
 
-# PMOS mirror tops
-pmos_tops = Band("pmos_tops", [Block("pmos_tops", "p", "nwell", "vdd", mirror_tops(
-    {"13": "xm13t", "15": "xm15t", "14": r"xm14t\d+", "16": r"xm16t\d+"}, "14", "16", ("13", "15")))])
+# PMOS mirror tops, two rows
+rows = two_rows(("xm13t", r"xm14t\d+"), ("xm15t", r"xm16t\d+"))
+# outputs nearest the devices and vdd outermost, away from the pair above
+pmos_levels = {"up": [("outn",), ("outp",), ("m13",), ("m14",), ("m15",), ("m16",), ("t1",), ("t2",), ("vdd",)]}
+pmos_tops = [Band(f"pmos_tops_{row}", [Block(f"pmos_tops_{row}", "p", "nwell", "vdd", diffusions)], pmos_levels)
+             for row, diffusions in zip(("lower", "upper"), rows[::-1])]
 
-# Input pair in bn, bp, bp and bn islands, main and auxiliary pairs common-centroid
+# Input pair as a 2 x 2 quad of islands: bp and bn above, bn and bp below,
+# each island one diffusion with the auxiliary finger at its outer end.
 main_n = folded("xm1a", PAIR_FINGER) + folded("xm1b", PAIR_FINGER)
 main_p = folded("xm2a", PAIR_FINGER) + folded("xm2b", PAIR_FINGER)
 aux_n, aux_p = folded("xm11", PAIR_FINGER), folded("xm12", PAIR_FINGER)
-pair_islands = [
-    Block("pair_bn_left", "p", "nwell", "bn", aux_n[:len(aux_n) // 2] + main_n[:len(main_n) // 2]),
-    Block("pair_bp_left", "p", "nwell", "bp", aux_p[:len(aux_p) // 2] + main_p[:len(main_p) // 2]),
-    Block("pair_bp_right", "p", "nwell", "bp", main_p[len(main_p) // 2:] + aux_p[len(aux_p) // 2:]),
-    Block("pair_bn_right", "p", "nwell", "bn", main_n[len(main_n) // 2:] + aux_n[len(aux_n) // 2:]),
-]
+half_n, half_p = len(main_n) // 2, len(main_p) // 2
+island = {
+    "bp_upper": Block("pair_bp_upper", "p", "nwell", "bp", [aux_p[:len(aux_p) // 2] + main_p[:half_p]]),
+    "bn_upper": Block("pair_bn_upper", "p", "nwell", "bn", [main_n[:half_n] + aux_n[:len(aux_n) // 2]]),
+    "bn_lower": Block("pair_bn_lower", "p", "nwell", "bn", [aux_n[len(aux_n) // 2:] + main_n[half_n:]]),
+    "bp_lower": Block("pair_bp_lower", "p", "nwell", "bp", [main_p[half_p:] + aux_p[len(aux_p) // 2:]]),
+}
 
-# Pseudo-resistors, one n-well each. A leg is one finger, so that its p+
-# junctions, which set the resistance, stay as the schematic sizes them.
-pseudo = [Block(f"pseudo_r{k}", "p", "nwell", f"r{k}", [Finger(f"xpr{k}{leg}", DEVICES[f"xpr{k}{leg}"].w)
-                                                         for leg in "ab"], lvt=False)
-          for k in range(1, 5)]
-pair = Band("pair", [Guard("vss", pair_islands), *pseudo])
+# Pseudo-resistors, one n-well each, beside the upper islands inside their
+# guard ring. A leg is one finger, so that its p+ junctions, which set the
+# resistance, stay as the schematic sizes them.
+pseudo = {k: Block(f"pseudo_r{k}", "p", "nwell", f"r{k}", [[Finger(f"xpr{k}{leg}", DEVICES[f"xpr{k}{leg}"].w)
+                                                              for leg in "ab"]], lvt=False)
+          for k in range(1, 5)}
 
-BANDS = [nmos_tops, nmos_vcm, nmos_sense, pmos_halves, pmos_sources, pmos_tops, pair]
+# Track levels of the pair's bands, written so that bp and bn are mirror
+# images: a level holds a net and its counterpart where their tracks do not
+# meet, and vss lies between the two bulks where they do.
+pair_upper = Band("pair_upper", [Guard("vss", [pseudo[1], pseudo[2], island["bp_upper"],
+                                                island["bn_upper"], pseudo[4], pseudo[3]])], {
+    "up": [("r1", "r3"), ("r2", "r4"), ("d2", "d1"), ("s1",), ("s2",), ("bp", "bn"), ("vss",),
+           ("inp2", "inn2"), ("inp1", "inn1")],
+    "down": [("inp1", "inn1"), ("inp2", "inn2"), ("bp", "bn"), ("vbg",)],
+})
+pair_lower = Band("pair_lower", [Guard("vss", [island["bn_lower"], island["bp_lower"]])], {
+    "up": [("d1",), ("d2",), ("s1",), ("s2",), ("bn",), ("vss",), ("bp",)],
+    "down": [("vbg",)],
+})
+
+BANDS = [*nmos_tops[::-1], nmos_vcm, nmos_sense, pmos_halves, pmos_sources, *pmos_tops, pair_lower, pair_upper]
+DEEP = (nmos_vcm, nmos_sense)
 
 # ----------------------------------------------------------------------------
 # Nets: a track where a net has two pins, a spine where it has two tracks
@@ -461,7 +525,7 @@ CAP_NETS = sorted({d.nets[0] for d in CAPS.values()}) + sorted({d.nets[1] for d 
 
 pin_count, groups = {}, {}
 for band in BANDS:
-    for net, _, _, side in band.pins:
+    for net, _, _, side, _ in band.pins:
         pin_count[net] = pin_count.get(net, 0) + 1
         groups.setdefault(net, set()).add((band.name, side))
 
@@ -470,58 +534,86 @@ def wanted(net):
     return net in PORTS or net in CAP_NETS or pin_count[net] > 1
 
 
-SPINES = [net for net in CAP_NETS]
-SPINES += [net for net in PORTS if net not in SPINES]
-SPINES += sorted(net for net in groups if net not in SPINES and len(groups[net]) > 1)
-
 for band in BANDS:
     band.route(wanted)
 
+# Spines in a written order, mirrored about vss with bp's side on the left.
+# Every net of that side has its counterpart at the same distance right.
+COUNTERPART = dict(pair.split("/") for pair in (
+    "bp/bn inp1/inn1 inp2/inn2 s2/s1 d2/d1 t2/t1 m8/m6 m7/m4 m5/m3 m16/m14 m15/m13 "
+    "r2/r4 r1/r3 outp/outn senp/senn").split())
+COUNTERPART.update({right: left for left, right in COUNTERPART.items()})
+LEFT = "senp outp r1 r2 m15 m16 m5 m7 m8 t2 d2 s2 inp1 inp2 bp".split()
+SPINE_ORDER = ["ib", "vcm"] + LEFT + ["vss"] + [COUNTERPART[net] for net in LEFT[::-1]] + ["vbg", "vdd"]
+MIDDLE = SPINE_ORDER.index("vss")
+
+needed = set(CAP_NETS) | set(PORTS) | {net for net in groups if len(groups[net]) > 1}
+unplaced = sorted(needed - set(SPINE_ORDER))
+if unplaced:
+    sys.exit(f"no place in SPINE_ORDER for {unplaced}")
+SPINES = [net for net in SPINE_ORDER if net in needed]
+
 # ----------------------------------------------------------------------------
-# Placement: capacitors, spine channel, bands stacked upwards
+# Placement: bands stacked upwards about one axis, capacitors on top
 # ----------------------------------------------------------------------------
 
-spine_x0 = max(d.w for d in CAPS.values()) + 0.3 + CAP_TAB + 3.0
-spine_x = {net: snap(spine_x0 + i * SPINE_PITCH) for i, net in enumerate(SPINES)}
-bands_x0 = snap(spine_x0 + len(SPINES) * SPINE_PITCH + 4.0)
+AXIS = 0.0
+spine_x = {net: snap(AXIS + (SPINE_ORDER.index(net) - MIDDLE) * SPINE_PITCH) for net in SPINES}
 
 # The deep n-well reaches DNW_MARGIN past the p-wells and must clear the
 # bands around it by DNW_GAP, which the two bands inside it reserve.
-band_y, y = {}, 0.0
+band_y, band_x, y = {}, {}, 0.0
 for band in BANDS:
     low, high = band.extent
     gap = BAND_GAP
-    if band is nmos_vcm:
+    if band is DEEP[0]:
         low = min(low, min(o[1] for o in band.outers) - DNW_MARGIN - 0.4 - DNW_GAP)
-    if band is nmos_sense:
+    if band is DEEP[1]:
         high = max(high, max(o[3] for o in band.outers) + DNW_MARGIN + 0.4 + DNW_GAP)
         gap = 3.0
     band_y[band.name] = snap(y + (gap if band_y else 0) - low)
+    band_x[band.name] = snap(AXIS - band.width / 2)
     y = band_y[band.name] + high
-    top.insert(db.DCellInstArray(band.cell.cell_index(), db.DTrans(bands_x0, band_y[band.name])))
+    top.insert(db.DCellInstArray(band.cell.cell_index(), db.DTrans(band_x[band.name], band_y[band.name])))
 
 # ----------------------------------------------------------------------------
-# Tracks into the spine channel
+# Tracks out to the spines
 # ----------------------------------------------------------------------------
 
 spine_reach = {net: [] for net in SPINES}
 for band in BANDS:
-    dy = band_y[band.name]
+    dx, dy = band_x[band.name], band_y[band.name]
     for (net, side), ty in band.tracks.items():
         low, high = band.track_span(net, side)
-        x_low = bands_x0 + low - 0.3
+        x_low, x_high = dx + low - 0.3, dx + high + 0.3
         if net in spine_x:
-            x_low = spine_x[net] - 0.3
+            x_low, x_high = min(x_low, spine_x[net] - 0.3), max(x_high, spine_x[net] + 0.3)
             square(top, "via2", spine_x[net], dy + ty, VIA2)
             spine_reach[net].append(dy + ty)
-        box(top, "met2", x_low, dy + ty - TRACK / 2, bands_x0 + high + 0.3, dy + ty + TRACK / 2)
+        box(top, "met2", x_low, dy + ty - TRACK / 2, x_high, dy + ty + TRACK / 2)
+
+# Two tracks of one level must not meet.
+for band in BANDS:
+    for side, levels in band.levels.items():
+        for level in levels:
+            spans = []
+            for net in level:
+                low, high = band.track_span(net, side)
+                low, high = band_x[band.name] + low - 0.3, band_x[band.name] + high + 0.3
+                if net in spine_x:
+                    low, high = min(low, spine_x[net] - 0.3), max(high, spine_x[net] + 0.3)
+                spans.append((low, high, net))
+            spans.sort()
+            for (_, high, net), (low, _, other) in zip(spans, spans[1:]):
+                if low - high < 0.3:
+                    sys.exit(f"{band.name}: tracks {net} and {other} meet on one level")
 
 # ----------------------------------------------------------------------------
 # Deep n-well around the NMOS halves' p-wells, tied to vdd
 # ----------------------------------------------------------------------------
 
-holes = [db.DBox(bands_x0 + o[0], band_y[b.name] + o[1], bands_x0 + o[2], band_y[b.name] + o[3])
-         for b in (nmos_vcm, nmos_sense) for o in b.outers]
+holes = [db.DBox(band_x[b.name] + o[0], band_y[b.name] + o[1], band_x[b.name] + o[2], band_y[b.name] + o[3])
+         for b in DEEP for o in b.outers]
 hull = holes[0]
 for hole in holes[1:]:
     hull += hole
@@ -534,46 +626,77 @@ top.shapes(index["nwell"]).insert(nwell_ring)
 ring = dnw.enlarged(-RING_SIDE, -RING_SIDE)
 tap_ring(top, ring.left, ring.bottom, ring.right, ring.top, "nsdm")
 
-# The ring's vdd tie runs in the gap between the two bands of p-wells.
-tie_y = snap((band_y[nmos_vcm.name] + nmos_vcm.extent[1] + band_y[nmos_sense.name] + nmos_sense.extent[0]) / 2)
-square(top, "mcon", ring.left, tie_y, CUT)
-box(top, "met1", ring.left - STRAP / 2, tie_y - 0.2, ring.left + STRAP / 2, tie_y + 0.2)
-via1(top, ring.left, tie_y)
-box(top, "met2", spine_x["vdd"] - 0.3, tie_y - TRACK / 2, ring.left + 0.3, tie_y + TRACK / 2)
+# Both sides of the ring tie to vdd in the gap between the two bands of
+# p-wells, two vias at each tie.
+tie_y = snap((band_y[DEEP[0].name] + DEEP[0].extent[1] + band_y[DEEP[1].name] + DEEP[1].extent[0]) / 2)
+for x in (ring.left, ring.right):
+    box(top, "met1", x - 0.3, tie_y - 0.2, x + 0.3, tie_y + 0.2)
+    via1(top, x - 0.16, tie_y)
+    via1(top, x + 0.16, tie_y)
+box(top, "met2", min(ring.left, spine_x["vdd"]) - 0.5, tie_y - TRACK / 2,
+    max(ring.right, spine_x["vdd"]) + 0.5, tie_y + TRACK / 2)
 square(top, "via2", spine_x["vdd"], tie_y, VIA2)
 spine_reach["vdd"].append(tie_y)
 
 # ----------------------------------------------------------------------------
-# Input capacitors in one column, bottom plates out to the right
+# Input capacitors: 2 x 2 common-centroid array about the spines
 # ----------------------------------------------------------------------------
 
-y2 = band_y[pair.name] + pair.extent[1]
-plates = {}
+# bp's capacitors on one diagonal, bn's on the other; the left column is the
+# mirror image of the right one with bp and bn exchanged.
+by_top = {}
 for name, device in CAPS.items():
-    x1, x2, y1 = 0.3, 0.3 + device.w, y2 - device.l
+    by_top.setdefault(device.nets[0], []).append(name)
+if sorted(by_top) != ["bn", "bp"] or any(len(names) != 2 for names in by_top.values()):
+    sys.exit("the 2 x 2 array needs two capacitors on each of bp and bn")
+ARRAY = {("left", "upper"): by_top["bp"][0], ("right", "upper"): by_top["bn"][0],
+         ("left", "lower"): by_top["bn"][1], ("right", "lower"): by_top["bp"][1]}
+
+centre_half = max(abs(spine_x[net]) for net in CAP_NETS + ["vss"]) + TRACK / 2
+inner = snap(centre_half + 0.3 + CAP_TAB + 0.3 + 0.3)   # axis to the MIM's inner edge
+array_bottom = y + BAND_GAP + 1.0
+row_pitch = max(d.l for d in CAPS.values()) + 0.6 + CAP_GAP
+for (column, row), name in ARRAY.items():
+    device = CAPS[name]
+    sign = -1 if column == "left" else 1
+    y1 = array_bottom + (row_pitch if row == "upper" else 0)
+    y2 = y1 + device.l
+    x_inner, x_outer = AXIS + sign * inner, AXIS + sign * (inner + device.w)
+    x1, x2 = sorted((x_inner, x_outer))
     box(top, "capm", x1, y1, x2, y2)
-    box(top, "met3", x1 - 0.3, y1 - 0.3, x2 + CAP_TAB, y2 + 0.3)
+    box(top, "met3", min(x1 - 0.3, x_inner - sign * CAP_TAB), y1 - 0.3, max(x2 + 0.3, x_inner - sign * CAP_TAB), y2 + 0.3)
     for vx in cuts_along(x1 + 1, x2 - 1, VIA3, 2.0):
         for vy in cuts_along(y1 + 1, y2 - 1, VIA3, 2.0):
             square(top, "via3", vx, vy, VIA3)
-    plates.setdefault(device.nets[0], []).append((x1, y1, x2, y2))
 
-    # bottom plate to its spine in met2
-    bottom, jy = device.nets[1], snap((y1 + y2) / 2)
-    for vx in (x2 + CAP_TAB - 1.0, x2 + CAP_TAB - 0.5):
-        square(top, "via2", vx, jy, VIA2)
-    box(top, "met2", x2 + CAP_TAB - 1.3, jy - TRACK / 2, spine_x[bottom] + 0.3, jy + TRACK / 2)
-    square(top, "via2", spine_x[bottom], jy, VIA2)
-    spine_reach[bottom].append(jy)
-    y2 = y1 - 0.3 - CAP_GAP - 0.3
+    # bottom plate: tab on the inner side, met2 to its spine. The lower
+    # row's two nets cross the middle, so they run at different heights.
+    bottom_net = device.nets[1]
+    shift = {("left", "lower"): -3.0, ("right", "lower"): 3.0}.get((column, row), 0.0)
+    jy = snap((y1 + y2) / 2 + shift)
+    tab = x_inner - sign * (CAP_TAB - 0.7)
+    for vy in (jy - 0.25, jy + 0.25):
+        square(top, "via2", tab, vy, VIA2)
+    box(top, "met2", min(tab, spine_x[bottom_net]) - 0.3, jy - 0.4, max(tab, spine_x[bottom_net]) + 0.3, jy + 0.4)
+    square(top, "via2", spine_x[bottom_net], jy, VIA2)
+    spine_reach[bottom_net].append(jy)
 
-# top plates in met4, one sheet for each pair of capacitors
-for net, boxes in plates.items():
-    low, high = min(b[1] for b in boxes) - 0.2, max(b[3] for b in boxes) + 0.2
-    box(top, "met4", min(b[0] for b in boxes) - 0.2, low, spine_x[net] + 0.3, high)
-    drop = snap((low + high) / 2)
-    square(top, "via3", spine_x[net], drop, VIA3)
-    spine_reach[net].append(drop)
+    # top plate: met4 sheet and a strap to its spine, upper row at the
+    # middle of the plate, lower row offset as for the bottom plates
+    top_net = device.nets[0]
+    sy = snap((y1 + y2) / 2 - 6.0 - shift)
+    box(top, "met4", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+    box(top, "met4", min(x_inner, spine_x[top_net]) - 0.3, sy - 0.4, max(x_inner, spine_x[top_net]) + 0.3, sy + 0.4)
+    square(top, "via3", spine_x[top_net], sy, VIA3)
+    spine_reach[top_net].append(sy)
+
+# Mirrored spines get one length, and the vss shield runs as far as the
+# two bulks' spines.
+for net in SPINES:
+    other = COUNTERPART.get(net)
+    if other in spine_reach:
+        spine_reach[net] += [min(spine_reach[other]), max(spine_reach[other])]
+spine_reach["vss"] += [max(spine_reach["bp"] + spine_reach["bn"])]
 
 # ----------------------------------------------------------------------------
 # Spines and port labels
@@ -590,6 +713,49 @@ for net, ys in spine_reach.items():
         top.shapes(index["m3label"]).insert(db.DText(net, x, label_y))
 
 # ----------------------------------------------------------------------------
+# Centroids of every pair and mirror
+# ----------------------------------------------------------------------------
+
+CENTROID_TOLERANCE = 0.05   # um
+MATCHED = {
+    "input pair":         (r"xm1[ab]", r"xm2[ab]"),
+    "auxiliary pair":     (r"xm11", r"xm12"),
+    "pair sources":       (r"xm9[tb]", r"xm10[tb]", r"xmb[tb]"),
+    "NMOS mirror at d1":  (r"xm3t", r"xm6t", r"xm4t\d+"),
+    "NMOS mirror at d2":  (r"xm5t", r"xm8t", r"xm7t\d+"),
+    "NMOS output sides":  (r"xm4t\d+", r"xm7t\d+"),
+    "PMOS mirror at t1":  (r"xm13t", r"xm14t\d+"),
+    "PMOS mirror at t2":  (r"xm15t", r"xm16t\d+"),
+    "PMOS output sides":  (r"xm14t\d+", r"xm16t\d+"),
+}
+
+placed = []
+for band in BANDS:
+    for block in band.blocks():
+        for finger, gate, sa, sb in block.placed:
+            placed.append((finger, band_x[band.name] + gate, band_y[band.name] + finger.w / 2, sa, sb))
+
+
+def centroid(pattern):
+    hits = [(f.w * f.l, x, y) for f, x, y, _, _ in placed if re.fullmatch(pattern, f.name)]
+    if not hits:
+        sys.exit(f"no drawn finger matches {pattern}")
+    area = sum(a for a, _, _ in hits)
+    return sum(a * x for a, x, _ in hits) / area, sum(a * y for a, _, y in hits) / area
+
+
+print(f"{'group':20} {'side':10} {'x um':>9} {'y um':>9}")
+off_centre = []
+for group, patterns in MATCHED.items():
+    points = [centroid(pattern) for pattern in patterns]
+    for pattern, (cx, cy) in zip(patterns, points):
+        print(f"{group:20} {pattern:10} {cx:9.3f} {cy:9.3f}")
+    spread = max(max(abs(p[0] - q[0]), abs(p[1] - q[1])) for p in points for q in points)
+    if spread > CENTROID_TOLERANCE:
+        off_centre.append(f"{group} ({spread:.3f} um)")
+if off_centre:
+    sys.exit(f"error: centroids apart by more than {CENTROID_TOLERANCE} um: {', '.join(off_centre)}")
+
 # Floating wells, for ota_wells in circuits/wells.sp
 # ----------------------------------------------------------------------------
 
@@ -650,7 +816,7 @@ for band in BANDS:
         for block in (item.blocks if isinstance(item, Guard) else [item]):
             for finger, gate, sa, sb in block.placed:
                 drawn_fingers.append({"device": finger.name, "w": finger.w, "l": finger.l,
-                                      "x": round(bands_x0 + gate, 4),
+                                      "x": round(band_x[band.name] + gate, 4),
                                       "y": round(band_y[band.name] + finger.w / 2, 4),
                                       "sa": round(sa, 4), "sb": round(sb, 4)})
 

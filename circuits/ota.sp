@@ -123,13 +123,13 @@ xm7b1   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.3654 
 
 * diode at t1, halves on vcm in their own n-well
 xm13t   t1   t1   m13  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm13a   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
-xm13b   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm13a   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
+xm13b   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 
 * diode at t2
 xm15t   t2   t2   m15  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm15a   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm15b   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
+xm15a   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm15b   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
 
 * output source into outp, gain 3 by repeated units, CMFB halves on senp and senn
 * Each output n-well holds three xm14 and three xm16 halves in one diffusion,
@@ -138,22 +138,22 @@ xm15b   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.3654 a
 xm14t0  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm14t1  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm14t2  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm14a0  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm14a1  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm14a2  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm14b0  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm14b1  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm14b2  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm14a0  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm14a1  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm14a2  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm14b0  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm14b1  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm14b2  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 
 * output source into outn
 xm16t0  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm16t1  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm16t2  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm16a0  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm16a1  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm16a2  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm16b0  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm16b1  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm16b2  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=3   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm16a0  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm16a1  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm16a2  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm16b0  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm16b1  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm16b2  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 
 .ends ota

@@ -20,9 +20,9 @@ dr4     vss  r4   sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=16
 * ----------------------------------------------------------------------------
 * PMOS CMFB half n-wells to substrate
 * ----------------------------------------------------------------------------
-dnvcm   vss  vcm  sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=57.7   pj=38.2
-dnsenp  vss  senp sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=82.5   pj=51.4
-dnsenn  vss  senn sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=82.5   pj=51.4
+dnvcm   vss  vcm  sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=27.6   pj=22.2
+dnsenp  vss  senp sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=37.3   pj=27.4
+dnsenn  vss  senn sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=37.3   pj=27.4
 
 * ----------------------------------------------------------------------------
 * NMOS CMFB half p-wells to the deep n-well, deep n-well to substrate

@@ -108,4 +108,14 @@ run "L4 two mismatch samples, tt" "$plain" mismatch tt --samples 2
 # L5: both ranges' 1 Hz gains and the range ratio
 run "L5 ac, tt" "$plain" ac tt
 
+# R17: the 15 Hz third harmonic split into its junction and channel terms
+# Each sense pin is driven by an ideal copy of its output, so the CMFB halves'
+# junction current and the sense wells' diodes no longer load the outputs,
+# while the halves' channels still follow them.
+buffered=$(variant buffered_sense)
+sed -i -E 's/^(xcore +vdd vss inp inn outp outn vcm iref range xp xn) xp xn outp outn (lowpass_core)$/\1 bxp bxn boutp boutn \2\nebxp    bxp   vss xp   vss 1\nebxn    bxn   vss xn   vss 1\neboutp  boutp vss outp vss 1\neboutn  boutn vss outn vss 1/' "$buffered"/circuits/lowpass.sp
+grep -q "^eboutn" "$buffered"/circuits/lowpass.sp
+run "R17 thd15 as designed, tt, schematic" "$plain" thd15 tt --schematic
+run "R17 thd15 with the sense pins buffered, tt, schematic" "$buffered" thd15 tt --schematic
+
 echo "summary in $summary"

@@ -76,11 +76,8 @@ xm10b   m10  ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=4   as=4.64   a
 * units at L = 5.33, so that each output p-well carries four halves, not six.
 * Gm rises by half against the same junction current.
 * as, ad, ps and pd are those of the drawn OTA. Every top finger is a
-* diffusion of its own. Every diffusion of halves ends in a dummy gate (xd*)
-* whose outer strip is tied to the well: an end strip's long edge would be a
-* forward-biased junction on the bulk (0.26 points of THD at 15 Hz, thd15
-* at tt on the schematic), and the end fingers would carry more current than
-* the inner ones. The NMOS dummies are as long as their halves and sit off, gate on vss.
+* diffusion of its own, and in each well of four halves the vss strips end
+* the diffusion, so every half has a shared drain.
 
 * diode at d1, halves on vcm
 xm3t    d1   d1   m3   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
@@ -129,15 +126,8 @@ xd7b    senn vss  vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33  as=0.1827
 * ----------------------------------------------------------------------------
 * PMOS self-cascode mirrors
 * ----------------------------------------------------------------------------
-* The PMOS halves are short (L = 1): with both mirrors sensing, the loop sets
-* the two mirrors' common-mode gains equal, and the residual gain modulation
-* falls when one side's share is small. The PMOS side's is made small. Their
-* area still matters for the offset.
-* The PMOS dummies on the sense wells are long (L = 20): each sits between a
-* halves' drain strip and the well, gate on vdd, and its leakage at 0.3 V of
-* forward body bias flows from the mirror node into the output (L = 1 dummies
-* cost 2 dB of the 75 Hz range's 1 Hz gain). On vcm the dummies match the
-* halves.
+* The PMOS halves leak a tenth of the NMOS ones, so they are shorter (L = 3)
+* and carry a smaller triode drop. Their area still matters for the offset.
 
 * diode at t1, halves on vcm in their own n-well
 xm13t   t1   t1   m13  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
@@ -153,7 +143,8 @@ xd15    vdd  vdd  vcm  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1     as=0.3654
 
 * output source into outp, gain 3 by repeated units, CMFB halves on senp and senn
 * Each output n-well holds three xm14 and three xm16 halves in one diffusion,
-* between two dummies; the drain areas are those of the drawing.
+* so only one half of each ends the diffusion with a drain strip of its own;
+* the drain areas are those of the drawing.
 xm14t0  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm14t1  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm14t2  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16

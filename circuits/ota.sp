@@ -81,33 +81,29 @@ xm10b   m10  ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=4   as=4.64   a
 
 * diode at d1, halves on vcm
 xm3t    d1   d1   m3   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm3a    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm3a    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
 xm3b    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 
 * diode at d2
 xm5t    d2   d2   m5   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm5a    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm5b    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xd3     vcm  vss  vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8     as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xd5     vcm  vss  vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8     as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm5b    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
 
 * translating sinks into the PMOS diodes
 xm6t    t1   d1   m6   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm6a    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm6a    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
 xm6b    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 xm8t    t2   d2   m8   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm8a    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm8b    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xd6     vcm  vss  vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8     as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xd8     vcm  vss  vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8     as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm8b    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
 
 * output sink at outn, gain 3, CMFB halves on senp and senn
 xm4t0   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm4t1   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm4t2   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm4a0   m4   d1   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm4a0   m4   d1   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.3654 ad=0.1827 ps=3.1    pd=1.55
 xm4a1   m4   d1   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm4b0   m4   d1   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm4b0   m4   d1   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.3654 ad=0.1827 ps=3.1    pd=1.55
 xm4b1   m4   d1   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 
 * output sink at outp
@@ -115,13 +111,9 @@ xm7t0   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   a
 xm7t1   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm7t2   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm7a0   m7   d2   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm7a1   m7   d2   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm7a1   m7   d2   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.3654 ad=0.1827 ps=3.1    pd=1.55
 xm7b0   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm7b1   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xd4a    senp vss  vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33  as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xd7a    senp vss  vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33  as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xd4b    senn vss  vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33  as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xd7b    senn vss  vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33  as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm7b1   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.3654 ad=0.1827 ps=3.1    pd=1.55
 
 * ----------------------------------------------------------------------------
 * PMOS self-cascode mirrors
@@ -131,15 +123,13 @@ xd7b    senn vss  vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33  as=0.1827
 
 * diode at t1, halves on vcm in their own n-well
 xm13t   t1   t1   m13  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm13a   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm13a   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
 xm13b   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 
 * diode at t2
 xm15t   t2   t2   m15  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm15a   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm15b   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xd13    vdd  vdd  vcm  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1     as=0.3654 ad=0.1827 ps=3.1    pd=1.55
-xd15    vdd  vdd  vcm  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1     as=0.3654 ad=0.1827 ps=3.1    pd=1.55
+xm15b   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
 
 * output source into outp, gain 3 by repeated units, CMFB halves on senp and senn
 * Each output n-well holds three xm14 and three xm16 halves in one diffusion,
@@ -148,10 +138,10 @@ xd15    vdd  vdd  vcm  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1     as=0.3654
 xm14t0  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm14t1  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm14t2  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm14a0  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm14a0  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 xm14a1  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 xm14a2  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm14b0  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm14b0  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 xm14b1  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 xm14b2  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 
@@ -161,13 +151,9 @@ xm16t1  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   a
 xm16t2  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm16a0  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 xm16a1  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm16a2  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm16a2  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 xm16b0  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 xm16b1  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm16b2  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xd14a   m14  vdd  senp senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=20   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
-xd16a   m16  vdd  senp senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=20   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
-xd14b   m14  vdd  senn senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=20   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
-xd16b   m16  vdd  senn senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=20   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
+xm16b2  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 
 .ends ota

@@ -420,16 +420,6 @@ def end_shared(first, second):
     return order + b
 
 
-def ended(first_dummy, fingers, last_dummy):
-    """A diffusion of halves closed at both ends by dummy gates.
-
-    The dummies' outer strips are the well itself, so that no half has a
-    diffusion end: the end strip's long edge would otherwise be a forward-biased
-    junction on the bulk, and its fingers would see other diffusion ends.
-    """
-    return singles(first_dummy) + fingers + singles(last_dummy)
-
-
 def two_rows(first, second):
     """Tops of two mirror sides in two rows, every finger a diffusion of its own.
 
@@ -464,16 +454,15 @@ nmos_tops = [Band(f"nmos_tops_{row}", [Block(f"nmos_tops_{row}", "n", "sub", "vs
 
 # NMOS CMFB halves, one isolated p-well per bulk net
 nmos_vcm = Band("nmos_halves_vcm", [Block("nmos_vcm", "n", "pwell", "vcm",
-                                          [ended("xd3", end_shared("xm3[ab]", "xm5[ab]"), "xd5"),
-                                           ended("xd6", end_shared("xm6[ab]", "xm8[ab]"), "xd8")])])
+                                          [end_shared("xm3[ab]", "xm5[ab]"), end_shared("xm6[ab]", "xm8[ab]")])])
 nmos_sense = Band("nmos_halves_sense", [
-    Block(f"nmos_{net}", "n", "pwell", net, [ended(f"xd4{side}", end_shared(rf"xm4{side}\d+", rf"xm7{side}\d+"), f"xd7{side}")])
+    Block(f"nmos_{net}", "n", "pwell", net, [end_shared(rf"xm4{side}\d+", rf"xm7{side}\d+")])
     for side, net in (("a", "senp"), ("b", "senn"))])
 
 # PMOS CMFB halves, one n-well per bulk net
 pmos_halves = Band("pmos_halves", [
-    Block("pmos_vcm", "p", "nwell", "vcm", [ended("xd13", end_shared("xm13[ab]", "xm15[ab]"), "xd15")]),
-    *[Block(f"pmos_{net}", "p", "nwell", net, [ended(f"xd14{side}", end_shared(rf"xm14{side}\d+", rf"xm16{side}\d+"), f"xd16{side}")])
+    Block("pmos_vcm", "p", "nwell", "vcm", [end_shared("xm13[ab]", "xm15[ab]")]),
+    *[Block(f"pmos_{net}", "p", "nwell", net, [end_shared(rf"xm14{side}\d+", rf"xm16{side}\d+")])
       for side, net in (("a", "senp"), ("b", "senn"))]])
 
 # Pair current sources: each self-cascode split in halves, M9 and M10

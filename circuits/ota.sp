@@ -76,8 +76,13 @@ xm10b   m10  ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=4   as=4.64   a
 * units at L = 5.33, so that each output p-well carries four halves, not six.
 * Gm rises by half against the same junction current.
 * as, ad, ps and pd are those of the drawn OTA. Every top finger is a
-* diffusion of its own, and in each well of four halves the vss strips end
-* the diffusion, so every half has a shared drain.
+* diffusion of its own. In each sense well the drain strips of the mirror that
+* sinks from the well's own output end the diffusion (xm7 on senp, xm4 on
+* senn): the junction current the well drives into them lowers that output's
+* sink current by about what the output gives to the well. Against vss ends
+* this takes THD at 15 Hz from 1.45 to 1.37% and the 75 Hz range's 1 Hz gain
+* from -1.07 to -0.76 dB (thd15 and ac at tt, schematic). Each mirror still
+* ends two of its four halves.
 
 * diode at d1, halves on vcm
 xm3t    d1   d1   m3   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
@@ -101,25 +106,27 @@ xm8b    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.3654 a
 xm4t0   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm4t1   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm4t2   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm4a0   m4   d1   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.3654 ad=0.1827 ps=3.1    pd=1.55
+xm4a0   m4   d1   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 xm4a1   m4   d1   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm4b0   m4   d1   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.3654 ad=0.1827 ps=3.1    pd=1.55
-xm4b1   m4   d1   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm4b0   m4   d1   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm4b1   m4   d1   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 
 * output sink at outp
 xm7t0   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm7t1   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm7t2   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm7a0   m7   d2   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm7a1   m7   d2   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.3654 ad=0.1827 ps=3.1    pd=1.55
+xm7a0   m7   d2   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm7a1   m7   d2   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 xm7b0   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm7b1   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.3654 ad=0.1827 ps=3.1    pd=1.55
+xm7b1   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 
 * ----------------------------------------------------------------------------
 * PMOS self-cascode mirrors
 * ----------------------------------------------------------------------------
-* The PMOS halves leak a tenth of the NMOS ones, so they are shorter (L = 3)
-* and carry a smaller triode drop. Their area still matters for the offset.
+* The PMOS halves are short (L = 1): with both mirrors sensing, the loop sets
+* the two mirrors' common-mode gains equal, and the gain left to modulate the
+* outputs falls when one side's share of it is small; the PMOS side's is made
+* small. Their area still matters for the offset.
 
 * diode at t1, halves on vcm in their own n-well
 xm13t   t1   t1   m13  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16

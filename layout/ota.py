@@ -420,6 +420,21 @@ def end_shared(first, second):
     return order + b
 
 
+def own_ends(own, other):
+    """NMOS halves of a sense well, the well's own output mirror at both ends.
+
+    Order own, other, other, own: the drain strips of the mirror that sinks
+    from this well's output end the diffusion, so the junction current that
+    the well drives into them lowers that output's sink current by about what
+    the output gives to the well. The other mirror's halves share one inner
+    drain strip. Both mirrors end two fingers in all, one well each.
+    """
+    a, b = singles(own), singles(other)
+    if len(a) != 2 or len(b) != 2:
+        sys.exit(f"{own} and {other}: two halves each expected")
+    return [a[0], *b, a[1]]
+
+
 def two_rows(first, second):
     """Tops of two mirror sides in two rows, every finger a diffusion of its own.
 
@@ -456,8 +471,8 @@ nmos_tops = [Band(f"nmos_tops_{row}", [Block(f"nmos_tops_{row}", "n", "sub", "vs
 nmos_vcm = Band("nmos_halves_vcm", [Block("nmos_vcm", "n", "pwell", "vcm",
                                           [end_shared("xm3[ab]", "xm5[ab]"), end_shared("xm6[ab]", "xm8[ab]")])])
 nmos_sense = Band("nmos_halves_sense", [
-    Block(f"nmos_{net}", "n", "pwell", net, [end_shared(rf"xm4{side}\d+", rf"xm7{side}\d+")])
-    for side, net in (("a", "senp"), ("b", "senn"))])
+    Block(f"nmos_{net}", "n", "pwell", net, [own_ends(rf"xm{own}{side}\d+", rf"xm{other}{side}\d+")])
+    for side, net, own, other in (("a", "senp", 7, 4), ("b", "senn", 4, 7))])
 
 # PMOS CMFB halves, one n-well per bulk net
 pmos_halves = Band("pmos_halves", [

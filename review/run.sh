@@ -118,4 +118,11 @@ grep -q "^eboutn" "$buffered"/circuits/lowpass.sp
 run "R17 thd15 as designed, tt, schematic" "$plain" thd15 tt --schematic
 run "R17 thd15 with the sense pins buffered, tt, schematic" "$buffered" thd15 tt --schematic
 
+# R8: diffusion-end stress. Magic extracts no sa or sb, so a variant of the
+# schematic carries each drawn finger's sa and sb, as layout/ota.py wrote them.
+stressed=$(variant drawn_stress)
+python3 review/stress.py build/gds/ota_fingers.json "$stressed"/circuits/ota.sp
+run "R8 ota_offset as designed, tt, schematic" "$plain" ota_offset tt --schematic
+run "R8 ota_offset with the drawn sa and sb, tt, schematic" "$stressed" ota_offset tt --schematic
+
 echo "summary in $summary"

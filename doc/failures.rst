@@ -196,3 +196,38 @@ HSPICE compatibility mode, which signoff's start-up file selects for the
 benches, every point of a DC sweep with the outputs held by sources fell back
 to gmin stepping. The model bench starts its own ngspice runs with a start-up
 file of its own, without that mode, and the sweep takes ten seconds.
+
+18 Halves' strips counted once too few
+======================================
+
+Attempt 4 of "Attempts: distortion at 15 Hz" first sized the output halves
+on a schematic that gave every half two shared strips (0.1827 um2 and 1.55 um
+each). A diffusion of n halves has n + 1 strips, so that schematic carried
+one strip per diffusion less than any drawing can. It gave THD at 15 Hz of
+1.01% at tt; the same sizes with the drawn strips give 1.45% (``thd15``, tt,
+schematic). Every variant of the record now carries the strips of an order
+that ``layout/ota.py`` draws, and the junction review (``review/junctions.py``)
+compares the schematic with the extraction group by group.
+
+19 Vss strips at the ends of the sense wells
+============================================
+
+The redraw first ended each sense well's NMOS diffusion with vss strips, so
+that each mirror side had one half at an end. The forward-biased vss
+junctions load the outputs with no return path, and the 75 Hz range's 1 Hz
+and 15 Hz gains fell to -1.12 and -1.17 dB at tt, both missed, with THD at
+15 Hz at 1.47% (``ac``, ``thd15``, tt, extracted). The diffusion now ends in
+the drains of the well's own output mirror ("OTA layout", section 3):
+-0.81 and -0.84 dB, and 1.40%.
+
+20 Low-threshold dummies on the sense wells
+===========================================
+
+Dummy gates with their outer strips on the well, drawn at every end of the
+halves' diffusions (NMOS L as the halves, PMOS L = 20 um, both low-threshold
+like the halves), took THD at 15 Hz to 1.21% at tt, but through the dummies'
+own channel leakage at 0.3 V of forward body bias, not through the
+junctions. On the extracted OTA the offset sigma rose to 32.0 mV and the 15 Hz
+gain of the 75 Hz range to -1.044 dB at tt, and the power at ff_hot to
+129.8 nW, all three missed (``mismatch``, ``ac``, ``power``). The dummies were
+removed; the record of attempt 4 gives the figures.

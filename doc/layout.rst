@@ -6,34 +6,40 @@ The drawn core is the subcircuit ``ota`` of ``circuits/ota.sp``: the
 two-input OTA with its four input capacitors, pseudo-resistors and CMFB
 halves. ``layout/ota.py`` reads every instance's W, L and nets from the
 netlist, places the devices from those sizes and writes
-``build/gds/ota.gds`` with the top cell ``ota`` (``make layout``). The cell
-measures 208.2 x 193.3 um (40,233 um2; ``make layout`` prints it, and signoff
-reports ota.area_um2). The plot in ``doc/ota_layout.png`` is
-generated from the GDS by ``layout/render.py`` (``make layout-png``).
+``build/gds/ota.gds`` with the top cell ``ota`` (``make layout``). It also
+writes every finger's gate position and diffusion-end distances (sa, sb) to
+``build/gds/ota_fingers.json`` for the stress review run. The plot in
+``doc/ota_layout.png`` is generated from the GDS by ``layout/render.py``
+(``make layout-png``).
+
+The cell measures 80.0 x 338.8 um, 27,089 um2 (``make layout`` prints it, and
+``signoff run signoff/ota.toml`` reports ota.area_um2). The drawing before
+this one measured 208.2 x 193.3 um, 40,233 um2: the redraw takes a third off.
 
 1 Floorplan
 ===========
 
-The four 31.6 um MIM capacitors form a column on the left. Each bottom plate
-(met3) reaches its net through met2, and each pair of top plates (bp, bn)
-shares one met4 sheet. To their right, a channel of 35 vertical met3 lines
-carries every port and every net with more than one track. The devices sit in
-horizontal bands to the right of the channel. Within a band, every source and
-drain strip is strapped in met1 to a met2 track above the band, and every
-gate to a track below it. The tracks run left into the channel. Ports are
-labelled on their met3 lines.
+The devices sit in horizontal bands stacked on one vertical axis. A band is a
+row of blocks (a diffusion group with its well and tap ring); every source and
+drain strip is strapped in met1 to a met2 track above the band, and every gate
+to a track below it. Tracks reach a column of met3 spines on the axis. The
+spines run in a written order, mirrored about vss with bp's side on the left:
+every net of the left side (bp, inp1, inp2, s2, d2, t2, m8, m7, m5, m16, m15,
+r2, r1, outp, senp) has its counterpart at the same distance to the right.
+The four 2 pF MIM capacitors form a 2 x 2 common-centroid array at the top,
+bp's plates on one diagonal and bn's on the other.
 
-The bands are listed below from the bottom of the cell to the top.
+The bands are listed from the bottom of the cell to the top.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 36 12 30
+   :widths: 22 38 10 30
 
    * - Band
      - Devices (finger W x L, um)
      - Fingers
      - Well
-   * - NMOS mirror tops
+   * - NMOS mirror tops, two rows
      - xm3t, xm5t, xm6t, xm8t, xm4t0 to xm4t2, xm7t0 to xm7t2 (16 x 4)
      - 20
      - substrate, p-tap ring on vss
@@ -42,90 +48,160 @@ The bands are listed below from the bottom of the cell to the top.
      - 8
      - p-well on vcm in deep n-well
    * - NMOS output halves
-     - xm4a*, xm7a* and xm4b*, xm7b* (1.26 x 5.33)
+     - xm7a*, xm4a* and xm4b*, xm7b* (1.26 x 5.33)
      - 4 + 4
      - p-wells on senp and senn in the same deep n-well
    * - PMOS halves
-     - xm13, xm15 halves, xm14a*, xm16a*, xm14b*, xm16b* (1.26 x 3)
+     - xm13, xm15 halves; xm14a*, xm16a*; xm14b*, xm16b* (1.26 x 1)
      - 4 + 6 + 6
      - n-wells on vcm, senp and senn
    * - Pair current sources
      - xmbt, xmbb, xm9t, xm9b, xm10t, xm10b (16 x 8 and 16 x 4)
      - 12
      - n-well on vdd
-   * - PMOS mirror tops
+   * - PMOS mirror tops, two rows
      - xm13t, xm15t, xm14t0 to xm14t2, xm16t0 to xm16t2 (16 x 8)
      - 16
      - n-well on vdd
-   * - Input pair and pseudo-resistors
-     - xm1a, xm1b, xm2a, xm2b, xm11, xm12 (10 x 2); xpr1a to xpr4b (40 x 0.5)
-     - 12; 8
-     - n-wells on bn, bp, bp, bn; n-wells on r1 to r4
+   * - Input pair, lower row
+     - bn and bp islands of xm1, xm2, xm11, xm12 (10 x 2)
+     - 6
+     - n-wells on bn and bp, in a p-tap guard ring on vss
+   * - Input pair, upper row, and pseudo-resistors
+     - bp and bn islands; xpr1 to xpr4 legs (40 x 0.5) beside them
+     - 6; 8
+     - n-wells on bp, bn and r1 to r4, in the same kind of guard ring
 
-The pseudo-resistor legs are drawn as one finger each, so that the source
-junctions, which set their resistance, keep the size that the schematic gives
-them.
+The pseudo-resistors are folded into the pair's guard ring, two on each side
+of the upper islands. Each leg is one finger, so that its source junctions,
+which set its resistance, keep the size that the schematic gives them.
 
 2 Matching
 ==========
 
-The input pair sits in four n-well islands in one row, in the order bn, bp,
-bp, bn. Each island holds two 10 um fingers of its side of the main pair and
-one finger of the auxiliary pair at its outer end, all in one diffusion. The
-main pair and the auxiliary pair are both common-centroid, and the two bulks
-carry equal well areas and equal p+ diffusion (four 10 x 0.29 um strips per
-island). The islands are enclosed by a p-tap guard ring on vss.
-
-The other groups are arranged as follows.
+The layout build prints the centroid of every matched group and stops where
+two sides of a pair or a mirror differ. In this drawing every pair, mirror
+and output side lies on the axis (x = 0.000 um) at one height per group:
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 72
+   :widths: 30 40 30
 
    * - Group
-     - Order along the band
+     - Sides
+     - Centroid (x, y um)
+   * - Input pair; auxiliary pair
+     - xm1 and xm2; xm11 and xm12
+     - (0, 214.09)
    * - Pair current sources
-     - (xm9t xm9b xm10b xm10t) (xmbt xmbb xmbb xmbt) (xm10t xm10b xm9b xm9t):
-       each self-cascode is split in halves, xm9 and xm10 common-centroid
-   * - NMOS mirror tops
-     - xm4t0 xm7t0 xm7t1 xm3t xm5t xm8t xm6t xm4t1 xm4t2 xm7t2, each a pair
-       of fingers with its drain in the middle
-   * - PMOS mirror tops
-     - xm14t0 xm16t0 xm16t1 xm13t xm15t xm14t1 xm14t2 xm16t2, as the NMOS
-       tops
-   * - CMFB halves, wells of four
-     - A B B A in one diffusion (xm3 xm5 xm5 xm3, xm6 xm8 xm8 xm6,
-       xm4 xm7 xm7 xm4, xm13 xm15 xm15 xm13)
-   * - CMFB halves, PMOS output wells
-     - A B B A A B in one diffusion (xm14 xm16 xm16 xm14 xm14 xm16)
+     - xm9, xm10 and xmb
+     - (0, 119.81)
+   * - NMOS mirrors at d1 and d2
+     - xm3t, xm6t, xm4t and xm5t, xm8t, xm7t
+     - (0, 26.64)
+   * - PMOS mirrors at t1 and t2
+     - xm13t, xm14t and xm15t, xm16t
+     - (0, 161.61)
 
-Three units of each output top cannot lie symmetrically in one row. The
-centroids of the xm4 and xm7 tops, and of the xm14 and xm16 tops, lie half a
-unit pitch on either side of the band's centre.
+The input pair is a 2 x 2 quad of islands (bp and bn above, bn and bp
+below), each one diffusion with the auxiliary finger at its outer end. The
+mirror tops lie in two rows, every finger a diffusion of its own; the lower
+row is the upper row reversed, so every unit is centred between the rows and
+each self-cascode mirror's reference and output tops interleave about one
+centre. The pair current sources are split in halves, xm9 and xm10 common
+centroid about xmb.
 
-In each well of four halves, A's drains lie at the two ends of the diffusion
-and B's drain in the middle. The NMOS reference halves (xm3, xm6) and the
-output halves that they mirror to (xm4) have the same drain junction per half,
-and so do xm5, xm8 and xm7. Each NMOS mirror side therefore keeps its current
-ratio when the forward-biased bulk junctions conduct at 70 C. In the PMOS
-output wells of six halves, only one xm14 and one xm16 half end the diffusion,
-so xm14 carries 0.73 um2 of drain junction per well where the reference xm13
-would ask for 1.10 um2, and xm16 0.73 um2 where xm15 would ask for 0.55 um2.
-The PMOS junctions carry about an eighth of the NMOS ones' current at 70 C,
-and ``ota_cm`` on the extracted netlist stays at 9.95 mV at ff_hot. An
-arrangement with equal drains for A and B in every well (A B | B A for the
-reference halves, A A B B and B B A A for the output halves) breaks that
-ratio. On the extracted netlist it gave 31.4 mV in ``ota_cm`` at ff_hot, so
-it was not kept.
+Diffusion ends (design review R8). The kit's models give a finger near a
+diffusion end more current, and Magic extracts no sa or sb, so the drawing
+gives both sides of every pair and mirror the same end shares, finger by
+finger (``build/gds/ota_fingers.json``):
 
-3 Wells and guard rings
-=======================
+- every top finger has both ends at 0.29 um, reference and output alike;
+- the input pair fingers have one end at 0.29 um and one at 2.58 um on both
+  sides;
+- in the vcm p-well the halves run A A B B (xm3 xm3 xm5 xm5, xm6 xm6 xm8
+  xm8): each mirror side has one half at an end and one inside;
+- in the sense p-wells the order is xm7 xm4 xm4 xm7 on senp and xm4 xm7 xm7
+  xm4 on senn: xm4 and xm7 each end two of their four halves (section 3 gives
+  the reason for this order);
+- in the PMOS sense wells xm14 and xm16 each end one of three halves per
+  well, on both wells; the reference halves xm13 and xm15 end one of two.
 
-Every well, p-well and the substrate block of the NMOS tops has a contacted
-tap ring on its own net. The deep n-well reaches 2 um past its three p-wells.
-Its n-well ring carries an n-tap ring on vdd. The floating wells, whose
-diodes sit in ``ota_wells`` of ``circuits/wells.sp``, are drawn as follows
-(``layout/ota.py`` prints these figures).
+The review run "R8" of ``review/run.sh`` puts every drawn finger's sa and sb
+into a copy of the schematic (``review/stress.py``) and runs ``ota_offset``
+at tt. The OTA's differential output moves from +0.058 to +0.068 mV in the
+300 Hz range and from +0.004 to +0.024 mV in the 75 Hz range (``ota_offset``,
+tt, schematic, without and with the drawn sa and sb). The design review
+measured +0.17 to -3.84 mV on the drawing before this one.
+
+Bulks as mirror images (R10). ``review/coupling.py`` reads the extracted
+netlist (``signoff extract signoff/ota.toml ota``) and prints each bulk's
+coupling to every input and output:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 18 16 16
+
+   * - bp to
+     - fF
+     - bn to
+     - fF
+     - bn / bp
+   * - inp1
+     - 91.09
+     - inn1
+     - 91.18
+     - 1.001
+   * - inp2
+     - 98.17
+     - inn2
+     - 98.06
+     - 0.999
+   * - inn1
+     - 0.202
+     - inp1
+     - 0.205
+     - 1.016
+   * - inn2
+     - 0.274
+     - inp2
+     - 0.282
+     - 1.029
+   * - outp, outn
+     - 0.000
+     - outn, outp
+     - 0.000
+     - 1.000
+
+Every coupling of bp agrees with bn's within 3%. The pair's track levels are
+written so that a level holds a net and its counterpart where their tracks do
+not meet, with a vss track between the bp and bn tracks where they do.
+
+3 Sense-well order
+==================
+
+Each NMOS sense p-well holds two halves of each output sink's mirror, on one
+diffusion of four fingers and five strips. The strips that end the diffusion
+are the drains of the mirror that sinks from the well's own output (xm7, the
+outp sink, on senp; xm4 on senn). The well, forward biased against every n+
+strip in it, drives junction current into those drains; that current enters
+the same output's mirror and lowers its sink current by about what the
+output gives to the well, so the two partly cancel. With vss strips at the
+ends instead, THD at 15 Hz is 1.45% and the 75 Hz range's 1 Hz gain
+-1.07 dB; with the own-output drains at the ends, 1.37% and -0.76 dB (thd15
+and ac at tt, schematic). Doc "Attempts: distortion at 15 Hz" lists the
+other orders tried.
+
+4 Wells, rings and contacts
+===========================
+
+Every well, p-well and the substrate block of the NMOS tops has a tap ring on
+its own net, with a row of contacts along each side under a met1 strap, and
+each ring's tie to its track lands on two vias (design review R11). The
+deep n-well reaches 2 um past its three p-wells and carries an n-tap ring on
+vdd. The floating wells, whose diodes sit in ``ota_wells`` of
+``circuits/wells.sp``, are drawn as follows; ``make layout`` prints these
+figures and stops if ``circuits/wells.sp`` differs from them.
 
 .. list-table::
    :header-rows: 1
@@ -136,16 +212,11 @@ diodes sit in ``ota_wells`` of ``circuits/wells.sp``, are drawn as follows
      - Kit diode
      - Area (um2)
      - Perimeter (um)
-   * - dbp
-     - bp
+   * - dbp, dbn
+     - bp, bn
      - ps2nw
-     - 226.5
-     - 86.2
-   * - dbn
-     - bn
-     - ps2nw
-     - 226.5
-     - 86.2
+     - 226.5 each
+     - 86.2 each
    * - dr1 to dr4
      - r1 to r4
      - ps2nw
@@ -154,13 +225,13 @@ diodes sit in ``ota_wells`` of ``circuits/wells.sp``, are drawn as follows
    * - dnvcm
      - vcm
      - ps2nw
-     - 57.7
-     - 38.2
+     - 27.6
+     - 22.2
    * - dnsenp, dnsenn
      - senp, senn
      - ps2nw
-     - 82.5 each
-     - 51.4 each
+     - 37.3 each
+     - 27.4 each
    * - dpvcm
      - vcm
      - pw2dn
@@ -178,14 +249,12 @@ diodes sit in ``ota_wells`` of ``circuits/wells.sp``, are drawn as follows
      - 188.2
 
 The bp and bn figures are the sums of their two islands. The ddnw figures are
-those of the deep n-well alone. The 0.4 um of its n-well ring outside it is
-tied to vdd and is not modelled.
+those of the deep n-well alone.
 
-4 Verification
+5 Verification
 ==============
 
-``signoff run signoff/ota.toml`` passes every check. It takes about 14 s on
-three cores. The results are listed below.
+``signoff run signoff/ota.toml`` ends SIGNOFF PASS:
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +268,7 @@ three cores. The results are listed below.
      - 0 errors in both
    * - lvs
      - Magic extraction, Netgen
-     - Circuits match uniquely
+     - circuits match uniquely
    * - faults
      - ``tests/faults/crossed_pair.patch`` (xm1b and xm2b swap islands),
        built by ``make layout``
@@ -211,62 +280,47 @@ three cores. The results are listed below.
 The density and antenna rules are not run on this cell.
 
 The ``ota_cm`` testbench wires the OTA as the filter's second integrator with
-its capacitors, load and well diodes, biased by ``circuits/bias.sp``. Its
-figures, the output common mode from VCM at the end of a 50 ms transient in
-each range, are listed below (``signoff sim signoff/ota.toml ota_cm --corner
-CORNER``, with ``--schematic`` for the last column). The limit is 25 mV on the
-worst of both ranges.
+its capacitors, load and well diodes, biased by ``circuits/bias.sp``. The
+output common mode from VCM at the end of a 50 ms transient in each range
+(``ota_cm``, extracted, run by ``signoff run signoff/ota.toml``; limit 25 mV
+on the worst range):
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
+   :widths: 16 28 28 28
 
    * - Corner
-     - 300 Hz range, extracted (mV)
-     - 75 Hz range, extracted (mV)
-     - error_mv, extracted (mV)
-     - error_mv, schematic (mV)
+     - 300 Hz range (mV)
+     - 75 Hz range (mV)
+     - error_mv, before the redraw (mV)
    * - tt
-     - 9.52
-     - 9.58
-     - 9.58
+     - 10.95
+     - 11.16
      - 9.58
    * - ss_cold
-     - 8.44
-     - 9.14
-     - 9.14
+     - 9.43
+     - 10.22
      - 9.14
    * - ff_hot
-     - -2.01
-     - -9.95
+     - 1.88
+     - -2.66
      - 9.95
-     - 9.88
 
-The common mode sits about 9 mV above VCM at tt and ss_cold. The output
-halves are shorter than the reference halves (L = 5.33 against 8 um) so that
-three tops share four halves per well, and the triode drop that they set
-differs slightly from the reference side's.
-
-5 Junction areas
+6 Junction areas
 ================
 
 Magic gives each device the full perimeter of its diffusion strips, gate
 edges included, and splits a strip shared by two fingers equally between
 them. The schematic carries the as, ad, ps and pd that the drawing gives, so
-that a schematic run sees the same junctions as an extracted one. Grouped by
-gate, bulk, model, length and the pair of source and drain nets, with widths
-and junctions summed over fingers, all 42 groups of ``circuits/ota.sp`` agree
-with ``build/extracted/ota.spice`` (``signoff extract signoff/ota.toml ota``)
-within 0.001 um2 and um. Two groups keep an equal split where the drawing
-shares unequally:
+that a schematic run sees the same junctions as an extracted one.
+``review/junctions.py`` groups the devices of ``circuits/ota.sp`` and of the
+extracted netlist by gate, bulk, model, length and source and drain nets,
+sums widths and junctions over fingers, and compares: all 42 groups agree
+within 0.001 um2 and um.
 
-- the three output tops of each mirror (xm4t, xm7t, xm14t, xm16t) share their
-  inner source strips, and the schematic gives each a third of the drawn total
-  (7.73 um2 and 54.3 um);
-- in each PMOS output n-well, xm14 and xm16 have one half each that ends the
-  diffusion with a drain strip of its own (0.3654 um2, 3.1 um) and two halves
-  on shared strips (0.1827 um2, 1.55 um); the schematic follows the drawing.
-
-The first schematic gave each CMFB half a perimeter below its width, which
-counts no sidewall junction under the kit's model; "Failures", section 12,
-records what the drawn sidewalls did to the outputs.
+A strip's junction is the same whether it ends a diffusion or lies between
+two gates (0.3654 um2 and 3.1 um for a 1.26 um finger), so a diffusion of n
+halves always carries n + 1 strips. A dummy gate at each end, with its outer
+strip tied to the well, adds the dummy's strip at zero bias but leaves the
+halves' own strips as they were; "Attempts: distortion at 15 Hz" records what
+such dummies did.

@@ -5,7 +5,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac thd60 thd15 cm mismatch power function cmloop startup pseudo sampler model
 
-.PHONY: sim check layout layout-png datasheet review mismatch300 crossings clean
+.PHONY: sim check layout layout-png datasheet temperature review mismatch300 crossings clean
 
 # ----------------------------------------------------------------------------
 # Benches at typical
@@ -41,6 +41,23 @@ layout-png: layout
 datasheet: layout
 	signoff sim signoff/lowpass.toml model -j 3 --out build/signoff/datasheet
 	python3 -m model.plots datasheet build/signoff/datasheet/spec/model build/datasheet doc
+
+# ----------------------------------------------------------------------------
+# Working temperature
+# ----------------------------------------------------------------------------
+
+TEMPERATURES := 0,10,20,27,30,40,50,60,70
+
+# signoff sim fails wherever the sweep misses a row, so its status is ignored.
+# The generator fails instead on any run that left no figures, and the old
+# runs are removed first so that none can stand in. About two minutes on 2
+# cores.
+temperature: layout
+	rm -rf build/temperature
+	-signoff sim signoff/lowpass.toml ac thd60 thd15 --corner tt --at temp=$(TEMPERATURES) \
+	  -j 2 --out build/temperature
+	python3 -m model.temperature build/temperature/spec $(TEMPERATURES) doc/temperature.png \
+	  doc/datasheet.rst
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

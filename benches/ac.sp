@@ -53,6 +53,7 @@ save outp outn
 ac dec 50 0.1 10k
 let gain = db(v(outp) - v(outn))
 meas ac gain_1hz_300_db find gain at=1
+meas ac gain_60hz_300_db find gain at=60
 meas ac peak_300_db max gain from=1 to=10k
 let level = gain_1hz_300_db - 3
 meas ac f3db_300_hz when gain=$&level fall=1

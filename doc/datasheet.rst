@@ -65,7 +65,7 @@ resistors and capacitors).
      -
    * - Temperature
      - 0 to 70 C
-     -
+     - Every row holds up to the working temperature only (section 5)
    * - VCM
      - VDD/2
      - Drives bulks and wells only
@@ -231,7 +231,7 @@ signoff/lowpass.toml power --corner ss_cold,ff_hot`` at the same commit.
      - ``model``, model
 
 The output noise is least at ff_hot, where the lossy integrators also lower
-the gain (section 5). The phase margin at ff_hot is not measured, because in
+the gain (section 6). The phase margin at ff_hot is not measured, because in
 the 75 Hz range the common-mode loop gain stays below one at every
 frequency. At tt the model puts the THD at 200 mV and 60 Hz at 0.743%, and a
 transient of the transistors in the same bench gives 0.747%.
@@ -326,7 +326,37 @@ The drawn OTA is shown in Figure 4 ("OTA layout").
    Figure 4. Layout of one OTA with its input capacitors, 208.2 x 193.3 um
    (``layout/ota.py``, drawn by ``layout/render.py``).
 
-5 Departures from the specification
+5 Working temperature
+=====================
+
+Every CMFB half is forward biased by about VDD/2, so its junction current on
+the outputs about doubles for every 8 C of temperature. The integrators
+become lossy as it grows, and the gain, the cutoffs and the THD move with it.
+The working temperature is the highest step at which every row of the
+``ac``, ``thd60`` and ``thd15`` benches holds at tt process and 0.60 V, with
+the rows also held at every colder step. ``make temperature`` runs those
+benches through ``signoff sim signoff/lowpass.toml`` at the tt corner with
+the temperature set to 0 to 70 C in 10 C steps and to 27 C, with the OTA
+drawn and extracted (capacitance only) in both positions and the bias block
+and the top level as schematic. It then writes Figure 5 and the part of
+this section below anew, whose first sentence names the commit of the
+design that was run. After a change to the circuit, the same command
+brings the section up to date.
+
+.. begin of the part written by model/temperature.py (make temperature)
+.. end of the part written by model/temperature.py
+
+The gain at 60 Hz in the 300 Hz range and at 15 Hz in the 75 Hz range, and
+the THD of the two tones, are shown against temperature in Figure 5. The
+dashed line marks the working temperature.
+
+.. figure:: temperature.png
+
+   Figure 5. Gain and THD against temperature at tt process and 0.60 V
+   (``ac``, ``thd60`` and ``thd15`` benches, extracted OTA,
+   ``make temperature``).
+
+6 Departures from the specification
 ===================================
 
 The input pair is pfet_01v8_lvt, not pfet_01v8, because a pfet_01v8 of

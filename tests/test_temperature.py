@@ -1,0 +1,143 @@
+# ----------------------------------------------------------------------------
+# test_temperature.py  crossings and results of the temperature sweep
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from model import temperature
+from model.measure import MeasureError
+
+TEMPERATURES = np.array([0.0, 10.0, 20.0])
+
+
+# ----------------------------------------------------------------------------
+# Rows and crossings
+# ----------------------------------------------------------------------------
+
+def test_rows_of_the_swept_benches():
+    rows = {row.name: row for row in temperature.rows()}
+    assert {"f3db_300", "f3db_75", "f3db_ratio", "loop_peaking", "gain_1hz_300", "gain_1hz_75",
+            "gain_15hz_75", "thd_60hz", "thd_15hz"} <= set(rows)
+    assert (rows["thd_15hz"].low, rows["thd_15hz"].high) == (None, 1)
+    assert (rows["f3db_ratio"].low, rows["f3db_ratio"].high) == (3.68, 4.32)
+
+
+def test_margin_on_either_limit():
+    row = temperature.Row({"name": "band", "figure": "ac.x", "min": -1, "max": 1})
+    assert row.margin(0.25) == pytest.approx(0.75)
+    assert row.margin(-1.5) == pytest.approx(-0.5)
+    assert row.margin(3) == pytest.approx(-2)
+    ceiling = temperature.Row({"name": "thd", "figure": "thd60.thd_pct", "max": 1})
+    assert ceiling.margin(0.4) == pytest.approx(0.6)
+
+
+def test_crossing_interpolated_between_steps():
+    assert temperature.crossings(TEMPERATURES, [0.6, 0.3, -0.1]) == [(pytest.approx(17.5), False)]
+    assert temperature.crossings(TEMPERATURES, [-0.3, 0.1, 0.2]) == [(pytest.approx(7.5), True)]
+    assert temperature.crossings(TEMPERATURES, [0.1, 0.2, 0.3]) == []
+
+
+def test_describe_never_and_always():
+    assert temperature.describe(TEMPERATURES, [-1, -2, -3]) == "none"
+    assert temperature.describe(TEMPERATURES, [1, 2, 3]) == "not crossed"
+    assert temperature.describe(TEMPERATURES, [1, 0.5, -0.5]) == "missed above 15.0 C"
+
+
+def test_working_temperature_stops_at_first_miss():
+    table = [[1, 1, 1], [1, -1, 1]]
+    assert temperature.working_temperature(TEMPERATURES, table) == 0
+    assert temperature.working_temperature(TEMPERATURES, table[::-1]) == 0
+    assert temperature.working_temperature(TEMPERATURES, [[1, 1, -1], [1, 1, 1]]) == 10
+    assert temperature.working_temperature(TEMPERATURES, [[-1, 1, 1], [1, 1, 1]]) is None
+
+
+def test_verdict_names_first_row_missed():
+    rows = [temperature.Row({"name": name, "figure": "ac.x", "max": 1}) for name in ("late", "early")]
+    table = [np.array([1, 1, -1]), np.array([1, 0.5, -1.5])]
+    text = " ".join(temperature.verdict(TEMPERATURES, rows, table, 10))
+    assert "working temperature is 10 C" in text
+    assert "``early``, above 12.5 C" in text
+    text = " ".join(temperature.verdict(TEMPERATURES, rows[::-1], table[::-1], 10))
+    assert "``early``, above 12.5 C" in text
+    text = " ".join(temperature.verdict(TEMPERATURES, rows, [np.array([1, 1, 1]), -table[1]], None))
+    assert text == "No step holds every row, because ``early`` is missed at 0 C already."
+
+
+# ----------------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------------
+
+ROWS = [temperature.Row({"name": "thd_60hz", "figure": "thd60.thd_pct", "max": 1})]
+FIGURES = {
+    "ac": "gain_1hz_300_db = -0.3\ngain_60hz_300_db = -0.31\npeak_300_db = -0.3 at= 1\n"
+          "f3db_300_hz = 300\ngain_1hz_75_db = -0.4\ngain_15hz_75_db = -0.41\n"
+          "peak_75_db = -0.4 at= 1\nf3db_75_hz = 75\nf3db_ratio = 4\npeaking_db = 0\n",
+    "thd15": "amplitude_mv = 190\nthd_pct = 0.6\n",
+}
+
+
+def sweep(folder, thd=(0.5, 1.5), csv_thd=None):
+    lines = ["row,where,value,unit,netlist"]
+    for temperature_c, thd_pct in zip((0.0, 10.0), thd):
+        for bench, text in dict(FIGURES, thd60=f"amplitude_mv = 190\nthd_pct = {thd_pct}\n").items():
+            run = folder / bench / f"tt_temp_{temperature_c:.1f}"
+            run.mkdir(parents=True)
+            (run / "run.log").write_text("Circuit: * run at tt\n" + text)
+        value = thd_pct if csv_thd is None else csv_thd
+        lines.append(f"thd_60hz,tt temp={temperature_c:.1f},{value},%,schematic")
+    (folder / "values.csv").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_results_read_every_figure(tmp_path):
+    values = temperature.results(sweep(tmp_path), [0.0, 10.0], ROWS)
+    assert list(values["thd60.thd_pct"]) == [0.5, 1.5]
+    assert list(values["ac.peak_75_db"]) == [-0.4, -0.4]
+    assert list(values["ac.f3db_ratio"]) == [4, 4]
+
+
+def test_results_missing_temperature_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such run log"):
+        temperature.results(sweep(tmp_path), [0.0, 10.0, 20.0], ROWS)
+
+
+def test_results_missing_figure_fails(tmp_path):
+    sweep(tmp_path)
+    log = tmp_path / "ac" / "tt_temp_10.0" / "run.log"
+    log.write_text(log.read_text().replace("f3db_75_hz = 75\n", ""))
+    with pytest.raises(MeasureError, match="f3db_75_hz was not printed"):
+        temperature.results(tmp_path, [0.0, 10.0], ROWS)
+
+
+def test_results_garbled_value_fails(tmp_path):
+    with pytest.raises(MeasureError, match="unreadable line"):
+        temperature.results(sweep(tmp_path, csv_thd="1.5x"), [0.0, 10.0], ROWS)
+
+
+def test_results_disagreeing_table_fails(tmp_path):
+    with pytest.raises(MeasureError, match="against"):
+        temperature.results(sweep(tmp_path, csv_thd=0.75), [0.0, 10.0], ROWS)
+
+
+def test_results_row_missing_from_table_fails(tmp_path):
+    sweep(tmp_path)
+    table = tmp_path / "values.csv"
+    table.write_text("\n".join(table.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(MeasureError, match="no value of thd_60hz at tt temp=10.0"):
+        temperature.results(tmp_path, [0.0, 10.0], ROWS)
+
+
+def test_datasheet_without_marks_fails(tmp_path):
+    sheet = tmp_path / "sheet.rst"
+    sheet.write_text("1 Pins\n======\n")
+    with pytest.raises(MeasureError, match="marks"):
+        temperature.update(sheet, ["text"])
+
+
+def test_datasheet_part_replaced(tmp_path):
+    sheet = tmp_path / "sheet.rst"
+    sheet.write_text("\n".join(["before", temperature.MARKS[0], "old", temperature.MARKS[1], "after"]))
+    temperature.update(sheet, ["new"])
+    assert sheet.read_text().split("\n") == ["before", temperature.MARKS[0], "", "new", "",
+                                             temperature.MARKS[1], "after"]

@@ -106,6 +106,7 @@ The make targets are listed below.
 | `layout-png`  | Redraws `doc/ota_layout.png` from the GDS |
 | `sim`         | Filter benches and the model at tt, printing their figures, and the response plot in `build/plots/` |
 | `datasheet`   | The model at the three corners, transistor tones at 60 Hz, and the plots under `doc/` |
+| `temperature` | `ac`, `thd60` and `thd15` at tt from 0 to 70 C, outside CI, with the datasheet's working temperature and `doc/temperature.png` |
 | `review`      | Diagnostic runs of the design review (`review/run.sh`) |
 | `mismatch300` | 300-sample mismatch run at tt, outside CI |
 | `crossings`   | Shortest benches at the crossings of supply, temperature and passives, outside CI |

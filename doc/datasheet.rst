@@ -348,7 +348,10 @@ brings the section up to date.
 
 The gain at 60 Hz in the 300 Hz range and at 15 Hz in the 75 Hz range, and
 the THD of the two tones, are shown against temperature in Figure 5. The
-dashed line marks the working temperature.
+dashed line marks the working temperature. The 60 Hz gain of the ``ac``
+bench is the small-signal counterpart of the ``function`` bench's passband
+gain and is drawn against the same -1 dB limit, but it holds no row and is
+not counted in the working temperature.
 
 .. figure:: temperature.png
 

@@ -228,7 +228,7 @@ def plot(path, temperatures, values, highest):
     for axes in (gain_axes, thd_axes):
         if highest is not None:
             axes.axvline(highest, color="tab:green", linestyle="--", linewidth=0.8,
-                         label="every row holds")
+                         label="working temperature")
         axes.grid(True, alpha=0.3)
         axes.legend(fontsize=7)
     path = Path(path)

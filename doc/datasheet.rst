@@ -344,6 +344,222 @@ design that was run. After a change to the circuit, the same command
 brings the section up to date.
 
 .. begin of the part written by model/temperature.py (make temperature)
+
+The figures below come from ``make temperature`` at commit f4a9a08, whose
+circuits and layout were last changed at commit d84cb45.
+The working temperature is 10 C, the highest step up to which every row
+holds at every step from 0 C. The first row missed is ``thd_15hz``, above
+17.6 C.
+
+The figures of the three benches at each temperature are given below.
+A figure that misses its row's limit is marked with an asterisk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - 0 C
+     - 10 C
+     - 20 C
+     - 27 C
+     - 30 C
+     - 40 C
+     - 50 C
+     - 60 C
+     - 70 C
+   * - Gain at 1 Hz, 300 Hz range (dB)
+     - -1 to 1 dB
+     - -0.2611
+     - -0.2727
+     - -0.3148
+     - -0.3816
+     - -0.4265
+     - -0.697
+     - -1.308\*
+     - -2.664\*
+     - -5.217\*
+   * - Gain at 60 Hz, 300 Hz range (dB)
+     -
+     - -0.2686
+     - -0.281
+     - -0.3268
+     - -0.399
+     - -0.4467
+     - -0.7283
+     - -1.34
+     - -2.567
+     - -4.778
+   * - Greatest gain, 300 Hz range (dB)
+     -
+     - -0.2611
+     - -0.2727
+     - -0.3148
+     - -0.3816
+     - -0.4265
+     - -0.6908
+     - -1.272
+     - -2.457
+     - -4.641
+   * - -3 dB frequency, 300 Hz range (Hz)
+     - 240 to 360 Hz
+     - 308.1
+     - 304.9
+     - 300.7
+     - 297.1
+     - 295.3
+     - 288.2
+     - 278.9
+     - 274.5
+     - 287.8
+   * - Gain at 1 Hz, 75 Hz range (dB)
+     - -1 to 1 dB
+     - -0.3164
+     - -0.3861
+     - -0.578
+     - -0.8658
+     - -1.053\*
+     - -2.119\*
+     - -4.238\*
+     - -7.818\*
+     - -13.04\*
+   * - Gain at 15 Hz, 75 Hz range (dB)
+     - -1 to 1 dB
+     - -0.3272
+     - -0.4014
+     - -0.6044
+     - -0.9052
+     - -1.1\*
+     - -2.203\*
+     - -4.379\*
+     - -8.016\*
+     - -13.21\*
+   * - Greatest gain, 75 Hz range (dB)
+     -
+     - -0.3164
+     - -0.3861
+     - -0.5778
+     - -0.8637
+     - -1.05
+     - -2.118
+     - -4.238
+     - -7.818
+     - -13.04
+   * - -3 dB frequency, 75 Hz range (Hz)
+     - 60 to 90 Hz
+     - 82.29
+     - 80.87
+     - 78.97
+     - 77.16
+     - 76.26
+     - 72.78
+     - 70.49
+     - 73.76
+     - 88.41
+   * - Ratio of the -3 dB frequencies
+     - 3.68 to 4.32
+     - 3.745
+     - 3.771
+     - 3.808
+     - 3.85
+     - 3.873
+     - 3.959
+     - 3.957
+     - 3.722
+     - 3.255\*
+   * - Peaking above the 1 Hz gain (dB)
+     - at most 1 dB
+     - 0
+     - 0
+     - 0.0002791
+     - 0.002048
+     - 0.003326
+     - 0.006131
+     - 0.03565
+     - 0.2068
+     - 0.5766
+   * - Output peak, 200 mV at 60 Hz (mV)
+     -
+     - 193.6
+     - 193.1
+     - 191.4
+     - 188.9
+     - 187.4
+     - 178.8
+     - 162.9
+     - 137.9
+     - 105.5
+   * - THD, 200 mV peak at 60 Hz (%)
+     - at most 1%
+     - 0.5402
+     - 0.5491
+     - 0.6107
+     - 0.7468
+     - 0.8454
+     - 1.398\*
+     - 2.234\*
+     - 3.042\*
+     - 3.448\*
+   * - Output peak, 200 mV at 15 Hz (mV)
+     -
+     - 191.9
+     - 189.3
+     - 182.9
+     - 174.3
+     - 169.2
+     - 144.9
+     - 110.8
+     - 73.31
+     - 41.07
+   * - THD, 200 mV peak at 15 Hz (%)
+     - at most 1%
+     - 0.584
+     - 0.6977
+     - 1.098\*
+     - 1.629\*
+     - 1.91\*
+     - 2.903\*
+     - 3.536\*
+     - 3.572\*
+     - 3.188\*
+
+The temperature at which each row crosses its limit is given below,
+interpolated linearly between the steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Crossing
+   * - ``gain_1hz_300``
+     - -1 to 1 dB
+     - missed above 45.0 C
+   * - ``gain_1hz_75``
+     - -1 to 1 dB
+     - missed above 29.1 C
+   * - ``gain_15hz_75``
+     - -1 to 1 dB
+     - missed above 28.5 C
+   * - ``thd_60hz``
+     - at most 1%
+     - missed above 32.8 C
+   * - ``thd_15hz``
+     - at most 1%
+     - missed above 17.6 C
+   * - ``f3db_300``
+     - 240 to 360 Hz
+     - not crossed
+   * - ``f3db_75``
+     - 60 to 90 Hz
+     - not crossed
+   * - ``f3db_ratio``
+     - 3.68 to 4.32
+     - missed above 60.9 C
+   * - ``loop_peaking``
+     - at most 1 dB
+     - not crossed
+
 .. end of the part written by model/temperature.py
 
 The gain at 60 Hz in the 300 Hz range and at 15 Hz in the 75 Hz range, and

@@ -65,7 +65,7 @@ resistors and capacitors).
      -
    * - Temperature
      - 0 to 70 C
-     -
+     - Every row holds up to the working temperature only (section 5)
    * - VCM
      - VDD/2
      - Drives bulks and wells only
@@ -231,7 +231,7 @@ signoff/lowpass.toml power --corner ss_cold,ff_hot`` at the same commit.
      - ``model``, model
 
 The output noise is least at ff_hot, where the lossy integrators also lower
-the gain (section 5). The phase margin at ff_hot is not measured, because in
+the gain (section 6). The phase margin at ff_hot is not measured, because in
 the 75 Hz range the common-mode loop gain stays below one at every
 frequency. At tt the model puts the THD at 200 mV and 60 Hz at 0.743%, and a
 transient of the transistors in the same bench gives 0.747%.
@@ -326,7 +326,256 @@ The drawn OTA is shown in Figure 4 ("OTA layout").
    Figure 4. Layout of one OTA with its input capacitors, 208.2 x 193.3 um
    (``layout/ota.py``, drawn by ``layout/render.py``).
 
-5 Departures from the specification
+5 Working temperature
+=====================
+
+Every CMFB half is forward biased by about VDD/2, so its junction current on
+the outputs about doubles for every 8 C of temperature. The integrators
+become lossy as it grows, and the gain, the cutoffs and the THD move with it.
+The working temperature is the highest step at which every row of the
+``ac``, ``thd60`` and ``thd15`` benches holds at tt process and 0.60 V, with
+the rows also held at every colder step. ``make temperature`` runs those
+benches through ``signoff sim signoff/lowpass.toml`` at the tt corner with
+the temperature set to 0 to 70 C in 10 C steps and to 27 C, with the OTA
+drawn and extracted (capacitance only) in both positions and the bias block
+and the top level as schematic. It then writes Figure 5 and the part of
+this section below anew, whose first sentence names the commit of the
+design that was run. After a change to the circuit, the same command
+brings the section up to date.
+
+.. begin of the part written by model/temperature.py (make temperature)
+
+The figures below come from ``make temperature`` at commit f4a9a08, whose
+circuits and layout were last changed at commit d84cb45.
+The working temperature is 10 C, the highest step up to which every row
+holds at every step from 0 C. The first row missed is ``thd_15hz``, above
+17.6 C.
+
+The figures of the three benches at each temperature are given below.
+A figure that misses its row's limit is marked with an asterisk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - 0 C
+     - 10 C
+     - 20 C
+     - 27 C
+     - 30 C
+     - 40 C
+     - 50 C
+     - 60 C
+     - 70 C
+   * - Gain at 1 Hz, 300 Hz range (dB)
+     - -1 to 1 dB
+     - -0.2611
+     - -0.2727
+     - -0.3148
+     - -0.3816
+     - -0.4265
+     - -0.697
+     - -1.308\*
+     - -2.664\*
+     - -5.217\*
+   * - Gain at 60 Hz, 300 Hz range (dB)
+     -
+     - -0.2686
+     - -0.281
+     - -0.3268
+     - -0.399
+     - -0.4467
+     - -0.7283
+     - -1.34
+     - -2.567
+     - -4.778
+   * - Greatest gain, 300 Hz range (dB)
+     -
+     - -0.2611
+     - -0.2727
+     - -0.3148
+     - -0.3816
+     - -0.4265
+     - -0.6908
+     - -1.272
+     - -2.457
+     - -4.641
+   * - -3 dB frequency, 300 Hz range (Hz)
+     - 240 to 360 Hz
+     - 308.1
+     - 304.9
+     - 300.7
+     - 297.1
+     - 295.3
+     - 288.2
+     - 278.9
+     - 274.5
+     - 287.8
+   * - Gain at 1 Hz, 75 Hz range (dB)
+     - -1 to 1 dB
+     - -0.3164
+     - -0.3861
+     - -0.578
+     - -0.8658
+     - -1.053\*
+     - -2.119\*
+     - -4.238\*
+     - -7.818\*
+     - -13.04\*
+   * - Gain at 15 Hz, 75 Hz range (dB)
+     - -1 to 1 dB
+     - -0.3272
+     - -0.4014
+     - -0.6044
+     - -0.9052
+     - -1.1\*
+     - -2.203\*
+     - -4.379\*
+     - -8.016\*
+     - -13.21\*
+   * - Greatest gain, 75 Hz range (dB)
+     -
+     - -0.3164
+     - -0.3861
+     - -0.5778
+     - -0.8637
+     - -1.05
+     - -2.118
+     - -4.238
+     - -7.818
+     - -13.04
+   * - -3 dB frequency, 75 Hz range (Hz)
+     - 60 to 90 Hz
+     - 82.29
+     - 80.87
+     - 78.97
+     - 77.16
+     - 76.26
+     - 72.78
+     - 70.49
+     - 73.76
+     - 88.41
+   * - Ratio of the -3 dB frequencies
+     - 3.68 to 4.32
+     - 3.745
+     - 3.771
+     - 3.808
+     - 3.85
+     - 3.873
+     - 3.959
+     - 3.957
+     - 3.722
+     - 3.255\*
+   * - Peaking above the 1 Hz gain (dB)
+     - at most 1 dB
+     - 0
+     - 0
+     - 0.0002791
+     - 0.002048
+     - 0.003326
+     - 0.006131
+     - 0.03565
+     - 0.2068
+     - 0.5766
+   * - Output peak, 200 mV at 60 Hz (mV)
+     -
+     - 193.6
+     - 193.1
+     - 191.4
+     - 188.9
+     - 187.4
+     - 178.8
+     - 162.9
+     - 137.9
+     - 105.5
+   * - THD, 200 mV peak at 60 Hz (%)
+     - at most 1%
+     - 0.5402
+     - 0.5491
+     - 0.6107
+     - 0.7468
+     - 0.8454
+     - 1.398\*
+     - 2.234\*
+     - 3.042\*
+     - 3.448\*
+   * - Output peak, 200 mV at 15 Hz (mV)
+     -
+     - 191.9
+     - 189.3
+     - 182.9
+     - 174.3
+     - 169.2
+     - 144.9
+     - 110.8
+     - 73.31
+     - 41.07
+   * - THD, 200 mV peak at 15 Hz (%)
+     - at most 1%
+     - 0.584
+     - 0.6977
+     - 1.098\*
+     - 1.629\*
+     - 1.91\*
+     - 2.903\*
+     - 3.536\*
+     - 3.572\*
+     - 3.188\*
+
+The temperature at which each row crosses its limit is given below,
+interpolated linearly between the steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Crossing
+   * - ``gain_1hz_300``
+     - -1 to 1 dB
+     - missed above 45.0 C
+   * - ``gain_1hz_75``
+     - -1 to 1 dB
+     - missed above 29.1 C
+   * - ``gain_15hz_75``
+     - -1 to 1 dB
+     - missed above 28.5 C
+   * - ``thd_60hz``
+     - at most 1%
+     - missed above 32.8 C
+   * - ``thd_15hz``
+     - at most 1%
+     - missed above 17.6 C
+   * - ``f3db_300``
+     - 240 to 360 Hz
+     - not crossed
+   * - ``f3db_75``
+     - 60 to 90 Hz
+     - not crossed
+   * - ``f3db_ratio``
+     - 3.68 to 4.32
+     - missed above 60.9 C
+   * - ``loop_peaking``
+     - at most 1 dB
+     - not crossed
+
+.. end of the part written by model/temperature.py
+
+The gain at 60 Hz in the 300 Hz range and at 15 Hz in the 75 Hz range, and
+the THD of the two tones, are shown against temperature in Figure 5. The
+dashed line marks the working temperature. The 60 Hz gain of the ``ac``
+bench is the small-signal counterpart of the ``function`` bench's passband
+gain and is drawn against the same -1 dB limit, but it holds no row and is
+not counted in the working temperature.
+
+.. figure:: temperature.png
+
+   Figure 5. Gain and THD against temperature at tt process and 0.60 V
+   (``ac``, ``thd60`` and ``thd15`` benches, extracted OTA,
+   ``make temperature``).
+
+6 Departures from the specification
 ===================================
 
 The input pair is pfet_01v8_lvt, not pfet_01v8, because a pfet_01v8 of

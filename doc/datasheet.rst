@@ -345,11 +345,11 @@ brings the section up to date.
 
 .. begin of the part written by model/temperature.py (make temperature)
 
-The figures below come from ``make temperature`` at commit f4a9a08, whose
-circuits and layout were last changed at commit d84cb45.
-The working temperature is 10 C, the highest step up to which every row
+The figures below come from ``make temperature`` at commit 2e09eef, whose
+circuits and layout were last changed at commit 0d5d6d3.
+The working temperature is 20 C, the highest step up to which every row
 holds at every step from 0 C. The first row missed is ``thd_15hz``, above
-17.6 C.
+20.8 C.
 
 The figures of the three benches at each temperature are given below.
 A figure that misses its row's limit is marked with an asterisk.
@@ -370,158 +370,158 @@ A figure that misses its row's limit is marked with an asterisk.
      - 70 C
    * - Gain at 1 Hz, 300 Hz range (dB)
      - -1 to 1 dB
-     - -0.2611
-     - -0.2727
-     - -0.3148
-     - -0.3816
-     - -0.4265
-     - -0.697
-     - -1.308\*
-     - -2.664\*
-     - -5.217\*
+     - -0.2832
+     - -0.2931
+     - -0.3296
+     - -0.3873
+     - -0.4264
+     - -0.6655
+     - -1.211\*
+     - -2.432\*
+     - -4.808\*
    * - Gain at 60 Hz, 300 Hz range (dB)
      -
-     - -0.2686
-     - -0.281
-     - -0.3268
-     - -0.399
-     - -0.4467
-     - -0.7283
-     - -1.34
-     - -2.567
-     - -4.778
+     - -0.2926
+     - -0.3032
+     - -0.3432
+     - -0.4066
+     - -0.4486
+     - -0.697
+     - -1.24
+     - -2.342
+     - -4.385
    * - Greatest gain, 300 Hz range (dB)
      -
-     - -0.2611
-     - -0.2727
-     - -0.3148
-     - -0.3816
-     - -0.4265
-     - -0.6908
-     - -1.272
-     - -2.457
-     - -4.641
+     - -0.2832
+     - -0.2931
+     - -0.3296
+     - -0.3873
+     - -0.4264
+     - -0.6615
+     - -1.177
+     - -2.24
+     - -4.255
    * - -3 dB frequency, 300 Hz range (Hz)
      - 240 to 360 Hz
-     - 308.1
-     - 304.9
-     - 300.7
-     - 297.1
-     - 295.3
-     - 288.2
-     - 278.9
-     - 274.5
-     - 287.8
+     - 313.8
+     - 311
+     - 307
+     - 303.5
+     - 301.8
+     - 294.8
+     - 285.9
+     - 280.5
+     - 291.1
    * - Gain at 1 Hz, 75 Hz range (dB)
      - -1 to 1 dB
-     - -0.3164
-     - -0.3861
-     - -0.578
-     - -0.8658
-     - -1.053\*
-     - -2.119\*
-     - -4.238\*
-     - -7.818\*
-     - -13.04\*
+     - -0.3292
+     - -0.3892
+     - -0.5557
+     - -0.8064
+     - -0.97
+     - -1.906\*
+     - -3.809\*
+     - -7.176\*
+     - -12.36\*
    * - Gain at 15 Hz, 75 Hz range (dB)
      - -1 to 1 dB
-     - -0.3272
-     - -0.4014
-     - -0.6044
-     - -0.9052
-     - -1.1\*
-     - -2.203\*
-     - -4.379\*
-     - -8.016\*
-     - -13.21\*
+     - -0.3404
+     - -0.4043
+     - -0.58
+     - -0.8418
+     - -1.011\*
+     - -1.982\*
+     - -3.944\*
+     - -7.372\*
+     - -12.53\*
    * - Greatest gain, 75 Hz range (dB)
      -
-     - -0.3164
-     - -0.3861
-     - -0.5778
-     - -0.8637
-     - -1.05
-     - -2.118
-     - -4.238
-     - -7.818
-     - -13.04
+     - -0.3292
+     - -0.3892
+     - -0.5555
+     - -0.8046
+     - -0.9671
+     - -1.906
+     - -3.809
+     - -7.176
+     - -12.36
    * - -3 dB frequency, 75 Hz range (Hz)
      - 60 to 90 Hz
-     - 82.29
-     - 80.87
-     - 78.97
-     - 77.16
-     - 76.26
-     - 72.78
-     - 70.49
-     - 73.76
-     - 88.41
+     - 84.06
+     - 82.72
+     - 80.89
+     - 79.18
+     - 78.28
+     - 74.77
+     - 71.84
+     - 73.77
+     - 87.15
    * - Ratio of the -3 dB frequencies
      - 3.68 to 4.32
-     - 3.745
-     - 3.771
-     - 3.808
-     - 3.85
-     - 3.873
-     - 3.959
-     - 3.957
-     - 3.722
-     - 3.255\*
+     - 3.733
+     - 3.76
+     - 3.795
+     - 3.833
+     - 3.855
+     - 3.942
+     - 3.98
+     - 3.802
+     - 3.34\*
    * - Peaking above the 1 Hz gain (dB)
      - at most 1 dB
      - 0
      - 0
-     - 0.0002791
-     - 0.002048
-     - 0.003326
-     - 0.006131
-     - 0.03565
-     - 0.2068
-     - 0.5766
+     - 0.0002317
+     - 0.001759
+     - 0.002873
+     - 0.004005
+     - 0.03377
+     - 0.1917
+     - 0.5526
    * - Output peak, 200 mV at 60 Hz (mV)
      -
-     - 193.6
-     - 193.1
-     - 191.4
-     - 188.9
-     - 187.4
-     - 178.8
-     - 162.9
-     - 137.9
-     - 105.5
+     - 193.4
+     - 193
+     - 191.5
+     - 189.4
+     - 188.1
+     - 180.6
+     - 166.3
+     - 142.7
+     - 110.8
    * - THD, 200 mV peak at 60 Hz (%)
      - at most 1%
-     - 0.5402
-     - 0.5491
-     - 0.6107
-     - 0.7468
-     - 0.8454
-     - 1.398\*
-     - 2.234\*
-     - 3.042\*
-     - 3.448\*
+     - 0.3732
+     - 0.3984
+     - 0.4861
+     - 0.6285
+     - 0.7209
+     - 1.201\*
+     - 1.928\*
+     - 2.682\*
+     - 3.098\*
    * - Output peak, 200 mV at 15 Hz (mV)
      -
-     - 191.9
-     - 189.3
-     - 182.9
-     - 174.3
-     - 169.2
-     - 144.9
-     - 110.8
-     - 73.31
-     - 41.07
+     - 192.1
+     - 189.9
+     - 184.4
+     - 177
+     - 172.4
+     - 150.3
+     - 117.2
+     - 78.81
+     - 44.17
    * - THD, 200 mV peak at 15 Hz (%)
      - at most 1%
-     - 0.584
-     - 0.6977
-     - 1.098\*
-     - 1.629\*
-     - 1.91\*
-     - 2.903\*
-     - 3.536\*
-     - 3.572\*
-     - 3.188\*
+     - 0.4411
+     - 0.5762
+     - 0.9452
+     - 1.397\*
+     - 1.637\*
+     - 2.511\*
+     - 3.101\*
+     - 3.044\*
+     - 2.39\*
 
 The temperature at which each row crosses its limit is given below,
 interpolated linearly between the steps.
@@ -534,19 +534,19 @@ interpolated linearly between the steps.
      - Crossing
    * - ``gain_1hz_300``
      - -1 to 1 dB
-     - missed above 45.0 C
+     - missed above 46.1 C
    * - ``gain_1hz_75``
      - -1 to 1 dB
-     - missed above 29.1 C
+     - missed above 30.3 C
    * - ``gain_15hz_75``
      - -1 to 1 dB
-     - missed above 28.5 C
+     - missed above 29.8 C
    * - ``thd_60hz``
      - at most 1%
-     - missed above 32.8 C
+     - missed above 35.8 C
    * - ``thd_15hz``
      - at most 1%
-     - missed above 17.6 C
+     - missed above 20.8 C
    * - ``f3db_300``
      - 240 to 360 Hz
      - not crossed
@@ -555,7 +555,7 @@ interpolated linearly between the steps.
      - not crossed
    * - ``f3db_ratio``
      - 3.68 to 4.32
-     - missed above 60.9 C
+     - missed above 62.6 C
    * - ``loop_peaking``
      - at most 1 dB
      - not crossed

@@ -416,3 +416,73 @@ was run on its own at the same commit. The figures are listed below.
    * - L5
      - ``ac`` at tt
      - 1 Hz gains -0.38 and -0.87 dB, ratio 3.85
+
+4 Review of the second landing
+==============================
+
+The findings R6 to R12 and R17 concern the OTA's core. Each row names the run
+that covers it at the commit that closes attempt 4, and its result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - Finding
+     - Fix
+     - Run
+     - Result
+   * - R6
+     - Attempt 4: PMOS halves L = 1 um, each sense well's diffusion ended by
+       the drains of its own output's mirror; Gm raised within the power row
+       as a variant
+     - ``thd15`` at tt, extracted; the variants' table in "Attempts:
+       distortion at 15 Hz", section 2
+     - 1.40% (from 1.63%), missed against 1% and the 0.8% target; listed in
+       ``signoff/pending``. Every other row at tt and ss_cold is met and every
+       mismatch sample converges at tt and ff_hot. The record ends with the
+       analysis: matching binds the junction term, headroom at ss_cold binds
+       Gm
+   * - R7
+     - ``make temperature``: ``ac``, ``thd60`` and ``thd15`` at tt and 0.60 V
+       from 0 to 70 C on the extracted OTA; the datasheet's section 5
+     - ``make temperature``
+     - working temperature 20 C after attempt 4 (thd_15hz missed above
+       20.8 C), 10 C before it (above 17.6 C); the 45 C aim is not reached
+   * - R8
+     - Both sides of every pair and mirror have the same end shares, finger
+       by finger ("OTA layout", section 2); no dummies (variants 8 to 10 of
+       "Attempts: distortion at 15 Hz")
+     - R8 run of ``review/run.sh``: ``ota_offset`` at tt, schematic, without
+       and with the drawn sa and sb (``review/stress.py``)
+     - differential output +0.058 to +0.068 mV (300 Hz range) and +0.004 to
+       +0.024 mV (75 Hz range); the review measured +0.17 to -3.84 mV on the
+       drawing before
+   * - R9
+     - Mirror tops in two rows, every unit centred between them
+     - ``make layout``: centroids of every pair, mirror and output side
+     - every group on the axis, x = 0.000 um, one height per group; the build
+       stops where two sides differ
+   * - R10
+     - Written spine order mirrored about vss, written track levels with a
+       vss track between bp and bn
+     - ``review/coupling.py`` on ``signoff extract signoff/ota.toml ota``
+     - every coupling of bp within 3% of bn's (91.09 and 91.18 fF to inp1
+       and inn1, 98.17 and 98.06 fF to inp2 and inn2, 0.20 to 0.28 fF across,
+       none to the outputs)
+   * - R11
+     - A row of contacts along every tap and guard ring under its strap, two
+       vias per tie
+     - ``signoff run signoff/ota.toml``
+     - DRC 0, LVS match, crossed-pair fault caught
+   * - R12
+     - Two-row tops, pseudo-resistors inside the pair's guard ring, 2 x 2
+       common-centroid capacitor array
+     - ``signoff run signoff/ota.toml``, ota.area_um2
+     - 27,089 um2, from 40,233 um2
+   * - R17
+     - No triode-drop lever; the R17 run splits the harmonic before sizing
+     - R17 run of ``review/run.sh``: ``thd15`` at tt, schematic, as designed
+       and with the sense pins driven by ideal copies of the outputs
+     - landed design 1.58% and 0.94%; adopted design 1.37% and 0.40%: the
+       junction term is now the larger. The variants' cm_error, cm_sigma and
+       offset_sigma are in the record's table

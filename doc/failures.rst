@@ -231,3 +231,15 @@ junctions. On the extracted OTA the offset sigma rose to 32.0 mV and the 15 Hz
 gain of the 75 Hz range to -1.044 dB at tt, and the power at ff_hot to
 129.8 nW, all three missed (``mismatch``, ``ac``, ``power``). The dummies were
 removed; the record of attempt 4 gives the figures.
+
+21 Operating point at ss_cold on the redrawn OTA
+================================================
+
+With the redrawn OTA extracted, ``cm``, ``thd60`` and ``power`` found no
+operating point at ss_cold: Newton's iteration, gmin stepping and source
+stepping failed (a singular matrix at the PMOS mirror node m16), and the
+10000 s transient fallback stopped at its first 10 s step with a timestep too
+small. With 1 s steps the fallback settles: cm_error 10.21 mV, THD at 60 Hz
+0.48% and power 65.4 nW at ss_cold (extracted). Those three benches now step
+the fallback by 1 s; the others, which settle with 10 s steps and Gear
+integration, keep them.

@@ -241,5 +241,5 @@ stepping failed (a singular matrix at the PMOS mirror node m16), and the
 10000 s transient fallback stopped at its first 10 s step with a timestep too
 small. With 1 s steps the fallback settles: cm_error 10.21 mV, THD at 60 Hz
 0.48% and power 65.4 nW at ss_cold (extracted). Those three benches now step
-the fallback by 1 s; the others, which settle with 10 s steps and Gear
-integration, keep them.
+the fallback by 1 s; the other benches settle with 10 s steps and keep
+them.

@@ -323,7 +323,7 @@ The drawn OTA is shown in Figure 4 ("OTA layout").
 
 .. figure:: ota_layout.png
 
-   Figure 4. Layout of one OTA with its input capacitors, 208.2 x 193.3 um
+   Figure 4. Layout of one OTA with its input capacitors, 80.0 x 338.8 um
    (``layout/ota.py``, drawn by ``layout/render.py``).
 
 5 Working temperature
@@ -342,6 +342,12 @@ and the top level as schematic. It then writes Figure 5 and the part of
 this section below anew, whose first sentence names the commit of the
 design that was run. After a change to the circuit, the same command
 brings the section up to date.
+
+Before attempt 4 of "Attempts: distortion at 15 Hz", the same run at commit
+f4a9a08 gave a working temperature of 10 C, with ``thd_15hz`` missed above
+17.6 C. After it, the run below gives 20 C. The aim of 45 C is not reached:
+THD at 15 Hz is missed at 27 C already (1.40%, ``thd15`` at tt, extracted), and its
+junction term doubles about every 8 C.
 
 .. begin of the part written by model/temperature.py (make temperature)
 

@@ -91,13 +91,14 @@ resistors and capacitors).
 The table gives the least, typical and greatest value over the three
 corners. Typical is tt. Each figure names the bench that measured it. The
 transistor figures come from ``signoff run signoff/lowpass.toml`` at commit
-ce61ca7, with the OTA drawn and extracted (capacitance only) in both
+74ffec2, with the OTA drawn and extracted (capacitance only) in both
 positions and the bias block and the top level as schematic. The model
 figures come from the ``model`` bench of the same run, whose fits are taken
 from that run's own block simulations at each corner. A mismatch figure is
 the sigma of 30 fixed-seed samples. The supply power at ss_cold and ff_hot,
 which the power row does not hold, comes from ``signoff sim
-signoff/lowpass.toml power --corner ss_cold,ff_hot`` at the same commit.
+signoff/lowpass.toml power --corner ss_cold,ff_hot`` at commit 259ed65,
+whose circuits are the same.
 
 .. list-table::
    :header-rows: 1
@@ -110,131 +111,131 @@ signoff/lowpass.toml power --corner ss_cold,ff_hot`` at the same commit.
      - Unit
      - Run
    * - -3 dB frequency, 300 Hz range
-     - 264.6
-     - 297.1
-     - 314.3
+     - 269.3
+     - 303.5
+     - 314.2
      - Hz
      - ``ac``, transistors
    * - -3 dB frequency, 75 Hz range
-     - 70.89
-     - 77.16
-     - 129.6
+     - 72.26
+     - 79.18
+     - 130.6
      - Hz
      - ``ac``, transistors
    * - Ratio of the -3 dB frequencies
-     - 2.42
-     - 3.85
-     - 3.85
+     - 2.41
+     - 3.83
+     - 3.83
      -
      - ``ac``, transistors
    * - Gain at 60 Hz, 300 Hz range
-     - -9.33
-     - -0.40
-     - -0.25
+     - -8.76
+     - -0.41
+     - -0.28
      - dB
      - ``function``, transistors
    * - Gain at 1 Hz, 75 Hz range
-     - -21.56
-     - -0.87
-     - -0.26
+     - -21.45
+     - -0.81
+     - -0.28
      - dB
      - ``ac``, transistors
    * - Rejection at 3 kHz against 60 Hz
      - 30.4
-     - 39.7
-     - 41.5
+     - 39.1
+     - 41.0
      - dB
      - ``function``, transistors
    * - THD, 200 mV peak at 60 Hz, 300 Hz range
-     - 0.74
-     - 0.75
-     - 3.29
+     - 0.48
+     - 0.63
+     - 2.57
      - %
      - ``thd60``, transistors
    * - THD, 200 mV peak at 15 Hz, 75 Hz range
-     - 0.78
-     - 1.63
-     - 1.80
+     - 0.33
+     - 1.40
+     - 1.40
      - %
      - ``thd15``, transistors
    * - Output peak at 1% THD, 60 Hz
-     - 24.7
-     - 213.0
-     - 232.3
+     - 47.0
+     - 219.3
+     - 248.1
      - mV
      - ``model``, model
    * - Output noise, 1 Hz to 1 kHz, 300 Hz range
-     - 139.7
-     - 237.4
-     - 237.4
+     - 142.9
+     - 236.6
+     - 236.6
      - uV rms
      - ``model``, transistors (.noise)
    * - Dynamic range, 300 Hz range
-     - 41.95
-     - 56.05
-     - 57.47
+     - 47.33
+     - 56.33
+     - 58.09
      - dB
      - ``model``, model
    * - Output common mode from VCM
-     - 9.13
-     - 9.58
-     - 9.98
+     - 2.69
+     - 11.16
+     - 11.16
      - mV
      - ``cm``, transistors
    * - Output common-mode sigma (tt)
      -
-     - 3.62
+     - 5.22
      -
      - mV
      - ``mismatch``, transistors
    * - Output offset sigma (tt, ff_hot)
-     - 9.74
-     - 27.3
-     - 27.3
+     - 12.3
+     - 26.5
+     - 26.5
      - mV
      - ``mismatch``, transistors
    * - Common-mode loop phase margin
      - 90.6
-     - 91.2
-     - 91.2
+     - 91.3
+     - 91.3
      - deg
      - ``cmloop``, transistors
    * - Start-up to settled outputs
-     - 0.66
-     - 0.66
-     - 2.32
+     - 1.30
+     - 1.37
+     - 2.37
      - ms
      - ``startup``, transistors
    * - Pseudo-resistor corner
-     - 0.0019
+     - 0.0021
      - 0.026
      - 3.13
      - Hz
      - ``pseudo``, transistors
    * - Supply power, 300 Hz range
-     - 65.2
-     - 78.1
-     - 96.5
+     - 65.4
+     - 78.4
+     - 96.8
      - nW
      - ``power``, transistors
    * - Held error on the sampling capacitor
-     - 0.048
-     - 0.224
-     - 0.418
+     - 0.044
+     - 0.220
+     - 0.726
      - mV
      - ``sampler``, transistors
    * - Model -3 dB frequency against transistors
-     - 0.69
-     - 0.74
-     - 1.15
+     - 0.71
+     - 0.79
+     - 1.01
      - %
      - ``model``, model
 
 The output noise is least at ff_hot, where the lossy integrators also lower
 the gain (section 6). The phase margin at ff_hot is not measured, because in
 the 75 Hz range the common-mode loop gain stays below one at every
-frequency. At tt the model puts the THD at 200 mV and 60 Hz at 0.743%, and a
-transient of the transistors in the same bench gives 0.747%.
+frequency. At tt the model puts the THD at 200 mV and 60 Hz at 0.641%, and a
+transient of the transistors in the same bench gives 0.628%.
 
 4 Curves
 ========
@@ -592,7 +593,9 @@ At ff_hot the forward-biased junctions of the NMOS CMFB halves load each
 output with about as much conductance as the OTA's transconductance, so the
 integrators are lossy. The rows below are missed there, and each has three
 recorded attempts with its best figure ("Attempts: junction rows at the hot
-corner", "Attempts: pseudo-resistor corner").
+corner", "Attempts: pseudo-resistor corner"). THD at 15 Hz is missed at tt;
+it has four attempts ("Attempts: distortion at 15 Hz"). The present figures
+come from the ``signoff run`` of section 3.
 
 .. list-table::
    :header-rows: 1
@@ -604,27 +607,27 @@ corner", "Attempts: pseudo-resistor corner").
      - Best attempt
    * - Gain at 60 Hz, every corner
      - -1 to 1 dB
-     - -9.33 dB at ff_hot
+     - -8.76 dB at ff_hot
      - -6.51 dB
    * - Ratio of the -3 dB frequencies
      - 3.68 to 4.32
-     - 2.42 at ff_hot
+     - 2.41 at ff_hot
      - 2.90
    * - THD at 60 Hz
      - at most 1%
-     - 3.29% at ff_hot
-     - 3.29%
+     - 2.57% at ff_hot
+     - 2.57%
    * - THD at 15 Hz
      - at most 1%
-     - 1.63% at tt, 1.80% at ff_hot
-     - 1.28% at tt, 1.56% at ff_hot
+     - 1.40% at tt; met at ff_hot (0.33%)
+     - 1.28% at tt (attempt 3, which misses the offset sigma)
    * - Gain at 1 Hz, 300 Hz range
      - -1 to 1 dB
-     - -8.92 dB at ff_hot
+     - -8.34 dB at ff_hot
      - -5.78 dB
    * - Gain at 1 Hz and 15 Hz, 75 Hz range
      - -1 to 1 dB
-     - -21.56 and -22.77 dB at ff_hot
+     - -21.45 and -22.67 dB at ff_hot
      - -17.83 and -19.42 dB
    * - Pseudo-resistor corner
      - at most 0.1 Hz

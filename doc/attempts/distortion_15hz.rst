@@ -24,7 +24,8 @@ The third harmonic at 15 Hz has two terms, and both reach the output through
 - the channel term: the halves' triode channels set the CMFB's common-mode
   gain, and with both mirrors sensing, the common-mode loop sets the NMOS and
   PMOS mirrors' gains equal, which leaves a modulation of the output current
-  that grows with the smaller of the two sides' shares (plan 3.8).
+  that grows with the smaller of the two sides' shares ("alabulk-lowpass
+architecture", section 3.8).
 
 A diagnostic run splits them: each sense pin is driven by an ideal copy of
 its output, so that the halves' channels still follow the outputs while
@@ -33,19 +34,18 @@ their junctions and the sense wells' diodes no longer load them (run "R17" of
 0.94% (``thd15``, tt, schematic, as designed and with the sense pins
 buffered), so the channel term was the larger. Attempt 4 therefore first
 weighed the PMOS share: PMOS halves of L = 1 um instead of 3 um take 1.58% to
-1.52%, and with the diffusion order of section 3 the adopted design falls
-from 1.37% to 0.40% with the sense pins buffered. The junction term is now
+1.52%, and with the diffusion order of "OTA layout", section 3, the adopted
+design falls from 1.37% to 0.40% with the sense pins buffered. The junction term is now
 the larger by far.
 
 The junction per output cannot be made smaller within the specification:
 
 - A strip carries the same junction whether it ends a diffusion or lies
   between two gates (Magic gives both 0.3654 um2 and 3.1 um for a 1.26 um
-  finger, and the kit's model counts the gate edge in the perimeter). A
-  diffusion of n halves has n + 1 strips, and each output well must hold the
-  halves of both output mirrors. Dummy gates at the ends tie the outer strip
-  to the well but leave the halves' strips as they were (section 2, variants
-  8 and 9).
+  finger). A diffusion of n halves has n + 1 strips, and each output
+  well must hold the halves of both output mirrors. Dummy gates at the ends
+  tie the outer strip to the well but leave the halves' strips as they were
+  (section 2, variants 8 and 9).
 - The halves' width sets the strips' size. The offset sigma is 26.5 mV at tt
   (extracted) against 30 mV: the NMOS halves' area is what holds it, and
   narrower halves at the same W/L raise it as the square root of the area
@@ -60,10 +60,12 @@ diffusion.
 
 The last lever is Gm. Raising the bias units' width by 12.5% and 25%, with C1
 and C2 raised by the same factor to hold the cutoffs, takes THD at 15 Hz from
-1.37% to 1.26% and 1.16% at tt, but the range ratio at ss_cold falls from
-3.73 to 3.64 and 3.56 (limit 3.68): at ss and 0.54 V the wider bias units
-leave the 75 Hz range's mirrors less headroom than the 300 Hz range's, so
-the two ranges' Gm no longer scale together. The power at ff_hot is also
+1.37% to 1.26% and 1.16% at tt, but the range ratio at ss_cold falls to
+3.64 and 3.56 (limit 3.68). At ss and 0.54 V the 300 Hz range's OTAs, which
+carry four times the current, run out of headroom first: their Gm rises
+less than the capacitors, and the 300 Hz range's cutoff falls to 264 and
+255 Hz while the 75 Hz range's stays at 72.6 and 71.6 Hz (275 and 73.5 Hz
+for variant 3; ``ac``, ss_cold, schematic). The power at ff_hot is also
 96.8 nW already (``power``, ff_hot, extracted), against 100 nW held at tt
 only, so it leaves little room either.
 
@@ -137,10 +139,10 @@ higher than on the extracted OTA for every variant (landed: 36.7 against
        senp, xm4 on senn): adopted
      - 1.37
      - 0.61
-     - 11.16 / T8SS / T8FF
+     - 11.16 / 10.21 / 2.69 (ss_cold and ff_hot extracted)
      - 36.5 / 4.35
      - 78.4
-     - T8RATIO
+     - 3.727 (extracted)
      - 134.4 / 20.2
    * - 6
      - 3 with the PMOS halves' vdd strips at the ends of each PMOS sense well
@@ -251,27 +253,27 @@ Variant 5 is the drawn OTA ("OTA layout"). Extracted, in both positions:
      - ff_hot
    * - THD at 15 Hz (limit 1%)
      - 1.40% (missed)
-     - X8SS_THD15
+     - 0.51%
      - 0.33%
    * - THD at 60 Hz (limit 1%)
      - 0.63%
-     - X8SS_THD60
+     - 0.48%
      - 2.57% (missed, out of reach)
    * - Gain at 1 Hz, 75 Hz range (limit -1 to 1 dB)
      - -0.81 dB
-     - X8SS_G1
+     - -0.28 dB
      - -21.45 dB (missed, out of reach)
    * - Gain at 15 Hz, 75 Hz range (limit -1 to 1 dB)
      - -0.84 dB
-     - X8SS_G15
+     - -0.30 dB
      - -22.67 dB (missed, out of reach)
    * - Range ratio (limit 3.68 to 4.32)
      - 3.83
-     - X8SS_RATIO
+     - 3.73
      - 2.41 (missed, out of reach)
    * - Output common mode from VCM (limit 25 mV)
      - 11.16 mV
-     - X8SS_CM
+     - 10.21 mV
      - 2.69 mV
    * - Offset sigma (limit 30 mV)
      - 26.5 mV
@@ -283,7 +285,7 @@ Variant 5 is the drawn OTA ("OTA layout"). Extracted, in both positions:
      - 3.68 mV
    * - Supply power, 300 Hz range (limit 100 nW at tt)
      - 78.4 nW
-     - X8SS_POWER
+     - 65.4 nW
      - 96.8 nW
 
 Every one of the 30 mismatch samples converged at tt and at ff_hot. Against

@@ -48,37 +48,37 @@ OUTP and OUTN drive the 2 pF differential sampling capacitor of the next stage t
 
 ## 3 Results
 
-Every figure below comes from `signoff run signoff/lowpass.toml` at commit ce61ca7 (the OTA alone from `signoff run signoff/ota.toml`, the supply power at ss_cold and ff_hot, which the power row does not hold, from `signoff sim signoff/lowpass.toml power --corner ss_cold,ff_hot`), in ngspice 45, with the drawn OTA extracted (capacitance only) in both positions, the bias block and the top level as schematic, and the well diodes of `circuits/wells.sp` on the OTA's well pins. The rows marked (model) are computed by the Python model of `model/` from the `model` bench's own block runs at the same corner. The datasheet ("alabulk-lowpass datasheet", `doc/datasheet.rst`) gives the same figures as least, typical and greatest, with the main curves. The corners are tt (0.60 V, 27 C), ss_cold (ss, 0.54 V, 0 C, high R and C) and ff_hot (ff, 0.66 V, 70 C, low R and C).
+Every figure below comes from `signoff run signoff/lowpass.toml` at commit 74ffec2 (the OTA alone from `signoff run signoff/ota.toml` at commit 0d5d6d3, whose circuits and layout are the same; the supply power at ss_cold and ff_hot, which the power row does not hold, from `signoff sim signoff/lowpass.toml power --corner ss_cold,ff_hot` at commit 259ed65, with the same circuits), in ngspice 45, with the drawn OTA extracted (capacitance only) in both positions, the bias block and the top level as schematic, and the well diodes of `circuits/wells.sp` on the OTA's well pins. The rows marked (model) are computed by the Python model of `model/` from the `model` bench's own block runs at the same corner. The datasheet ("alabulk-lowpass datasheet", `doc/datasheet.rst`) gives the same figures as least, typical and greatest, with the main curves. The corners are tt (0.60 V, 27 C), ss_cold (ss, 0.54 V, 0 C, high R and C) and ff_hot (ff, 0.66 V, 70 C, low R and C).
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 |--------|-------|----|---------|--------|-------|
-| -3 dB frequency, 300 Hz range | `ac` | 297.1 Hz | 264.6 Hz | 314.3 Hz | 240 to 360 Hz at tt |
-| -3 dB frequency, 75 Hz range | `ac` | 77.16 Hz | 70.89 Hz | 129.6 Hz | 60 to 90 Hz at tt |
-| Ratio of the -3 dB frequencies | `ac` | 3.85 | 3.73 | 2.42 (missed) | 3.68 to 4.32 |
+| -3 dB frequency, 300 Hz range | `ac` | 303.5 Hz | 269.3 Hz | 314.2 Hz | 240 to 360 Hz at tt |
+| -3 dB frequency, 75 Hz range | `ac` | 79.18 Hz | 72.26 Hz | 130.6 Hz | 60 to 90 Hz at tt |
+| Ratio of the -3 dB frequencies | `ac` | 3.83 | 3.73 | 2.41 (missed) | 3.68 to 4.32 |
 | Peaking above the 1 Hz gain | `ac` | 0.002 dB | 0 dB | 0 dB | at most 1 dB |
-| Gain at 1 Hz, 300 Hz range | `ac` | -0.38 dB | -0.23 dB | -8.92 dB (missed) | -1 to 1 dB |
-| Gain at 1 Hz, 75 Hz range | `ac` | -0.87 dB | -0.26 dB | -21.56 dB (missed) | -1 to 1 dB |
-| Gain at 15 Hz, 75 Hz range | `ac` | -0.91 dB | -0.28 dB | -22.77 dB (missed) | -1 to 1 dB |
-| THD, 200 mV peak at 60 Hz | `thd60` | 0.75% | 0.74% | 3.29% (missed) | at most 1% |
-| THD, 200 mV peak at 15 Hz | `thd15` | 1.63% (missed) | 0.78% | 1.80% (missed) | at most 1% |
-| Output common mode from VCM | `cm` | 9.58 mV | 9.13 mV | 9.98 mV | at most 25 mV |
-| Output common-mode sigma, 30 samples | `mismatch` | 3.62 mV | | | at most 10 mV at tt |
-| Output offset sigma, 30 samples | `mismatch` | 27.3 mV | | 9.74 mV | at most 30 mV at tt and ff_hot |
-| Supply power, 300 Hz range | `power` | 78.1 nW | 65.2 nW | 96.5 nW | at most 100 nW at tt |
-| Passband gain at 60 Hz | `function` | -0.40 dB | -0.25 dB | -9.33 dB (missed) | -1 to 1 dB |
-| Rejection at 3 kHz against 60 Hz | `function` | 39.7 dB | 41.5 dB | 30.4 dB | at least 36 dB at tt |
-| Common-mode loop phase margin | `cmloop` | 91.2 deg | 90.6 deg | no crossing in the 75 Hz range (not measured) | at least 45 deg |
-| Start-up to settled outputs | `startup` | 0.66 ms | 2.32 ms | 1.03 ms | at most 50 ms |
-| Pseudo-resistor corner | `pseudo` | 0.026 Hz | 0.0019 Hz | 3.13 Hz (missed) | at most 0.1 Hz |
-| Output common mode of the OTA alone | `ota_cm` (`signoff/ota.toml`) | 9.58 mV | 9.14 mV | 9.95 mV | at most 25 mV |
-| Held error on the sampling capacitor | `sampler` | 0.224 mV | 0.418 mV | 0.048 mV | at most 1 mV |
-| Output peak at 1% THD, 60 Hz (model) | `model` | 213.0 mV | 232.3 mV | 24.7 mV | |
-| Output noise, 1 Hz to 1 kHz (.noise) | `model` | 237.4 uV | 219.9 uV | 139.7 uV | |
-| Dynamic range, 300 Hz range (model) | `model` | 56.05 dB | 57.47 dB | 41.95 dB | at least 40 dB (46 dB stretch at tt) |
-| Model -3 dB frequency against transistors, worst range (model) | `model` | 0.74% | 0.69% | 1.15% | at most 8% |
-| Model THD at 200 mV and 60 Hz against transistors (model) | `model` | 0.53% | | | at most 10% at tt |
+| Gain at 1 Hz, 300 Hz range | `ac` | -0.39 dB | -0.25 dB | -8.34 dB (missed) | -1 to 1 dB |
+| Gain at 1 Hz, 75 Hz range | `ac` | -0.81 dB | -0.28 dB | -21.45 dB (missed) | -1 to 1 dB |
+| Gain at 15 Hz, 75 Hz range | `ac` | -0.84 dB | -0.30 dB | -22.67 dB (missed) | -1 to 1 dB |
+| THD, 200 mV peak at 60 Hz | `thd60` | 0.63% | 0.48% | 2.57% (missed) | at most 1% |
+| THD, 200 mV peak at 15 Hz | `thd15` | 1.40% (missed) | 0.51% | 0.33% | at most 1% |
+| Output common mode from VCM | `cm` | 11.16 mV | 10.21 mV | 2.69 mV | at most 25 mV |
+| Output common-mode sigma, 30 samples | `mismatch` | 5.22 mV | | | at most 10 mV at tt |
+| Output offset sigma, 30 samples | `mismatch` | 26.5 mV | | 12.3 mV | at most 30 mV at tt and ff_hot |
+| Supply power, 300 Hz range | `power` | 78.4 nW | 65.4 nW | 96.8 nW | at most 100 nW at tt |
+| Passband gain at 60 Hz | `function` | -0.41 dB | -0.28 dB | -8.76 dB (missed) | -1 to 1 dB |
+| Rejection at 3 kHz against 60 Hz | `function` | 39.1 dB | 41.0 dB | 30.4 dB | at least 36 dB at tt |
+| Common-mode loop phase margin | `cmloop` | 91.3 deg | 90.6 deg | no crossing in the 75 Hz range (not measured); 145.0 deg in the 300 Hz range | at least 45 deg |
+| Start-up to settled outputs | `startup` | 1.37 ms | 2.37 ms | 1.30 ms | at most 50 ms |
+| Pseudo-resistor corner | `pseudo` | 0.026 Hz | 0.0021 Hz | 3.13 Hz (missed) | at most 0.1 Hz |
+| Output common mode of the OTA alone | `ota_cm` (`signoff/ota.toml`) | 11.16 mV | 10.22 mV | 2.66 mV | at most 25 mV |
+| Held error on the sampling capacitor | `sampler` | 0.220 mV | 0.726 mV | 0.044 mV | at most 1 mV |
+| Output peak at 1% THD, 60 Hz (model) | `model` | 219.3 mV | 248.1 mV | 47.0 mV | |
+| Output noise, 1 Hz to 1 kHz (.noise) | `model` | 236.6 uV | 218.5 uV | 142.9 uV | |
+| Dynamic range, 300 Hz range (model) | `model` | 56.33 dB | 58.09 dB | 47.33 dB | at least 40 dB (46 dB stretch at tt) |
+| Model -3 dB frequency against transistors, worst range (model) | `model` | 0.79% | 0.71% | 1.01% | at most 8% |
+| Model THD at 200 mV and 60 Hz against transistors (model) | `model` | 1.98% | | | at most 10% at tt |
 
-Every row missed is listed in `signoff/pending` with its cause. At 70 C the forward-biased junctions of the NMOS CMFB halves load each output with about as much conductance as the OTA's transconductance, and THD at 15 Hz is missed at tt as well, because the drawn halves carry sidewall junctions that the first schematic left out. Each of these rows has three recorded attempts and an analysis in "Attempts: junction rows at the hot corner" and "Attempts: pseudo-resistor corner" under `doc/`. The drawn OTA is described in "OTA layout" (`doc/layout.rst`, with `doc/ota_layout.png`), the runs at the crossings of supply, temperature and passives in "Corner crossings" (`doc/crossings.rst`), the design failures in "Failures", and the design review, with the run that covers each finding, in "Design review".
+Every row missed is listed in `signoff/pending` with its cause. At 70 C the forward-biased junctions of the CMFB halves load each output with about as much conductance as the OTA's transconductance, and THD at 15 Hz is missed at tt as well: the halves' strips on the outputs are forward biased by VDD/2, and their junction current reaches the output through 1/Gm. The hot-corner rows have three recorded attempts and an analysis in "Attempts: junction rows at the hot corner" and "Attempts: pseudo-resistor corner", and THD at 15 Hz four, with the variants of attempt 4, in "Attempts: distortion at 15 Hz", all under `doc/attempts/`. The rows that the specification's lock marks out of reach stand in `signoff/pending` under a reason that starts with "tool:": signoff reads their records as file paths, while the lock names them by title and section, and `tests/test_records.py` checks in its place that every record is a numbered section of a document under `doc/`. The working temperature, the highest at which the `ac`, `thd60` and `thd15` rows hold at tt, is 20 C (`make temperature`; datasheet, section 5). The drawn OTA is described in "OTA layout" (`doc/layout.rst`, with `doc/ota_layout.png`), the runs at the crossings of supply, temperature and passives in "Corner crossings" (`doc/crossings.rst`, made on the design of attempt 2 and not run again since), the design failures in "Failures", and the design review, with the run that covers each finding, in "Design review".
 
 ## 4 Tools
 
@@ -95,7 +95,7 @@ The last line of a `signoff run` is its verdict, as listed below.
 
 ## 5 Testing
 
-The test command is `make check`. It draws the OTA (`make layout`, which writes `build/gds/ota.gds`), runs `signoff run` on every configuration in `signoff/` (the filter in `signoff/lowpass.toml`, the drawn OTA with its DRC, LVS and extraction in `signoff/ota.toml`), prints `signoff/pending`, runs the pytest tests of the model's measurements and equations under `tests/` (their inputs in `tests/cases/`), and fails on a FAIL or ERROR verdict or a failed test. CI runs `.ci/run`, which installs the tools and then runs `make check`.
+The test command is `make check`. It draws the OTA (`make layout`, which writes `build/gds/ota.gds`), runs `signoff run` on every configuration in `signoff/` (the filter in `signoff/lowpass.toml`, the drawn OTA with its DRC, LVS and extraction in `signoff/ota.toml`), prints `signoff/pending`, runs the pytest tests of the model's measurements and equations and of the attempt records under `tests/` (their inputs in `tests/cases/`), and fails on a FAIL or ERROR verdict or a failed test. CI runs `.ci/run`, which installs the tools and then runs `make check`.
 
 The make targets are listed below.
 

@@ -78,10 +78,12 @@ nothing before headroom does.
 ==========
 
 Every variant below is schematic unless it says otherwise, with the strips
-of an order that ``layout/ota.py`` draws (variants 8 and 9 are the exception
-named there). Offset and common-mode sigma on the schematic read about 10 mV
-higher than on the extracted OTA for every variant (landed: 36.7 against
-27.3 mV); the extracted figures are in section 3.
+of an order that ``layout/ota.py`` draws or could draw (variant 8 is the
+exception named there). The offset sigma on the schematic reads about 10 mV
+higher than on the extracted OTA (landed design 36.7 against 27.3 mV,
+variant 5 36.5 against 26.5 mV), and the common-mode sigma within about
+1 mV of it (variant 5 4.35 against 5.22 mV); the extracted figures are in
+section 3.
 
 .. list-table::
    :header-rows: 1

@@ -19,6 +19,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from .measure import MeasureError
+from .plots import save
 
 CONFIG = Path("signoff/lowpass.toml")
 BENCHES = ("ac", "thd60", "thd15")
@@ -231,12 +232,7 @@ def plot(path, temperatures, values, highest):
                          label="working temperature")
         axes.grid(True, alpha=0.3)
         axes.legend(fontsize=7)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
-    print(f"wrote {path}")
+    save(figure, path)
 
 
 def git(*arguments):

@@ -241,9 +241,9 @@ transient of the transistors in the same bench gives 0.628%.
 ========
 
 Every plot below is written by ``model/plots.py`` from the runs of the
-``model`` bench at the three corners. The committed plots come from the runs
-of the ``signoff run`` above, and ``make datasheet`` writes them again from
-runs of its own. The response of
+``model`` bench at the three corners. The committed plots come from
+``make datasheet`` at commit 259ed65, whose circuits are those of the
+``signoff run`` above. The response of
 both ranges is shown in Figure 1, transistors solid and model dashed, from
 the ``model`` bench's ac runs.
 
@@ -255,11 +255,11 @@ the ``model`` bench's ac runs.
 The THD at 60 Hz against the output amplitude is shown in Figure 2. The
 lines are the model, and the points are transient runs of the transistors
 (``filter_thd`` deck of the model, 300 Hz range). The model holds only while
-the bulks' differential voltage stays within the swept 40 mV, so its curve at
-ff_hot beyond about 45 mV of output is not a figure. The tones are compared
-in the table below. No tone was run at ss_cold, where the deck's 10000 s
-operating-point transient with trapezoidal steps did not finish in ten
-minutes; the ``thd60`` bench gives 0.74% there.
+the bulks' differential voltage stays within the swept 40 mV; at ff_hot with
+200 mV in it does not, and its figure there is no figure. The tones are
+compared in the table below (``make datasheet``). No tone was run at
+ss_cold, where the deck's 10000 s operating-point transient with trapezoidal
+steps did not finish in ten minutes; the ``thd60`` bench gives 0.48% there.
 
 .. list-table::
    :header-rows: 1
@@ -274,38 +274,38 @@ minutes; the ``thd60`` bench gives 0.74% there.
    * - tt
      - 100 mV
      - 95.3 mV
-     - 0.209%
+     - 0.144%
      - 95.3 mV
-     - 0.201%
+     - 0.140%
    * - tt
      - 200 mV
-     - 188.9 mV
-     - 0.747%
-     - 189.0 mV
-     - 0.743%
+     - 189.4 mV
+     - 0.628%
+     - 189.5 mV
+     - 0.641%
    * - tt
      - 300 mV
-     - 276.8 mV
-     - 2.153%
-     - 276.5 mV
-     - 2.089%
+     - 277.0 mV
+     - 2.349%
+     - 277.2 mV
+     - 2.295%
    * - ff_hot
      - 75 mV
-     - 25.5 mV
-     - 1.216%
-     - 25.5 mV
-     - 1.032%
+     - 27.2 mV
+     - 0.288%
+     - 27.4 mV
+     - 0.302%
    * - ff_hot
      - 200 mV
-     - 64.0 mV
-     - 3.291%
-     - 52.2 mV
-     - 12.98% (bulks beyond the fit)
+     - 68.3 mV
+     - 2.564%
+     - 57.0 mV
+     - 12.33% (bulks beyond the fit)
 
-At ff_hot the model puts the 1% THD point at 24.7 mV of output, and the
-transistors give 1.2% near there. With their THD growing as the amplitude or
-as its square, their 1% point lies between 21 and 23 mV, and the dynamic
-range at ff_hot between 40.5 and 41.4 dB against the model's 41.95 dB.
+At ff_hot the model puts the 1% THD point at 47.0 mV of output. The
+transistors give 0.288% at 27.2 mV and 2.564% at 68.3 mV; a straight line
+through the two on log axes crosses 1% at 45.9 mV, which puts the dynamic
+range at ff_hot near 47.1 dB against the model's 47.33 dB.
 
 .. figure:: thd_amplitude.png
 
@@ -638,6 +638,7 @@ come from the ``signoff run`` of section 3.
      - no crossing at ff_hot, 75 Hz range
      -
 
-The dynamic range at ff_hot (41.95 dB) meets the specification's 40 dB with
-little margin. It is set by the 1% THD amplitude of the lossy loop, which the
-model puts at 24.7 mV of output (section 4).
+The dynamic range at ff_hot (47.33 dB, ``model`` bench of the ``signoff
+run`` of section 3) meets the specification's 40 dB. It is set by the 1% THD
+amplitude of the lossy loop, which the model puts at 47.0 mV of output
+(section 4).

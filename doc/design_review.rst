@@ -354,13 +354,11 @@ CMFB halves' source and drain junctions, not by the wells.
 3.2 The diagnostic runs on the present design
 ---------------------------------------------
 
-``make review`` was run at commit 8e473aa (attempt 2, well diodes from the
-present drawing). Where a run names the schematic, the OTA is the schematic
-netlist; elsewhere it is extracted in both positions. The O3 variant of that
-run also put the PMOS output halves' bulks on VCM, which opens the
-common-mode loop (thd60 5.02%); ``review/run.sh`` now puts only the NMOS
-output halves on VCM, as the first landing's diagnostic did, and that case
-was run on its own at the same commit. The figures are listed below.
+``make review`` was run at commit 609775b (attempt 4, the redrawn OTA).
+Where a run names the schematic, the OTA is the schematic netlist; elsewhere
+it is extracted in both positions. The figures are listed below; the R8 and
+R17 runs of the same target are in section 4. The bulk figures are the range
+of the four input bulks' DC against VCM.
 
 .. list-table::
    :header-rows: 1
@@ -374,48 +372,56 @@ was run on its own at the same commit. The figures are listed below.
      - pfet_01v8 666, 738 and 562 mV; pfet_01v8_lvt 134, 287 and -54 mV
    * - B1, L3
      - ``ota_op`` at ss_cold, schematic, 300 Hz range
-     - pair carries 0.975 of Iset, its VSD 78 mV, its source-to-bulk 68 mV,
-       current source 146 mV, NMOS output top 279 mV and its halves 44 mV,
-       PMOS output top 261 mV and its halves 11 mV, vbg 65 mV
+     - pair carries 0.976 of Iset, its VSD 78 mV, its source-to-bulk 68 mV,
+       current source 146 mV, NMOS output top 280 mV and its halves 43 mV,
+       PMOS output top 260 mV and its halves 3.9 mV, vbg 65 mV
    * - O1
      - ``outnode`` at tt and ff_hot, schematic
-     - 2.2 nS and 24 pA of NMOS-half junction current per output at tt;
-       58.2 nS and 1.93 nA at ff_hot
+     - 2.29 nS and 24.0 pA of NMOS-half junction current per output at tt;
+       51.3 nS and 1.94 nA at ff_hot
    * - O1
      - ``thd15`` and ``thd60`` at tt
-     - 1.63% (missed, listed) and 0.75%
+     - 1.40% (missed, listed) and 0.63%
    * - O2
      - ``function`` at tt with and without the neutralising dividers
-     - rejection 39.7 dB with them, 26.0 dB without
+     - rejection 39.1 dB with them, 25.8 dB without
    * - O3
      - ``thd60`` at tt, schematic, as designed and with the NMOS output
        halves' bulks on VCM
-     - 0.71% as designed, 0.34% with the bulks on VCM: the NMOS output
-       halves set about half of the distortion at tt
+     - 0.61% as designed, 0.84% with the bulks on VCM: at attempt 4's
+       sizes, taking the NMOS output halves' bulks off the outputs no longer
+       lowers thd60 (0.71% and 0.34% at attempt 2, commit 8e473aa). This
+       run does not split which term now sets it; the R17 run in section 4
+       splits the 15 Hz harmonic
    * - L2
      - ``pseudo`` at tt and ff_hot, schematic, with and without junction
        areas
-     - with them the bulks sit 15.0 to 18.3 mV above VCM at tt and 14.1 to
-       16.1 mV below at ff_hot, corners 0.026 and 3.13 Hz; without them
-       37.6 to 38.2 mV above and 158 to 159 mV below, corners 0.012 and
-       0.20 Hz
+     - with them the bulks sit 15.5 to 19.3 mV above VCM at tt and 12.1 to
+       13.0 mV below at ff_hot, corners 0.026 and 3.13 Hz; without them
+       37.7 to 38.4 mV above and 157 to 159 mV below, corners 0.012 and
+       0.21 Hz
    * - R1
-     - ``pseudo`` with and without the well diodes; ``kit_wells`` at ff_hot
-     - section 3.1; pw2dn 4.13 nA forward at 0.3 V, 0.34 pA reverse
+     - ``pseudo`` with and without the well diodes at tt, ss_cold and
+       ff_hot; ``kit_wells`` at ff_hot
+     - with the wells the bulks sit 15.6 to 19.5, 64.0 to 64.8 and -13.0 to
+       -12.2 mV from VCM, corners 0.026, 0.0021 and 3.13 Hz; without them
+       17.6 to 21.3, 62.9 to 67.5 and -4.1 to -3.2 mV, corners 0.026,
+       0.00082 and 2.95 Hz. pw2dn 4.13 nA forward at 0.3 V, 0.34 pA reverse
    * - L4
      - ``pseudo`` and ``cm`` at ss_cold with gmin 1e-15, 1e-18 and 1e-19
-     - cm_error 9.137, 9.125 and 9.138 mV. The bulks sit 15.8 to 16.3 mV
-       below VCM with gmin 1e-15 and 64.0 to 65.0 mV above with 1e-18, so
-       1e-15 moves them by 80 mV and every deck keeps 1e-18. With 1e-19 the
-       pseudo bench found no operating point (the transient fallback stopped
-       with a timestep too small), so that case gave no figure.
+     - cm_error 10.21 and 10.22 mV with 1e-18 and 1e-19. With 1e-15 the
+       cm bench found no operating point, and its transient fallback had not
+       finished when signoff's 30-minute time-out ended it, so that case gave
+       no figure. The pseudo bench found the bulks 64.0 to 64.8 mV above VCM
+       with 1e-18 and no operating point with 1e-15 or 1e-19 (the transient
+       fallback stopped with a timestep too small). Every deck keeps 1e-18
    * - L4
      - ``mismatch``, two samples at tt
-     - offset -35.4 and -11.5 mV at the operating point and at the end of
-       the transient alike, common mode 4.9 and 12.0 mV
+     - offset -20.1 and +2.0 mV at the operating point and at the end of the
+       transient alike, common mode 0.8 and 15.7 mV
    * - L5
      - ``ac`` at tt
-     - 1 Hz gains -0.38 and -0.87 dB, ratio 3.85
+     - 1 Hz gains -0.39 and -0.81 dB, ratio 3.83
 
 4 Review of the second landing
 ==============================

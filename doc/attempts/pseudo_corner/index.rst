@@ -5,8 +5,10 @@ Attempts: pseudo-resistor corner
 The row pseudo_corner holds the corner of each input capacitor with its own
 pseudo-resistor below 0.1 Hz. The ``pseudo`` bench reads each
 pseudo-resistor's conductance as the real part of its middle well's
-admittance at 10 Hz and prints an upper bound of the corner. Every figure
-below comes from ``signoff sim`` with the extracted OTA in both positions.
+admittance at 10 Hz and prints an upper bound of the corner. Each attempt has
+a record of its own beside this one, and signoff reads those three for the
+row. Every figure comes from ``signoff sim`` with the extracted OTA in both
+positions.
 
 1 Analysis
 ==========
@@ -28,53 +30,40 @@ row, and stays listed with its best figure.
 2 Attempts
 ==========
 
-Attempt 1 is the design as built: legs of W = 40 um and L = 0.5 um. Attempts
-2 and 3 narrow every leg, in the OTA and in the neutralising dividers, to
-10 um and to 1.5 um, on the design of attempt 2 of "Attempts: junction rows
-at the hot corner".
-
-The figures of the three attempts are listed below.
+The three attempts are listed below with their main figures.
 
 .. list-table::
    :header-rows: 1
+   :widths: 34 20 16 14 16
 
-   * - Figure
-     - Attempt 1 (W = 40 um)
-     - Attempt 2 (W = 10 um)
-     - Attempt 3 (W = 1.5 um)
-   * - pseudo corner, tt / ss_cold / ff_hot
-     - 0.026 / 0.0015 / 3.13 Hz
-     - 0.0071 / 0.0022 / 0.95 Hz
-     - 0.0017 / 0.0011 / 0.33 Hz
-   * - bulk DC against VCM, tt
-     - +15 to +18 mV
-     - +27 to +29 mV
-     - +39 to +40 mV
-   * - bulk DC against VCM, ss_cold
-     - +64 to +65 mV
-     - +91 to +93 mV
-     - +125 to +126 mV
-   * - bulk DC against VCM, ff_hot
-     - -16 to -14 mV
-     - -41 to -40 mV
-     - -70 mV
-   * - f3db_ratio, tt / ss_cold
-     - 3.85 / 3.73
-     - 3.84 / 3.72
-     - 3.82 / 3.64 (missed)
-   * - loop_peaking, ff_hot
-     - 0 dB
-     - 1.43 dB (missed)
-     - 2.42 dB (missed)
-   * - offset_sigma, tt (30 samples)
+   * - Attempt
+     - pseudo corner, ff_hot
+     - offset_sigma, tt
+     - loop_peaking, ff_hot
+     - Outcome
+   * - "Attempt 1: legs of 40 um, as built"
+     - 3.13 Hz
      - 27.3 mV
+     - 0 dB
+     - kept
+   * - "Attempt 2: legs narrowed to 10 um"
+     - 0.95 Hz
      - 44.8 mV (missed)
+     - 1.43 dB (missed)
+     - not kept
+   * - "Attempt 3: legs narrowed to 1.5 um"
+     - 0.33 Hz
      - 108 mV (missed)
-   * - offset sigma, ff_hot (30 samples)
-     - 9.7 mV
-     - 13.9 mV
-     - 22.1 mV
+     - 2.42 dB (missed)
+     - not kept
 
 Neither narrower leg meets 0.1 Hz at ff_hot, and both miss the offset sigma
-at tt. Attempt 1 is kept, and pseudo_corner stays listed at 3.13 Hz at ff_hot
-(best 0.33 Hz, attempt 3).
+at tt.
+
+3 Best figure
+=============
+
+Attempt 1 is kept, and pseudo_corner stays listed at 3.13 Hz at ff_hot. The
+best figure, 0.33 Hz at ff_hot, comes from attempt 3, which misses the offset
+sigma at tt (108 mV), the range ratio at ss_cold (3.64) and the loop peaking
+at ff_hot (2.42 dB).

@@ -78,7 +78,7 @@ Every figure below comes from `signoff run signoff/lowpass.toml` at commit 74ffe
 | Model -3 dB frequency against transistors, worst range (model) | `model` | 0.79% | 0.71% | 1.01% | at most 8% |
 | Model THD at 200 mV and 60 Hz against transistors (model) | `model` | 1.98% | | | at most 10% at tt |
 
-Every row missed is listed in `signoff/pending` with its cause. At 70 C the forward-biased junctions of the CMFB halves load each output with about as much conductance as the OTA's transconductance, and THD at 15 Hz is missed at tt as well: the halves' strips on the outputs are forward biased by VDD/2, and their junction current reaches the output through 1/Gm. The hot-corner rows have three recorded attempts and an analysis in "Attempts: junction rows at the hot corner" and "Attempts: pseudo-resistor corner", and THD at 15 Hz four, with the variants of attempt 4, in "Attempts: distortion at 15 Hz", all under `doc/attempts/`. The rows that the specification's lock marks out of reach stand in `signoff/pending` under a reason that starts with "tool:": signoff reads their records as file paths, while the lock names them by title and section, and `tests/test_records.py` checks in its place that every record is a numbered section of a document under `doc/`. The working temperature, the highest at which the `ac`, `thd60` and `thd15` rows hold at tt, is 20 C (`make temperature`; datasheet, section 5). The drawn OTA is described in "OTA layout" (`doc/layout.rst`, with `doc/ota_layout.png`), the runs at the crossings of supply, temperature and passives in "Corner crossings" (`doc/crossings.rst`, made on the design of attempt 2 and not run again since), the design failures in "Failures", and the design review, with the run that covers each finding, in "Design review".
+Every row missed is listed in `signoff/pending` with its cause. At 70 C the forward-biased junctions of the CMFB halves load each output with about as much conductance as the OTA's transconductance, and THD at 15 Hz is missed at tt as well: the halves' strips on the outputs are forward biased by VDD/2, and their junction current reaches the output through 1/Gm. The hot-corner rows have three recorded attempts and an analysis in "Attempts: junction rows at the hot corner" and "Attempts: pseudo-resistor corner", and THD at 15 Hz four in "Attempts: distortion at 15 Hz", whose variants are in "Attempt 4: the redrawn OTA". Each record is a folder under `doc/attempts/` with an index, which holds the analysis and the best figures, and one file for each attempt. The rows that the specification's lock marks out of reach name their attempts' records in `out_of_reach`, one file each, and signoff reads those files. These rows stay in `signoff/pending` with their best figures and causes. The working temperature, the highest at which the `ac`, `thd60` and `thd15` rows hold at tt, is 20 C (`make temperature`; datasheet, section 5). The drawn OTA is described in "OTA layout" (`doc/layout.rst`, with `doc/ota_layout.png`), the runs at the crossings of supply, temperature and passives in "Corner crossings" (`doc/crossings.rst`, made on the design of attempt 2 and not run again since), the design failures in "Failures", and the design review, with the run that covers each finding, in "Design review".
 
 ## 4 Tools
 
@@ -95,7 +95,7 @@ The last line of a `signoff run` is its verdict, as listed below.
 
 ## 5 Testing
 
-The test command is `make check`. It draws the OTA (`make layout`, which writes `build/gds/ota.gds`), runs `signoff run` on every configuration in `signoff/` (the filter in `signoff/lowpass.toml`, the drawn OTA with its DRC, LVS and extraction in `signoff/ota.toml`), prints `signoff/pending`, runs the pytest tests of the model's measurements and equations and of the attempt records under `tests/` (their inputs in `tests/cases/`), and fails on a FAIL or ERROR verdict or a failed test. CI runs `.ci/run`, which installs the tools and then runs `make check`.
+The test command is `make check`. It draws the OTA (`make layout`, which writes `build/gds/ota.gds`), runs `signoff run` on every configuration in `signoff/` (the filter in `signoff/lowpass.toml`, the drawn OTA with its DRC, LVS and extraction in `signoff/ota.toml`), prints `signoff/pending`, runs the pytest tests of the model's measurements and equations under `tests/` (their inputs in `tests/cases/`), and fails on a FAIL or ERROR verdict or a failed test. CI runs `.ci/run`, which installs the tools and then runs `make check`.
 
 The make targets are listed below.
 

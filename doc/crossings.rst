@@ -13,12 +13,13 @@ sign-off configurations unchanged and add the corners of
 ``crossings/corners.toml``.
 
 Every figure below comes from the record run ``make crossings`` at commit
-2f95f7b (attempt 2 of "Attempts: junction rows at the hot corner", clean
-work tree), unless a section names another run. A first record, at commit
-3ba9323 before attempt 2, is summarised in section 6. In every filter run the OTA is the extracted
-netlist in both positions and the bias block is the schematic (signoff reports
-"schematic of bias"). The ``ota_cm`` runs use the extracted OTA with the bias
-schematic that the deck includes.
+2f95f7b ("Attempt 2: output gain without more junction" of "Attempts: junction
+rows at the hot corner", clean work tree), unless a section names another run.
+A first record, at commit 3ba9323 before attempt 2, is summarised in section
+6. In every filter run the OTA is the extracted netlist in both positions and
+the bias block is the schematic (signoff reports "schematic of bias"). The
+``ota_cm`` runs use the extracted OTA with the bias schematic that the deck
+includes.
 
 1 Crossing corners
 ==================

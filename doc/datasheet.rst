@@ -344,11 +344,11 @@ this section below anew, whose first sentence names the commit of the
 design that was run. After a change to the circuit, the same command
 brings the section up to date.
 
-Before attempt 4 of "Attempts: distortion at 15 Hz", the same run at commit
-f4a9a08 gave a working temperature of 10 C, with ``thd_15hz`` missed above
-17.6 C. After it, the run below gives 20 C. The aim of 45 C is not reached:
-THD at 15 Hz is missed at 27 C already (1.40%, ``thd15`` at tt, extracted), and its
-junction term doubles about every 8 C.
+Before "Attempt 4: the redrawn OTA" of "Attempts: distortion at 15 Hz", the
+same run at commit f4a9a08 gave a working temperature of 10 C, with
+``thd_15hz`` missed above 17.6 C. After it, the run below gives 20 C. The aim
+of 45 C is not reached: THD at 15 Hz is missed at 27 C already (1.40%,
+``thd15`` at tt, extracted), and its junction term doubles about every 8 C.
 
 .. begin of the part written by model/temperature.py (make temperature)
 

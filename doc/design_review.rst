@@ -267,8 +267,9 @@ unless a row names the schematic.
        are recorded with all three corners and the mismatch rows. The rows
        still missed are listed with their best figures and an analysis that
        shows them out of reach.
-     - "Attempts: junction rows at the hot corner": offset sigma 27.3 mV
-       (attempt 2, kept) and 69.2 mV (attempt 3) at tt.
+     - "Attempts: junction rows at the hot corner", "Attempt 2: output gain
+       without more junction" and "Attempt 3: minimum-width NMOS halves":
+       offset sigma 27.3 mV (attempt 2, kept) and 69.2 mV (attempt 3) at tt.
    * - R3
      - The range ratio sits low on every corner, 3.74 to 3.83 against a
        minimum of 3.68.
@@ -442,12 +443,12 @@ that covers it at the commit that closes attempt 4, and its result.
        the drains of its own output's mirror; Gm raised within the power row
        as a variant
      - ``thd15`` at tt, extracted; the variants' table in "Attempts:
-       distortion at 15 Hz", section 2
+       distortion at 15 Hz", "Attempt 4: the redrawn OTA", section 2
      - 1.40% (from 1.63%), missed against 1% and the 0.8% target; listed in
        ``signoff/pending``. Every other row at tt and ss_cold is met and every
-       mismatch sample converges at tt and ff_hot. The record ends with the
-       analysis: matching binds the junction term, headroom at ss_cold binds
-       Gm
+       mismatch sample converges at tt and ff_hot. The record's analysis
+       ("Attempts: distortion at 15 Hz", section 1): matching binds the
+       junction term, headroom at ss_cold binds Gm
    * - R7
      - ``make temperature``: ``ac``, ``thd60`` and ``thd15`` at tt and 0.60 V
        from 0 to 70 C on the extracted OTA; the datasheet's section 5
@@ -456,8 +457,9 @@ that covers it at the commit that closes attempt 4, and its result.
        20.8 C), 10 C before it (above 17.6 C); the 45 C aim is not reached
    * - R8
      - Both sides of every pair and mirror have the same end shares, finger
-       by finger ("OTA layout", section 2); no dummies (variants 8 to 10 of
-       "Attempts: distortion at 15 Hz")
+       by finger ("OTA layout", section 2); no dummies (variants 8 to 10 in
+       "Attempts: distortion at 15 Hz", "Attempt 4: the redrawn OTA",
+       section 2)
      - R8 run of ``review/run.sh``: ``ota_offset`` at tt, schematic, without
        and with the drawn sa and sb (``review/stress.py``)
      - differential output +0.058 to +0.068 mV (300 Hz range) and +0.004 to
@@ -491,4 +493,5 @@ that covers it at the commit that closes attempt 4, and its result.
        and with the sense pins driven by ideal copies of the outputs
      - landed design 1.58% and 0.94%; adopted design 1.37% and 0.40%: the
        junction term is now the larger. The variants' cm_error, cm_sigma and
-       offset_sigma are in the record's table
+       offset_sigma are in the variants' table of "Attempts: distortion at
+       15 Hz", "Attempt 4: the redrawn OTA", section 2

@@ -151,14 +151,14 @@ every crossing.
 14 Well diodes behind the drawing
 =================================
 
-Attempt 2 of "Attempts: junction rows at the hot corner" redrew the output
-halves (L = 5.33 um in the NMOS wells, six halves in each PMOS output n-well),
-and the drawn senp and senn wells and the deep n-well changed, while
-``circuits/wells.sp`` kept the areas of the first drawing (pw2dn 132.9 um2
-against 92.8 um2 drawn, ps2nw 57.7 um2 against 82.5 um2, ps2dn 1578.9 um2
-against 1520.8 um2). ``layout/ota.py`` now compares every well it draws with
-the diodes of ``circuits/wells.sp`` and stops the build where they differ, and
-the file carries the drawn figures.
+"Attempt 2: output gain without more junction" of "Attempts: junction rows at
+the hot corner" redrew the output halves (L = 5.33 um in the NMOS wells, six
+halves in each PMOS output n-well), and the drawn senp and senn wells and the
+deep n-well changed, while ``circuits/wells.sp`` kept the areas of the first
+drawing (pw2dn 132.9 um2 against 92.8 um2 drawn, ps2nw 57.7 um2 against 82.5
+um2, ps2dn 1578.9 um2 against 1520.8 um2). ``layout/ota.py`` now compares
+every well it draws with the diodes of ``circuits/wells.sp`` and stops the
+build where they differ, and the file carries the drawn figures.
 
 15 Model distortion without the common-mode loop
 ================================================
@@ -200,14 +200,15 @@ file of its own, without that mode, and the sweep takes ten seconds.
 18 Halves' strips counted once too few
 ======================================
 
-Attempt 4 of "Attempts: distortion at 15 Hz" first sized the output halves
-on a schematic that gave every half two shared strips (0.1827 um2 and 1.55 um
-each). A diffusion of n halves has n + 1 strips, so that schematic carried
-one strip per diffusion less than any drawing can. It gave THD at 15 Hz of
-1.01% at tt; the same sizes with the drawn strips give 1.45% (``thd15``, tt,
-schematic). Every variant of the record now carries the strips of an order
-that ``layout/ota.py`` draws, and the junction review (``review/junctions.py``)
-compares the schematic with the extraction group by group.
+"Attempt 4: the redrawn OTA" of "Attempts: distortion at 15 Hz" first sized
+the output halves on a schematic that gave every half two shared strips
+(0.1827 um2 and 1.55 um each). A diffusion of n halves has n + 1 strips, so
+that schematic carried one strip per diffusion less than any drawing can. It
+gave THD at 15 Hz of 1.01% at tt; the same sizes with the drawn strips give
+1.45% (``thd15``, tt, schematic). Every variant of the record now carries the
+strips of an order that ``layout/ota.py`` draws, and the junction review
+(``review/junctions.py``) compares the schematic with the extraction group by
+group.
 
 19 Vss strips at the ends of the sense wells
 ============================================
@@ -230,7 +231,8 @@ own channel leakage at 0.3 V of forward body bias, not through the
 junctions. On the extracted OTA the offset sigma rose to 32.0 mV and the 15 Hz
 gain of the 75 Hz range to -1.044 dB at tt, and the power at ff_hot to
 129.8 nW, all three missed (``mismatch``, ``ac``, ``power``). The dummies were
-removed; the record of attempt 4 gives the figures.
+removed. The figures are in "Attempts: distortion at 15 Hz", "Attempt 4:
+the redrawn OTA", section 2 (variant 10).
 
 21 Operating point at ss_cold on the redrawn OTA
 ================================================

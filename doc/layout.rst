@@ -189,8 +189,8 @@ the same output's mirror and lowers its sink current by about what the
 output gives to the well, so the two partly cancel. With vss strips at the
 ends instead, THD at 15 Hz is 1.45% and the 75 Hz range's 1 Hz gain
 -1.07 dB; with the own-output drains at the ends, 1.37% and -0.76 dB (thd15
-and ac at tt, schematic). Doc "Attempts: distortion at 15 Hz" lists the
-other orders tried.
+and ac at tt, schematic). The other orders tried are listed in "Attempts:
+distortion at 15 Hz", "Attempt 4: the redrawn OTA", section 2.
 
 4 Wells, rings and contacts
 ===========================
@@ -322,5 +322,6 @@ A strip's junction is the same whether it ends a diffusion or lies between
 two gates (0.3654 um2 and 3.1 um for a 1.26 um finger), so a diffusion of n
 halves always carries n + 1 strips. A dummy gate at each end, with its outer
 strip tied to the well, adds the dummy's strip at zero bias but leaves the
-halves' own strips as they were; "Attempts: distortion at 15 Hz" records what
-such dummies did.
+halves' own strips as they were. What such dummies did is recorded in
+"Attempts: distortion at 15 Hz", "Attempt 4: the redrawn OTA", section 2
+(variants 8 to 10).

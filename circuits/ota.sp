@@ -83,24 +83,28 @@ xm10b   m10  ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=4   as=4.64   a
 * this takes THD at 15 Hz from 1.45 to 1.37% and the 75 Hz range's 1 Hz gain
 * from -1.07 to -0.76 dB (thd15 and ac at tt, schematic). Each mirror still
 * ends two of its four halves.
+* The vcm halves sit in two-finger diffusions, xm3 with xm5 and xm6 with xm8
+* on a shared vss strip, mirrored about the row's centre, so that the twins
+* are common-centroid with alike ends. Each vcm half therefore ends a
+* diffusion with its own drain strip.
 
 * diode at d1, halves on vcm
 xm3t    d1   d1   m3   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm3a    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
-xm3b    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm3a    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm3b    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 
 * diode at d2
 xm5t    d2   d2   m5   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm5a    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm5b    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
+xm5a    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm5b    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 
 * translating sinks into the PMOS diodes
 xm6t    t1   d1   m6   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm6a    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
-xm6b    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm6a    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm6b    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 xm8t    t2   d2   m8   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm8a    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm8b    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
+xm8a    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm8b    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 
 * output sink at outn, gain 3, CMFB halves on senp and senn
 xm4t0   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
@@ -130,27 +134,28 @@ xm7b1   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 
 
 * diode at t1, halves on vcm in their own n-well
 xm13t   t1   t1   m13  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm13a   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
-xm13b   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm13a   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm13b   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 
 * diode at t2
 xm15t   t2   t2   m15  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm15a   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm15b   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.3654 ad=0.1827 ps=3.1    pd=1.55
+xm15a   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm15b   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 
 * output source into outp, gain 3 by repeated units, CMFB halves on senp and senn
 * Each output n-well holds three xm14 and three xm16 halves in one diffusion,
-* so only one half of each ends the diffusion with a drain strip of its own;
-* the drain areas are those of the drawing.
+* ended by a drain strip of the well's own output mirror (xm14 on senp, xm16
+* on senn) and one of the other, so only one half of each mirror per well has
+* a drain strip of its own. The vcm halves are drawn as the NMOS ones.
 xm14t0  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm14t1  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm14t2  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
 xm14a0  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 xm14a1  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 xm14a2  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm14b0  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm14b0  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 xm14b1  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm14b2  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm14b2  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 
 * output source into outn
 xm16t0  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
@@ -159,8 +164,8 @@ xm16t2  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   a
 xm16a0  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 xm16a1  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 xm16a2  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm16b0  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm16b0  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 xm16b1  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm16b2  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm16b2  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 
 .ends ota

@@ -20,7 +20,7 @@ dr4     vss  r4   sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=16
 * ----------------------------------------------------------------------------
 * PMOS CMFB half n-wells to substrate
 * ----------------------------------------------------------------------------
-dnvcm   vss  vcm  sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=27.6   pj=22.2
+dnvcm   vss  vcm  sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=31.0   pj=24.0
 dnsenp  vss  senp sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=37.3   pj=27.4
 dnsenn  vss  senn sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=37.3   pj=27.4
 
@@ -28,9 +28,9 @@ dnsenn  vss  senn sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=37
 * NMOS CMFB half p-wells to the deep n-well, deep n-well to substrate
 * ----------------------------------------------------------------------------
 * The deep n-well is tied to vdd inside the OTA.
-dpvcm   vcm  vdd  sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=260.9  pj=146.3
+dpvcm   vcm  vdd  sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=267.6  pj=149.9
 dpsenp  senp vdd  sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=92.8   pj=56.9
 dpsenn  senn vdd  sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=92.8   pj=56.9
-ddnw    vss  vdd  sky130_fd_pr__model__parasitic__diode_ps2dn area=1520.8 pj=188.2
+ddnw    vss  vdd  sky130_fd_pr__model__parasitic__diode_ps2dn area=1557.7 pj=191.8
 
 .ends ota_wells

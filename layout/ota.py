@@ -400,39 +400,54 @@ def singles(pattern):
     return [Finger(name, DEVICES[name].w) for name in units(pattern)]
 
 
-def end_shared(first, second):
-    """Halves of two mirror sides in one diffusion, each side ending it once.
-
-    With n halves a side the order is A^n B^n for even n, and A (B B A A)...B
-    for odd n. Both read the same backwards with A and B exchanged, so the two
-    sides see the same diffusion-end distances (sa, sb) finger by finger.
-    """
+def twins(first, second):
+    """Halves of two twin mirror sides, equal in count."""
     a, b = singles(first), singles(second)
     if len(a) != len(b):
         sys.exit(f"{first} and {second} differ in count; no equal end shares")
-    if len(a) % 2 == 0:
-        return a + b
-    order, picks = [a.pop(0)], (b, b, a, a)
-    while b:
-        for pick in picks:
-            if pick and (pick is a or len(b) > 1 or not a):
-                order.append(pick.pop(0))
-    return order + b
+    return a, b
+
+
+def centred(*pairs):
+    """Halves of twin mirrors in two-finger diffusions about one centre.
+
+    Each diffusion holds one half of each side on their shared source strip,
+    so every half ends a diffusion with its own drain strip and all halves
+    see the same sa and sb. The left part of the row runs A B, the right part
+    is its mirror image (B A), so every side's centroid is the row's centre.
+    """
+    left, right = [], []
+    halves = [twins(first, second) for first, second in pairs]
+    for (first, second), (a, b) in zip(pairs, halves):
+        if len(a) % 2:
+            sys.exit(f"{first} and {second}: a common centroid needs an even count a side")
+    for k in range(max(len(a) for a, _ in halves) // 2):
+        for a, b in halves:
+            if k < len(a) // 2:
+                left.append([a[k], b[k]])
+                right.append([b[len(b) // 2 + k], a[len(a) // 2 + k]])
+    return left + right[::-1]
 
 
 def own_ends(own, other):
-    """NMOS halves of a sense well, the well's own output mirror at both ends.
+    """Halves of one sense well in one diffusion, own output's mirror first.
 
-    Order own, other, other, own: the drain strips of the mirror that sinks
-    from this well's output end the diffusion, so the junction current that
-    the well drives into them lowers that output's sink current by about what
-    the output gives to the well. The other mirror's halves share one inner
-    drain strip. Both mirrors end two fingers in all, one well each.
+    The order is own, then other and own by twos (own, other, other, own, own,
+    ...). The drain strips of the mirror on the well's own output end the
+    diffusion: the junction current that the well drives into them lowers
+    that output's mirror current by about what the output gives to the well.
+    An even count puts them at both ends and an odd count at one. The other
+    sense well takes the same order with the roles exchanged, so over the two
+    wells both mirrors see the same end shares and, with the wells placed as
+    mirror images, the same centroid.
     """
-    a, b = singles(own), singles(other)
-    if len(a) != 2 or len(b) != 2:
-        sys.exit(f"{own} and {other}: two halves each expected")
-    return [a[0], *b, a[1]]
+    a, b = twins(own, other)
+    order, picks = [a.pop(0)], (b, a)
+    while a or b:
+        for pick in picks:
+            for _ in range(min(2, len(pick))):
+                order.append(pick.pop(0))
+    return order
 
 
 def two_rows(first, second):
@@ -469,16 +484,18 @@ nmos_tops = [Band(f"nmos_tops_{row}", [Block(f"nmos_tops_{row}", "n", "sub", "vs
 
 # NMOS CMFB halves, one isolated p-well per bulk net
 nmos_vcm = Band("nmos_halves_vcm", [Block("nmos_vcm", "n", "pwell", "vcm",
-                                          [end_shared("xm3[ab]", "xm5[ab]"), end_shared("xm6[ab]", "xm8[ab]")])])
+                                          centred(("xm3[ab]", "xm5[ab]"), ("xm6[ab]", "xm8[ab]")))])
 nmos_sense = Band("nmos_halves_sense", [
     Block(f"nmos_{net}", "n", "pwell", net, [own_ends(rf"xm{own}{side}\d+", rf"xm{other}{side}\d+")])
     for side, net, own, other in (("a", "senp", 7, 4), ("b", "senn", 4, 7))])
 
-# PMOS CMFB halves, one n-well per bulk net
+# PMOS CMFB halves, one n-well per bulk net, vcm between the sense wells
+pmos_sense = {net: Block(f"pmos_{net}", "p", "nwell", net, [own_ends(rf"xm{own}{side}\d+", rf"xm{other}{side}\d+")])
+              for side, net, own, other in (("a", "senp", 14, 16), ("b", "senn", 16, 14))}
 pmos_halves = Band("pmos_halves", [
-    Block("pmos_vcm", "p", "nwell", "vcm", [end_shared("xm13[ab]", "xm15[ab]")]),
-    *[Block(f"pmos_{net}", "p", "nwell", net, [end_shared(rf"xm14{side}\d+", rf"xm16{side}\d+")])
-      for side, net in (("a", "senp"), ("b", "senn"))]])
+    pmos_sense["senp"],
+    Block("pmos_vcm", "p", "nwell", "vcm", centred(("xm13[ab]", "xm15[ab]"))),
+    pmos_sense["senn"]])
 
 # Pair current sources: each self-cascode split in halves, M9 and M10
 # common-centroid, every top at a diffusion end and every bottom inside
@@ -742,6 +759,30 @@ MATCHED = {
     "PMOS mirror at t1":  (r"xm13t", r"xm14t\d+"),
     "PMOS mirror at t2":  (r"xm15t", r"xm16t\d+"),
     "PMOS output sides":  (r"xm14t\d+", r"xm16t\d+"),
+    "NMOS diode halves":  (r"xm3[ab]", r"xm5[ab]"),
+    "NMOS sink halves":   (r"xm6[ab]", r"xm8[ab]"),
+    "NMOS output halves": (r"xm4[ab]\d+", r"xm7[ab]\d+"),
+    "NMOS senp halves":   (r"xm4a\d+", r"xm7a\d+"),
+    "NMOS senn halves":   (r"xm4b\d+", r"xm7b\d+"),
+    "PMOS diode halves":  (r"xm13[ab]", r"xm15[ab]"),
+    "PMOS output halves": (r"xm14[ab]\d+", r"xm16[ab]\d+"),
+}
+
+# In one NMOS sense well the own output's mirror ends the diffusion, so its
+# end shares differ from the other mirror's there; the other well balances them.
+OWN_ENDS = {"NMOS senp halves", "NMOS senn halves"}
+
+# One well per sense net, so a mirror's senp and senn halves lie on either
+# side of the axis; and an odd count a side in one diffusion leaves the two
+# mirrors of a PMOS sense well a third of a pitch apart. These groups are
+# printed, not checked.
+APART = {
+    "NMOS xm4 sense":     (r"xm4a\d+", r"xm4b\d+"),
+    "NMOS xm7 sense":     (r"xm7a\d+", r"xm7b\d+"),
+    "PMOS xm14 sense":    (r"xm14a\d+", r"xm14b\d+"),
+    "PMOS xm16 sense":    (r"xm16a\d+", r"xm16b\d+"),
+    "PMOS senp halves":   (r"xm14a\d+", r"xm16a\d+"),
+    "PMOS senn halves":   (r"xm14b\d+", r"xm16b\d+"),
 }
 
 placed = []
@@ -759,17 +800,42 @@ def centroid(pattern):
     return sum(a * x for a, x, _ in hits) / area, sum(a * y for a, _, y in hits) / area
 
 
-print(f"{'group':20} {'side':10} {'x um':>9} {'y um':>9}")
-off_centre = []
+def end_shares(pattern):
+    """Fraction of a side's width at each pair of diffusion-end distances."""
+    shares, total = {}, 0.0
+    for f, _, _, sa, sb in placed:
+        if re.fullmatch(pattern, f.name):
+            key = (round(min(sa, sb), 3), round(max(sa, sb), 3), f.l)
+            shares[key] = shares.get(key, 0.0) + f.w
+            total += f.w
+    return {key: round(width / total, 4) for key, width in shares.items()}
+
+
+def spread(points):
+    return max(max(abs(p[0] - q[0]), abs(p[1] - q[1])) for p in points for q in points)
+
+
+print(f"{'group':20} {'side':12} {'x um':>9} {'y um':>9}")
+off_centre, unequal_ends = [], []
 for group, patterns in MATCHED.items():
     points = [centroid(pattern) for pattern in patterns]
     for pattern, (cx, cy) in zip(patterns, points):
-        print(f"{group:20} {pattern:10} {cx:9.3f} {cy:9.3f}")
-    spread = max(max(abs(p[0] - q[0]), abs(p[1] - q[1])) for p in points for q in points)
-    if spread > CENTROID_TOLERANCE:
-        off_centre.append(f"{group} ({spread:.3f} um)")
+        print(f"{group:20} {pattern:12} {cx:9.3f} {cy:9.3f}")
+    if spread(points) > CENTROID_TOLERANCE:
+        off_centre.append(f"{group} ({spread(points):.3f} um)")
+    if group not in OWN_ENDS and any(end_shares(p) != end_shares(patterns[0]) for p in patterns[1:]):
+        unequal_ends.append(group)
+
+print(f"{'apart by design':20} {'side':12} {'x um':>9} {'y um':>9} {'apart um':>9}")
+for group, patterns in APART.items():
+    points = [centroid(pattern) for pattern in patterns]
+    for pattern, (cx, cy) in zip(patterns, points):
+        print(f"{group:20} {pattern:12} {cx:9.3f} {cy:9.3f} {spread(points):9.3f}")
 if off_centre:
     sys.exit(f"error: centroids apart by more than {CENTROID_TOLERANCE} um: {', '.join(off_centre)}")
+if unequal_ends:
+    sys.exit(f"error: sides with different diffusion-end shares: {', '.join(unequal_ends)}")
+print("diffusion ends: every group's sides have the same shares")
 
 # Floating wells, for ota_wells in circuits/wells.sp
 # ----------------------------------------------------------------------------

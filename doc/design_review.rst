@@ -492,3 +492,38 @@ that covers it at the commit that closes attempt 4, and its result.
      - landed design 1.58% and 0.94%; adopted design 1.37% and 0.40%: the
        junction term is now the larger. The variants' cm_error, cm_sigma and
        offset_sigma are in the record's table
+
+5 Review of the third landing
+=============================
+
+The findings of the review of the third landing are listed below with the
+run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The NMOS CMFB halves on vcm were drawn A A B B (xm3 xm3 xm5 xm5, xm6
+       xm6 xm8 xm8), 16.58 um apart per twin pair, and the layout build
+       checked no CMFB half's centroid, so a gradient along the row became
+       common-mode offset between the outputs.
+     - low
+     - The vcm halves, NMOS and PMOS, lie in two-finger diffusions in A B
+       B A order about one centre, every half ending its diffusion with its
+       own drain strip. The PMOS senn well takes the senp well's order with
+       the roles exchanged. The build checks each mirror's halves against
+       its twin's and the end shares of every matched group. The groups
+       that cannot be common-centroid are listed with their reason ("OTA
+       layout", section 2).
+     - ``make layout`` at commit eb47bbf: xm3 and xm5, xm6 and xm8 at
+       (0, 71.96 um), xm4 and xm7 at (0, 84.92 um), xm13 and xm15, xm14
+       and xm16 at (0, 99.78 um). DRC 0 and LVS match (``signoff run
+       signoff/ota.toml --only drc,lvs,pex``), area 27,089 um2 as before.
+       ``ota_cm`` at tt, extracted: 10.84 and 10.71 mV (from 10.95 and
+       11.16 mV); ``cm`` at tt: cm_error 10.84 mV

@@ -15,6 +15,8 @@ writes every finger's gate position and diffusion-end distances (sa, sb) to
 The cell measures 80.0 x 338.8 um, 27,089 um2 (``make layout`` prints it, and
 ``signoff run signoff/ota.toml`` reports ota.area_um2). The drawing before
 this one measured 208.2 x 193.3 um, 40,233 um2: the redraw takes a third off.
+Drawing the vcm halves common-centroid (design review R26) widened the vcm
+wells and the deep n-well by 1.8 um at most and left the outline as it was.
 
 1 Floorplan
 ===========
@@ -52,9 +54,9 @@ The bands are listed from the bottom of the cell to the top.
      - 4 + 4
      - p-wells on senp and senn in the same deep n-well
    * - PMOS halves
-     - xm13, xm15 halves; xm14a*, xm16a*; xm14b*, xm16b* (1.26 x 1)
-     - 4 + 6 + 6
-     - n-wells on vcm, senp and senn
+     - xm14a*, xm16a*; xm13, xm15 halves; xm14b*, xm16b* (1.26 x 1)
+     - 6 + 4 + 6
+     - n-wells on senp, vcm and senn
    * - Pair current sources
      - xmbt, xmbb, xm9t, xm9b, xm10t, xm10b (16 x 8 and 16 x 4)
      - 12
@@ -80,8 +82,10 @@ which set its resistance, keep the size that the schematic gives them.
 ==========
 
 The layout build prints the centroid of every matched group and stops where
-two sides of a pair or a mirror differ. In this drawing every pair, mirror
-and output side lies on the axis (x = 0.000 um) at one height per group:
+two sides of a pair or a mirror differ by more than 0.05 um. The CMFB halves
+are matched as each mirror's halves against its twin mirror's. In this
+drawing every group except the NMOS halves of one sense well lies on the
+axis (x = 0.000 um), at one height per group:
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +106,21 @@ and output side lies on the axis (x = 0.000 um) at one height per group:
    * - PMOS mirrors at t1 and t2
      - xm13t, xm14t and xm15t, xm16t
      - (0, 161.61)
+   * - NMOS vcm halves
+     - xm3 and xm5; xm6 and xm8
+     - (0, 71.96)
+   * - NMOS output halves, both sense wells
+     - xm4 and xm7
+     - (0, 84.92)
+   * - NMOS halves on senp; on senn
+     - xm4a and xm7a; xm4b and xm7b
+     - (-13.085, 84.92); (13.085, 84.92)
+   * - PMOS vcm halves
+     - xm13 and xm15
+     - (0, 99.78)
+   * - PMOS output halves, both sense wells
+     - xm14 and xm16
+     - (0, 99.78)
 
 The input pair is a 2 x 2 quad of islands (bp and bn above, bn and bp
 below), each one diffusion with the auxiliary finger at its outer end. The
@@ -111,6 +130,47 @@ each self-cascode mirror's reference and output tops interleave about one
 centre. The pair current sources are split in halves, xm9 and xm10 common
 centroid about xmb.
 
+The vcm halves lie in diffusions of two fingers, one half of each twin on a
+shared source strip. The NMOS row runs xm3 xm5, xm6 xm8, xm8 xm6, xm5 xm3
+(A B B A about the row's centre), so all four mirrors' halves share the
+centroid, and the PMOS row runs xm13 xm15, xm15 xm13. In one diffusion an
+A B B A order would put one side's halves at both ends, against the
+diffusion-end rule below. The PMOS vcm well sits between the two PMOS sense
+wells, and the senn well repeats the senp well's order with xm14 and xm16
+exchanged, so the two output mirrors share a centroid over the two wells.
+
+Three kinds of group cannot be common-centroid in this drawing. The build
+prints them under "apart by design" and does not check them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Group
+     - Apart (um)
+     - Reason
+   * - NMOS senp halves against senn halves, xm4 and xm7 alike
+     - 26.17
+     - Each sense net has its own p-well, and the two wells sit side by
+       side as mirror images about the axis. Split into two wells each,
+       a well of two halves could not end in the own output's drain strips
+       on both sides (section 3).
+   * - PMOS senp halves against senn halves, xm14 and xm16
+     - 21.60, 20.74
+     - One n-well per sense net, as for the NMOS halves; three halves a
+       side do not split evenly between two wells.
+   * - PMOS xm14 against xm16 within one sense well
+     - 0.43
+     - Three halves a side in one diffusion cannot be placed symmetrically.
+       The senn well's exchanged order cancels this third of a finger pitch
+       over each mirror.
+
+A gradient along the row acts alike on the two output mirrors' senp halves,
+which share the senp well's centroid (in the PMOS wells to within 0.43 um,
+of opposite sign in the two wells), and alike on their senn halves. It
+therefore scales both output currents together and leaves no offset between
+the outputs, which the matched groups guard.
+
 Diffusion ends (design review R8). The kit's models give a finger near a
 diffusion end more current, and Magic extracts no sa or sb, so the drawing
 gives both sides of every pair and mirror the same end shares, finger by
@@ -119,20 +179,27 @@ finger (``build/gds/ota_fingers.json``):
 - every top finger has both ends at 0.29 um, reference and output alike;
 - the input pair fingers have one end at 0.29 um and one at 2.58 um on both
   sides;
-- in the vcm p-well the halves run A A B B (xm3 xm3 xm5 xm5, xm6 xm6 xm8
-  xm8): each mirror side has one half at an end and one inside;
+- in the vcm p-well and the PMOS vcm n-well every half ends its two-finger
+  diffusion with its own drain strip, 0.29 um from one end and 8.58 um (NMOS)
+  or 1.58 um (PMOS) from the other;
 - in the sense p-wells the order is xm7 xm4 xm4 xm7 on senp and xm4 xm7 xm7
   xm4 on senn: xm4 and xm7 each end two of their four halves (section 3 gives
   the reason for this order);
 - in the PMOS sense wells xm14 and xm16 each end one of three halves per
-  well, on both wells; the reference halves xm13 and xm15 end one of two.
+  well, on both wells.
+
+``make layout`` compares the end shares of the sides of every matched group,
+weighted by width, and stops where they differ. The NMOS groups of one sense
+well are left out of that comparison, because the other well balances them.
 
 The review run "R8" of ``review/run.sh`` puts every drawn finger's sa and sb
 into a copy of the schematic (``review/stress.py``) and runs ``ota_offset``
-at tt. The OTA's differential output moves from +0.058 to +0.068 mV in the
-300 Hz range and from +0.004 to +0.024 mV in the 75 Hz range (``ota_offset``,
-tt, schematic, without and with the drawn sa and sb). The design review
-measured +0.17 to -3.84 mV on the drawing before this one.
+at tt. The OTA's differential output moves from -0.018 to +0.074 mV in the
+300 Hz range and from -0.010 to +0.109 mV in the 75 Hz range (``ota_offset``,
+tt, schematic, without and with the drawn sa and sb, commit eb47bbf). The
+same run gave +0.058 to +0.068 mV and +0.004 to +0.024 mV with the vcm
+halves drawn A A B B, and the design review measured +0.17 to -3.84 mV on
+the drawing before the redraw.
 
 Bulks as mirror images (R10). ``review/coupling.py`` reads the extracted
 netlist (``signoff extract signoff/ota.toml ota``) and prints each bulk's
@@ -192,6 +259,10 @@ ends instead, THD at 15 Hz is 1.45% and the 75 Hz range's 1 Hz gain
 and ac at tt, schematic). Doc "Attempts: distortion at 15 Hz" lists the
 other orders tried.
 
+The PMOS sense wells follow the same rule as far as their count allows. With
+three halves a side, the diffusion is ended by a drain strip of the well's
+own output mirror (xm14 on senp, xm16 on senn) and one of the other mirror.
+
 4 Wells, rings and contacts
 ===========================
 
@@ -225,8 +296,8 @@ figures and stops if ``circuits/wells.sp`` differs from them.
    * - dnvcm
      - vcm
      - ps2nw
-     - 27.6
-     - 22.2
+     - 31.0
+     - 24.0
    * - dnsenp, dnsenn
      - senp, senn
      - ps2nw
@@ -235,8 +306,8 @@ figures and stops if ``circuits/wells.sp`` differs from them.
    * - dpvcm
      - vcm
      - pw2dn
-     - 260.9
-     - 146.3
+     - 267.6
+     - 149.9
    * - dpsenp, dpsenn
      - senp, senn
      - pw2dn
@@ -245,8 +316,8 @@ figures and stops if ``circuits/wells.sp`` differs from them.
    * - ddnw
      - vdd
      - ps2dn
-     - 1520.8
-     - 188.2
+     - 1557.7
+     - 191.8
 
 The bp and bn figures are the sums of their two islands. The ddnw figures are
 those of the deep n-well alone.
@@ -254,7 +325,8 @@ those of the deep n-well alone.
 5 Verification
 ==============
 
-``signoff run signoff/ota.toml`` ends SIGNOFF PASS:
+``signoff run signoff/ota.toml`` ended SIGNOFF PASS on the drawing with the
+vcm halves in A A B B order:
 
 .. list-table::
    :header-rows: 1
@@ -277,7 +349,10 @@ those of the deep n-well alone.
      - ``ota_cm`` on the extracted netlist at tt, ss_cold and ff_hot
      - met at every corner
 
-The density and antenna rules are not run on this cell.
+The density and antenna rules are not run on this cell. On the present
+drawing drc, lvs and pex were run alone (``--only drc,lvs,pex``, commit
+eb47bbf): no DRC violation, and 74 devices and 19 ports match. The whole
+configuration was not rerun for it.
 
 The ``ota_cm`` testbench wires the OTA as the filter's second integrator with
 its capacitors, load and well diodes, biased by ``circuits/bias.sp``. The
@@ -305,6 +380,12 @@ on the worst range):
      - 1.88
      - -2.66
      - 9.95
+
+The table comes from the A A B B drawing. On the present drawing ``ota_cm``
+gives 10.84 mV in the 300 Hz range and 10.71 mV in the 75 Hz range at tt
+(extracted, commit eb47bbf), and the filter's ``cm`` bench gives a
+cm_error of 10.84 mV (tt, extracted OTA, same commit). The ss_cold and
+ff_hot rows were not rerun.
 
 6 Junction areas
 ================

@@ -57,10 +57,14 @@ iinject2n  0        sense2n  dc 0  ac 0
 * stability", IEEE Circuits and Devices Magazine, 2001): one run with the
 * voltage sources, one with the current sources, at one OTA at a time.
 .control
-let margins = vector(4)
-let entry = 0
-foreach range_75 0 1
-  alterparam range_75 = $range_75
+set measured = 1
+set worst = 1e9
+foreach range 300 75
+  if $range eq 75
+    alterparam range_75 = 1
+  else
+    alterparam range_75 = 0
+  end
   reset
 
   * Operating point as in the other benches, given after each reset because
@@ -88,7 +92,7 @@ foreach range_75 0 1
     alter @iinject{$ota}p[acmag] = 0
     alter @iinject{$ota}n[acmag] = 0
 
-    * Loop gain and margin
+    * Loop gain, and its magnitude at 0.1 Hz
     let i1 = {$voltage_run}.ix
     let v1 = {$voltage_run}.vx
     let loop = -1 / (1 - 1 / (2 * (i1 * vx - v1 * ix) + v1 + ix))
@@ -97,16 +101,40 @@ foreach range_75 0 1
     if abs(loop_phase[0]) gt 90
       echo "Error: the common-mode loop of xota{$ota} is not negative feedback at low frequency"
     end
-    meas ac crossing_hz when loop_mag=1 fall=1
-    meas ac crossing_deg find loop_phase at=$&crossing_hz
-    let margin = 180 + crossing_deg
-    echo "xota{$ota} range_75={$range_75}: $&margin deg at $&crossing_hz Hz"
-    let margins[entry] = margin
-    let entry = entry + 1
+    let loop_{$range}_ota{$ota}_db = db(loop_mag[0])
+    print loop_{$range}_ota{$ota}_db
+
+    * Phase margin, only where the gain falls through one
+    * A failed meas keeps the value of the one before, so each is started
+    * from a value that no crossing can give and tested before it is used.
+    let last = length(loop_mag) - 1
+    let crossing_hz = -1
+    let crossing_deg = 1e9
+    if (vecmax(loop_mag) gt 1) and (loop_mag[last] lt 1)
+      meas ac crossing_hz when loop_mag=1 fall=1
+    end
+    if crossing_hz gt 0
+      meas ac crossing_deg find loop_phase at=$&crossing_hz
+    end
+    if crossing_deg lt 1e8
+      let margin = 180 + crossing_deg
+      let pm_{$range}_ota{$ota}_deg = margin
+      print pm_{$range}_ota{$ota}_deg
+      if margin lt $worst
+        set worst = "$&margin"
+      end
+    else
+      echo "xota{$ota} in the {$range} Hz range: no unity crossing of the loop gain, no phase margin"
+      set measured = 0
+    end
   end
 end
-let pm_deg = vecmin(margins)
-print pm_deg
+
+* Worst of both OTAs and both ranges, only where all four were measured
+if $measured eq 1
+  let pm_deg = $worst
+  print pm_deg
+end
 .endc
 
 .end

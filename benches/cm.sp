@@ -43,7 +43,7 @@ cload   outp    outn    2p
 * first step found no solution on the drawn OTA at ss_cold.
 optran 1 1 1 1 10000 0
 
-save xdut.xp xdut.xn outp outn vcm
+save xdut.xp xdut.xn outp outn vcm vcm#branch
 
 * 300 Hz range
 tran 100u 50m 0 500u
@@ -53,6 +53,10 @@ meas tran cm_x_300 find cm_x at=50m
 meas tran cm_out_300 find cm_out at=50m
 set x_300 = "$&cm_x_300"
 set out_300 = "$&cm_out_300"
+
+* Current into the filter's VCM pin, positive from the source
+let vcm_300_na = -1e9 * i(vcm)[length(vcm) - 1]
+print vcm_300_na
 
 * 75 Hz range
 * The optran setting is given again, because reset drops it.
@@ -64,6 +68,10 @@ let cm_x = (v(xdut.xp) + v(xdut.xn)) / 2 - v(vcm)
 let cm_out = (v(outp) + v(outn)) / 2 - v(vcm)
 meas tran cm_x_75 find cm_x at=50m
 meas tran cm_out_75 find cm_out at=50m
+
+* Current into the filter's VCM pin, positive from the source
+let vcm_75_na = -1e9 * i(vcm)[length(vcm) - 1]
+print vcm_75_na
 
 * Worst of both OTAs and both ranges
 compose errors values ($x_300) ($out_300) ($&cm_x_75) ($&cm_out_75)

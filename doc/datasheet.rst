@@ -37,13 +37,38 @@ The pins are listed below.
      - Differential output into the 2 pF sampling capacitor (section 2)
    * - VCM
      - input
-     - Common-mode reference, VDD/2. It drives bulks only.
+     - Common-mode reference, VDD/2. It drives bulks only and draws up to
+       10.9 nA (below).
    * - IREF
      - input
      - 5 nA reference current, sourced into the pin from VDD
    * - RANGE
      - input
      - Static CMOS level. 0 selects the 300 Hz range, VDD the 75 Hz range.
+
+VCM carries the net current of the CMFB halves' wells and junctions. The
+current from the VCM source into the pin, positive into the filter, is given
+below for both ranges. It is read at the end of the ``cm`` bench's 50 ms run
+(``signoff sim signoff/lowpass.toml cm --corner tt,ss_cold,ff_hot`` at commit
+a477649, OTA drawn and extracted). A VCM source with 1 Mohm of output
+resistance would move by 10.9 mV at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - 300 Hz range (nA)
+     - 75 Hz range (nA)
+   * - tt
+     - 0.137
+     - 0.140
+   * - ss_cold
+     - 0.0031
+     - 0.0032
+   * - ff_hot
+     - 10.78
+     - 10.94
 
 2 Operating conditions
 ======================
@@ -233,9 +258,107 @@ whose circuits are the same.
 
 The output noise is least at ff_hot, where the lossy integrators also lower
 the gain (section 6). The phase margin at ff_hot is not measured, because in
-the 75 Hz range the common-mode loop gain stays below one at every
-frequency. At tt the model puts the THD at 200 mV and 60 Hz at 0.641%, and a
-transient of the transistors in the same bench gives 0.628%.
+the 75 Hz range the common-mode loop gain stays below one at every frequency
+(-11.6 dB at 0.1 Hz, "Design review", section 5). At tt the model puts the
+THD at 200 mV and 60 Hz at 0.641%, and a transient of the transistors in the
+same bench gives 0.628%.
+
+3.1 Power-up
+------------
+
+The outputs settle within 2.37 ms of power-up (``startup``, above), but the
+four input bulks settle through the pseudo-resistors, far more slowly. The
+``powerup`` bench ramps VDD and VCM together from zero in 100 us, in the
+300 Hz range with both inputs at VCM, and runs for 20000 s with steps of at
+most 2 s. The last point of that run is taken as each bulk's final value,
+and the settling time is the last entry of a bulk into 1 mV of it, read from
+the transient. A second run from zero carries a 60 Hz tone of 25 mV peak on
+each input pin, and its gain is taken over one period from 10 ms and from
+1 s. The settled gain comes from the same tone in a run from the operating
+point that the other benches use. The figures below come from ``signoff sim
+signoff/lowpass.toml powerup --corner ss_cold,tt`` at commit 0ccb0ee, with
+the OTA drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - ss_cold
+     - tt
+     - Unit
+   * - Slowest bulk within 1 mV of its final value
+     - 671
+     - 28.5
+     - s
+   * - Bulks' final DC above VCM
+     - 57.6 to 58.0
+     - 15.7 to 19.5
+     - mV
+   * - Largest distance of a bulk from its final value at 10 ms
+     - 70.9
+     - 120.3
+     - mV
+   * - Largest distance of a bulk from its final value at 1 s
+     - 59.5
+     - 102.7
+     - mV
+   * - Gain at 60 Hz, 300 Hz range, from 10 ms
+     - -0.296
+     - -0.447
+     - dB
+   * - Gain at 60 Hz, 300 Hz range, from 1 s
+     - -0.293
+     - -0.434
+     - dB
+   * - Gain at 60 Hz, 300 Hz range, settled
+     - -0.278
+     - -0.410
+     - dB
+
+A node that powers the filter for one short measurement therefore sees the
+input bulks up to 71 mV (ss_cold) and 120 mV (tt) away from their DC, while
+the 60 Hz gain stays within 0.04 dB of its settled value. The cutoff and the
+THD during the bulks' settling were not measured.
+
+At ss_cold the bulks are held by junction currents near 1e-18 A, and the
+simulated settling depends on the simulator's step and tolerance. The same
+netlist, with the deck that signoff wrote edited and run by ngspice alone,
+gave the figures below. A tighter current tolerance (abstol 1e-15) moved
+none of them by more than 0.5 mV or 50 s. The settling time at ss_cold is
+therefore known only to lie between about 11 and 28 minutes, and the
+bench's figure is the least of those found. The other benches take their
+operating point at ss_cold from a 10000 s transient of the same kind, so
+their bulks can be a few mV off in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 24 30 26
+
+   * - Largest step
+     - Relative tolerance
+     - Final DC above VCM (mV)
+     - Within 1 mV (s)
+   * - 2 s (bench)
+     - 1e-3
+     - 57.6 to 58.0
+     - 671
+   * - 0.5 s
+     - 1e-3
+     - 60.8 to 61.9
+     - 943
+   * - 10 s
+     - 1e-3
+     - 63.0 to 64.0
+     - 721
+   * - 2 s
+     - 1e-4
+     - 58.3 to 59.1
+     - 748
+   * - 10 s
+     - 1e-4
+     - 55.7 to 57.6
+     - 1693
 
 4 Curves
 ========

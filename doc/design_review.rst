@@ -492,3 +492,116 @@ that covers it at the commit that closes attempt 4, and its result.
      - landed design 1.58% and 0.94%; adopted design 1.37% and 0.40%: the
        junction term is now the larger. The variants' cm_error, cm_sigma and
        offset_sigma are in the record's table
+
+5 Review of the third landing
+=============================
+
+The findings R22, R24 and R25 of the review of the third landing are listed
+below. Their figures come from ``signoff sim`` with the OTA drawn and
+extracted in both positions, at the commit that each row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 36 8 28 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - At ff_hot in the 75 Hz range the common-mode loop gain stays below one
+       at every frequency. The crossing measure failed, and ``cmloop`` still
+       printed a phase margin of 2.0 deg from a stale entry of its result
+       vector, because ngspice keeps a failed measure's old value.
+     - high
+     - Each measure starts from a value that no crossing can give and is
+       tested before it is used, and the crossing is sought only where the
+       gain falls through one. A loop with no crossing gets no margin, and
+       then no ``pm_deg`` is printed, so cm_stability is not measured at that
+       corner (listed in ``signoff/pending``). Every loop's margin and its
+       gain at 0.1 Hz are printed (``pm_300_ota1_deg``,
+       ``loop_300_ota1_db`` and so on).
+     - ``cmloop`` at tt, ss_cold and ff_hot, commit a397be5 (section 5.1):
+       pm_deg 91.3 and 90.6 deg at tt and ss_cold; at ff_hot no pm_deg, with
+       145.0 deg in the 300 Hz range and a loop gain of -11.6 dB at 0.1 Hz
+       in the 75 Hz range.
+   * - R24
+     - Every bench drives VCM from an ideal source, yet VCM biases the CMFB
+       halves' wells and junctions, and its current was not stated. An
+       estimate by hand gave 0.1 nA at tt and 8 nA at ff_hot.
+     - medium
+     - The ``cm`` bench prints the current from the VCM source into the
+       filter in each range (``vcm_300_na``, ``vcm_75_na``), and the port
+       tables of the README and the datasheet state it.
+     - ``cm`` at tt, ss_cold and ff_hot, commit a477649: 0.14, 0.003 and
+       10.9 nA in the range that draws more, into the filter; cm_error
+       unchanged (11.16, 10.21 and 2.69 mV).
+   * - R25
+     - ``startup`` checks only the outputs' DC, while at ss_cold the input
+       bulks settle through the pseudo-resistors over minutes. A node that
+       powers the filter for one measurement sees them off their DC.
+     - medium
+     - The ``powerup`` diagnostic bench ramps VDD and VCM from zero, reads
+       each bulk's settling to 1 mV from a 20000 s transient, and takes the
+       60 Hz gain of the 300 Hz range from 10 ms and from 1 s against the
+       settled gain (datasheet, section 3.1).
+     - ``powerup`` at ss_cold and tt, commit 0ccb0ee: every bulk within
+       1 mV after 671 s and 28.5 s; 60 Hz gain within 0.02 and 0.04 dB of
+       the settled gain from 10 ms. At ss_cold the settling moves between
+       671 and 1693 s with the simulator's step and tolerance (datasheet,
+       section 3.1).
+
+5.1 Common-mode loop (R22)
+--------------------------
+
+The margins and loop gains that ``cmloop`` printed at commit a397be5 are
+listed below, from ``signoff sim signoff/lowpass.toml cmloop --corner
+tt,ss_cold,ff_hot``. A dash marks a loop whose gain does not cross one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Corner
+     - Range
+     - Margin, OTA1 (deg)
+     - Margin, OTA2 (deg)
+     - Gain at 0.1 Hz, OTA1 (dB)
+     - Gain at 0.1 Hz, OTA2 (dB)
+   * - tt
+     - 300 Hz
+     - 91.5
+     - 91.3
+     - 31.0
+     - 31.0
+   * - tt
+     - 75 Hz
+     - 93.7
+     - 93.5
+     - 23.7
+     - 23.7
+   * - ss_cold
+     - 300 Hz
+     - 90.8
+     - 90.6
+     - 35.9
+     - 35.9
+   * - ss_cold
+     - 75 Hz
+     - 90.9
+     - 90.8
+     - 34.9
+     - 34.9
+   * - ff_hot
+     - 300 Hz
+     - 145.0
+     - 145.0
+     - 1.7
+     - 1.7
+   * - ff_hot
+     - 75 Hz
+     - \-
+     - \-
+     - -11.6
+     - -11.6

@@ -125,4 +125,20 @@ python3 review/stress.py build/gds/ota_fingers.json "$stressed"/circuits/ota.sp
 run "R8 ota_offset as designed, tt, schematic" "$plain" ota_offset tt --schematic
 run "R8 ota_offset with the drawn sa and sb, tt, schematic" "$stressed" ota_offset tt --schematic
 
+# R22: the common-mode loop's margin where its gain crosses one, and its gain
+# at 0.1 Hz
+for corner in tt ss_cold ff_hot; do
+  run "R22 cmloop, $corner" "$plain" cmloop "$corner"
+done
+
+# R24: VCM's current
+for corner in tt ss_cold ff_hot; do
+  run "R24 cm with VCM's current, $corner" "$plain" cm "$corner"
+done
+
+# R25: input bulks and 60 Hz gain after power-up from zero supply
+for corner in ss_cold tt; do
+  run "R25 powerup, $corner" "$plain" powerup "$corner"
+done
+
 echo "summary in $summary"

@@ -34,8 +34,8 @@ cload   outp    outn    2p
 .nodeset v(xdut.xp)={vcm} v(xdut.xn)={vcm} v(outp)={vcm} v(outn)={vcm}
 + v(xdut.xcore.ota1_bp)={vcm} v(xdut.xcore.ota1_bn)={vcm} v(xdut.xcore.ota2_bp)={vcm} v(xdut.xcore.ota2_bn)={vcm}
 
-* Gear integration keeps the long steps of the settling run from leaving the
-* fast nodes ringing around their DC, which trapezoidal steps do.
+* Gear integration for the long steps of the settling run, as in the pseudo
+* and cmloop benches
 .option method=gear
 
 * ----------------------------------------------------------------------------

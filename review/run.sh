@@ -118,6 +118,35 @@ grep -q "^eboutn" "$buffered"/circuits/lowpass.sp
 run "R17 thd15 as designed, tt, schematic" "$plain" thd15 tt --schematic
 run "R17 thd15 with the sense pins buffered, tt, schematic" "$buffered" thd15 tt --schematic
 
+# R23: the output halves' junctions split between the NMOS p-wells and the
+# PMOS n-wells, by scaling each group's strips beyond the gate edge, and by
+# strips of either kind added on OUT outside the OTAs
+for corner in tt ff_hot; do
+  run "R23 strip junction currents, $corner" "$plain" kit_strip "$corner"
+done
+run "R23 thd15 as designed, tt, schematic" "$plain" thd15 tt --schematic
+for scale in 0 0.5 2; do
+  nmos=$(variant "nmos_strips_$scale")
+  python3 review/junction_scale.py "$nmos"/circuits/ota.sp "$scale" 'xm(4|7)[ab][0-9]'
+  run "R23 thd15 with the NMOS output halves' strips times $scale, tt, schematic" "$nmos" thd15 tt --schematic
+  pmos=$(variant "pmos_strips_$scale")
+  python3 review/junction_scale.py "$pmos"/circuits/ota.sp "$scale" 'xm(14|16)[ab][0-9]'
+  run "R23 thd15 with the PMOS output halves' strips times $scale, tt, schematic" "$pmos" thd15 tt --schematic
+done
+for kind in nfet pfet; do
+  added=$(variant "added_${kind}_strips")
+  if [ "$kind" = nfet ]; then rail=vss; length=6.3; else rail=vdd; length=1; fi
+  strips=""
+  for node in outp outn; do
+    for copy in 0 1; do
+      strips+="xadd${node}${copy} $rail $rail $rail $node sky130_fd_pr__${kind}_01v8_lvt w=1.26 l=$length as=0.3654 ad=0.3654 ps=3.1 pd=3.1\n"
+    done
+  done
+  sed -i "s/^cwoutp /${strips}cwoutp /" "$added"/circuits/lowpass.sp
+  grep -q "^xaddoutn1 " "$added"/circuits/lowpass.sp
+  run "R23 thd15 with four $kind end strips on each output, tt, schematic" "$added" thd15 tt --schematic
+done
+
 # R8: diffusion-end stress. Magic extracts no sa or sb, so a variant of the
 # schematic carries each drawn finger's sa and sb, as layout/ota.py wrote them.
 stressed=$(variant drawn_stress)

@@ -245,3 +245,43 @@ small. With 1 s steps the fallback settles: cm_error 10.21 mV, THD at 60 Hz
 0.48% and power 65.4 nW at ss_cold (extracted). Those three benches now step
 the fallback by 1 s; the other benches settle with 10 s steps and keep
 them.
+
+22 Drain strips at the ends of the vcm diffusions
+================================================
+
+The first drawing of the vcm halves in A B B A order (design review R26) put
+one half of each twin in a two-finger diffusion on a shared vss strip, so
+every vcm diffusion ended in drain strips. At 70 C the vcm well's junction
+current into those strips enters the mirror nodes m3, m5, m6, m8, m13 and
+m15, and the output common mode at ff_hot moved from +2.7 to -12.6 mV and
+THD at 15 Hz at ff_hot from 0.35% to 1.31% (``cm``, ``thd15``, ff_hot,
+schematic). The runs at tt did not show it. Every vcm diffusion now ends in
+source strips, and each vcm half is drawn as two fingers around its own
+drain strip ("OTA layout").
+
+23 Output common mode at output gain 4
+======================================
+
+Four tops a side with every bottom scaled by the same four put the output
+common mode 33 mV above VCM at tt and ss_cold (``cm``, schematic, variant 9
+of "Attempts: distortion at 15 Hz", "Attempt 5: output gain four, narrow
+PMOS"). Shorter NMOS output halves moved it by only 12 mV. The NMOS vcm
+halves were made weaker than a quarter of the output bottom instead, which
+sets it at +11.2 mV at tt.
+
+24 Narrow PMOS halves and the range ratio
+=========================================
+
+PMOS output halves of 0.42 x 0.35 um, which give the least p+ strip, raised
+their source-drain voltage so far in the 300 Hz range that its cutoff fell
+at ss_cold and the range ratio reached 3.62 (limit 3.68; ``ac``, ss_cold,
+schematic). The halves are 0.84 x 0.35 um, which keeps 3.74.
+
+25 Offset at output gain 4
+==========================
+
+Output gain 4 raised the offset sigma on the schematic from 36.6 to 41.6 mV.
+Scaling one group of devices at a time showed the NMOS vcm halves to set
+most of it (41.6 to 27.7 mV with four times their area), so they went from
+1.26 x 8 um to 1.68 x 20 um: 31.8 mV on the schematic (``mismatch``, tt,
+30 samples).

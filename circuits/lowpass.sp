@@ -39,7 +39,7 @@ xwells2 vdd vss vcm senseoutp senseoutn
 xbias   vdd vss iref range ib1 ib2 vbg bias
 
 * ----------------------------------------------------------------------------
-* C1, 48 pF per side
+* C1, 70 pF per side
 * ----------------------------------------------------------------------------
 xc1p0   xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc1p1   xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -65,6 +65,17 @@ xc1p20  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc1p21  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc1p22  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc1p23  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1p24  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1p25  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1p26  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1p27  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1p28  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1p29  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1p30  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1p31  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1p32  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1p33  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1p34  xp   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 xc1n0   xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc1n1   xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -90,9 +101,21 @@ xc1n20  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc1n21  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc1n22  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc1n23  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1n24  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1n25  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1n26  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1n27  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1n28  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1n29  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1n30  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1n31  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1n32  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1n33  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1n34  xn   vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
 
 * ----------------------------------------------------------------------------
-* C2, 16 pF per side on top of the load and the divider loading
+* C2, 22 pF per side on top of the load and the divider loading
 * ----------------------------------------------------------------------------
 xc2p0   outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2p1   outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -102,6 +125,9 @@ xc2p4   outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2p5   outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2p6   outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2p7   outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2p8   outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2p9   outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2p10  outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 xc2n0   outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2n1   outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -111,6 +137,10 @@ xc2n4   outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2n5   outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2n6   outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2n7   outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2n8   outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2n9   outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2n10  outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
 
 * ----------------------------------------------------------------------------
 * Neutralising dividers

@@ -66,106 +66,96 @@ xm10b   m10  ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=4   as=4.64   a
 * ----------------------------------------------------------------------------
 * NMOS self-cascode mirrors
 * ----------------------------------------------------------------------------
-* Every triode bottom is split in two halves. A half is 1.26 x 8 um: its area
-* sets the OTA's offset, and its width sets the junction current that the
-* output halves, forward biased by their bulks, draw from the outputs. The
-* halves sit in deep n-well, one p-well each for vcm, senp and senn. The tops
-* are short (L = 4) so that the mirror gate stays near 0.26 V at tt and the
-* pair keeps about 90 mV of source-drain voltage.
-* The output sinks have gain 3 by three tops, but keep the four halves of two
-* units at L = 5.33, so that each output p-well carries four halves, not six.
-* Gm rises by half against the same junction current.
-* as, ad, ps and pd are those of the drawn OTA. Every top finger is a
-* diffusion of its own. In each sense well the drain strips of the mirror that
-* sinks from the well's own output end the diffusion (xm7 on senp, xm4 on
-* senn): the junction current the well drives into them lowers that output's
-* sink current by about what the output gives to the well. Against vss ends
-* this takes THD at 15 Hz from 1.45 to 1.37% and the 75 Hz range's 1 Hz gain
-* from -1.07 to -0.76 dB (thd15 and ac at tt, schematic). Each mirror still
-* ends two of its four halves.
-* The vcm halves sit in two-finger diffusions, xm3 with xm5 and xm6 with xm8
-* on a shared vss strip, mirrored about the row's centre, so that the twins
-* are common-centroid with alike ends. Each vcm half therefore ends a
-* diffusion with its own drain strip.
+* Every triode bottom is split in two halves, in deep n-well with one p-well
+* each for vcm, senp and senn. The tops are short (L = 4) so that the mirror
+* gate stays near 0.26 V at tt and the pair keeps about 90 mV of source-drain
+* voltage. as, ad, ps and pd are those of the drawn OTA.
+* The output sinks have gain 4 by four tops, which raises Gm by a third
+* against the same junction current on the outputs. The vcm halves' area
+* sets most of the offset, hence 1.68 x 20 um. Their W/L is 16 % under a
+* quarter of the output bottom's, which brings the output common mode from
+* about 26 mV to 11 mV above VCM at tt.
+* Every vcm diffusion ends in vss strips. A drain strip at an end would
+* carry the vcm well's junction current into the mirror node, which at 70 C
+* moves the output common mode by about -15 mV.
+* In each sense well the drain strips of the mirror that sinks from the
+* well's own output end the diffusion (xm7 on senp, xm4 on senn), so that
+* the junction current the well drives into them lowers that output's own
+* sink current.
 
 * diode at d1, halves on vcm
-xm3t    d1   d1   m3   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm3a    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm3b    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm3t    d1   d1   m3   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm3a    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.4872 ad=0.2436 ps=3.94   pd=1.97
+xm3b    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.4872 ad=0.2436 ps=3.94   pd=1.97
 
 * diode at d2
-xm5t    d2   d2   m5   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm5a    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm5b    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm5t    d2   d2   m5   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm5a    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.4872 ad=0.2436 ps=3.94   pd=1.97
+xm5b    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.4872 ad=0.2436 ps=3.94   pd=1.97
 
 * translating sinks into the PMOS diodes
-xm6t    t1   d1   m6   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm6a    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm6b    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm8t    t2   d2   m8   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm8a    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm8b    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=8   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm6t    t1   d1   m6   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm6a    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.4872 ad=0.2436 ps=3.94   pd=1.97
+xm6b    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.4872 ad=0.2436 ps=3.94   pd=1.97
+xm8t    t2   d2   m8   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm8a    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.4872 ad=0.2436 ps=3.94   pd=1.97
+xm8b    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.4872 ad=0.2436 ps=3.94   pd=1.97
 
-* output sink at outn, gain 3, CMFB halves on senp and senn
-xm4t0   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm4t1   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm4t2   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm4a0   m4   d1   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm4a1   m4   d1   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm4b0   m4   d1   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm4b1   m4   d1   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+* output sink at outn, gain 4, CMFB halves on senp and senn
+xm4t0   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm4t1   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm4t2   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm4t3   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm4a0   m4   d1   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=6.3  as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm4a1   m4   d1   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=6.3  as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm4b0   m4   d1   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=6.3  as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm4b1   m4   d1   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=6.3  as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 
 * output sink at outp
-xm7t0   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm7t1   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm7t2   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm7a0   m7   d2   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm7a1   m7   d2   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm7b0   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm7b1   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=5.33 as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm7t0   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm7t1   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm7t2   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm7t3   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm7a0   m7   d2   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=6.3  as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm7a1   m7   d2   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=6.3  as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm7b0   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=6.3  as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm7b1   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=6.3  as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 
 * ----------------------------------------------------------------------------
 * PMOS self-cascode mirrors
 * ----------------------------------------------------------------------------
-* The PMOS halves are short (L = 1): with both mirrors sensing, the loop sets
-* the two mirrors' common-mode gains equal, and the gain left to modulate the
-* outputs falls when one side's share of it is small; the PMOS side's is made
-* small. Their area still matters for the offset.
+* The PMOS halves run at a few mV of source-drain voltage, so they carry
+* little of the common-mode gain and little of the offset.
+* Their p+ strips on the outputs set most of the third harmonic at 15 Hz in
+* spite of their small current, so each output n-well holds one narrow half
+* of each output mirror: its own mirror's drain at one end, a shared vdd
+* strip and the other mirror's drain at the other end. W/L = 2.4 keeps the
+* 300 Hz range's headroom at ss_cold.
 
 * diode at t1, halves on vcm in their own n-well
-xm13t   t1   t1   m13  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm13a   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm13b   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm13t   t1   t1   m13  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm13a   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1.33 as=0.3654 ad=0.1827 ps=3.1    pd=1.55
+xm13b   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1.33 as=0.3654 ad=0.1827 ps=3.1    pd=1.55
 
 * diode at t2
-xm15t   t2   t2   m15  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm15a   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm15b   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+xm15t   t2   t2   m15  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm15a   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1.33 as=0.3654 ad=0.1827 ps=3.1    pd=1.55
+xm15b   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1.33 as=0.3654 ad=0.1827 ps=3.1    pd=1.55
 
-* output source into outp, gain 3 by repeated units, CMFB halves on senp and senn
-* Each output n-well holds three xm14 and three xm16 halves in one diffusion,
-* ended by a drain strip of the well's own output mirror (xm14 on senp, xm16
-* on senn) and one of the other, so only one half of each mirror per well has
-* a drain strip of its own. The vcm halves are drawn as the NMOS ones.
-xm14t0  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm14t1  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm14t2  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm14a0  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm14a1  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm14a2  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm14b0  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm14b1  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm14b2  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
+* output source into outp, gain 4, CMFB halves on senp and senn
+xm14t0  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm14t1  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm14t2  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm14t3  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm14a0  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.1218 ad=0.2436 ps=1.13   pd=2.26
+xm14b0  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.1218 ad=0.2436 ps=1.13   pd=2.26
 
 * output source into outn
-xm16t0  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm16t1  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm16t2  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm16a0  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm16a1  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm16a2  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm16b0  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.3654 ps=1.55   pd=3.1
-xm16b1  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
-xm16b2  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   as=0.1827 ad=0.1827 ps=1.55   pd=1.55
+xm16t0  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm16t1  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm16t2  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm16t3  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm16a0  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.1218 ad=0.2436 ps=1.13   pd=2.26
+xm16b0  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.1218 ad=0.2436 ps=1.13   pd=2.26
 
 .ends ota

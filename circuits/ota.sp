@@ -77,7 +77,8 @@ xm10b   m10  ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=4   as=4.64   a
 * about 26 mV to 11 mV above VCM at tt.
 * Every vcm diffusion ends in vss strips. A drain strip at an end would
 * carry the vcm well's junction current into the mirror node, which at 70 C
-* moves the output common mode by about -15 mV.
+* moves the output common mode by about -15 mV. Each vcm half is therefore
+* drawn as two fingers of half width on either side of its own drain strip.
 * In each sense well the drain strips of the mirror that sinks from the
 * well's own output end the diffusion (xm7 on senp, xm4 on senn), so that
 * the junction current the well drives into them lowers that output's own
@@ -85,21 +86,21 @@ xm10b   m10  ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=4   as=4.64   a
 
 * diode at d1, halves on vcm
 xm3t    d1   d1   m3   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm3a    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.4872 ad=0.2436 ps=3.94   pd=1.97
-xm3b    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.4872 ad=0.2436 ps=3.94   pd=1.97
+xm3a    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.3654 ad=0.2436 ps=3.39   pd=2.26
+xm3b    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.3654 ad=0.2436 ps=3.39   pd=2.26
 
 * diode at d2
 xm5t    d2   d2   m5   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm5a    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.4872 ad=0.2436 ps=3.94   pd=1.97
-xm5b    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.4872 ad=0.2436 ps=3.94   pd=1.97
+xm5a    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.3654 ad=0.2436 ps=3.39   pd=2.26
+xm5b    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.3654 ad=0.2436 ps=3.39   pd=2.26
 
 * translating sinks into the PMOS diodes
 xm6t    t1   d1   m6   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm6a    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.4872 ad=0.2436 ps=3.94   pd=1.97
-xm6b    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.4872 ad=0.2436 ps=3.94   pd=1.97
+xm6a    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.3654 ad=0.2436 ps=3.39   pd=2.26
+xm6b    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.3654 ad=0.2436 ps=3.39   pd=2.26
 xm8t    t2   d2   m8   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm8a    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.4872 ad=0.2436 ps=3.94   pd=1.97
-xm8b    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.4872 ad=0.2436 ps=3.94   pd=1.97
+xm8a    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.3654 ad=0.2436 ps=3.39   pd=2.26
+xm8b    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.3654 ad=0.2436 ps=3.39   pd=2.26
 
 * output sink at outn, gain 4, CMFB halves on senp and senn
 xm4t0   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
@@ -131,16 +132,17 @@ xm7b1   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=6.3  as=0.1827 
 * of each output mirror: its own mirror's drain at one end, a shared vdd
 * strip and the other mirror's drain at the other end. W/L = 2.4 keeps the
 * 300 Hz range's headroom at ss_cold.
+* The vcm halves are drawn as the NMOS ones, with vdd strips at the ends.
 
 * diode at t1, halves on vcm in their own n-well
 xm13t   t1   t1   m13  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm13a   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1.33 as=0.3654 ad=0.1827 ps=3.1    pd=1.55
-xm13b   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1.33 as=0.3654 ad=0.1827 ps=3.1    pd=1.55
+xm13a   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1.33 as=0.27405 ad=0.1827 ps=2.76  pd=1.84
+xm13b   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1.33 as=0.27405 ad=0.1827 ps=2.76  pd=1.84
 
 * diode at t2
 xm15t   t2   t2   m15  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm15a   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1.33 as=0.3654 ad=0.1827 ps=3.1    pd=1.55
-xm15b   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1.33 as=0.3654 ad=0.1827 ps=3.1    pd=1.55
+xm15a   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1.33 as=0.27405 ad=0.1827 ps=2.76  pd=1.84
+xm15b   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1.33 as=0.27405 ad=0.1827 ps=2.76  pd=1.84
 
 * output source into outp, gain 4, CMFB halves on senp and senn
 xm14t0  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16

@@ -408,25 +408,22 @@ def twins(first, second):
     return a, b
 
 
-def centred(*pairs):
-    """Halves of twin mirrors in two-finger diffusions about one centre.
+def source_ended(*pairs):
+    """Rows of vcm halves, each half two fingers on its own inner drain strip.
 
-    Each diffusion holds one half of each side on their shared source strip,
-    so every half ends a diffusion with its own drain strip and all halves
-    see the same sa and sb. The left part of the row runs A B, the right part
-    is its mirror image (B A), so every side's centroid is the row's centre.
+    A row holds one half of each twin of a pair, so it reads S f D f S f D f S
+    and ends in source strips on both sides. The rows run first halves A B
+    pair by pair, then second halves B A in the reverse order, so every twin's
+    centroid is the middle of the rows and each twin ends one diffusion.
     """
-    left, right = [], []
-    halves = [twins(first, second) for first, second in pairs]
-    for (first, second), (a, b) in zip(pairs, halves):
-        if len(a) % 2:
-            sys.exit(f"{first} and {second}: a common centroid needs an even count a side")
-    for k in range(max(len(a) for a, _ in halves) // 2):
-        for a, b in halves:
-            if k < len(a) // 2:
-                left.append([a[k], b[k]])
-                right.append([b[len(b) // 2 + k], a[len(a) // 2 + k]])
-    return left + right[::-1]
+    first, second = [], []
+    for one, other in pairs:
+        a, b = twins(one, other)
+        if len(a) != 2:
+            sys.exit(f"{one} and {other}: two halves a side expected")
+        first.append(split(a[0].name, 2) + split(b[0].name, 2))
+        second.append(split(b[1].name, 2) + split(a[1].name, 2))
+    return first + second[::-1]
 
 
 def own_ends(own, other):
@@ -482,9 +479,10 @@ rows = two_rows(("xm3t", "xm6t", r"xm4t\d+"), ("xm5t", "xm8t", r"xm7t\d+"))
 nmos_tops = [Band(f"nmos_tops_{row}", [Block(f"nmos_tops_{row}", "n", "sub", "vss", diffusions)])
              for row, diffusions in zip(("upper", "lower"), rows)]
 
-# NMOS CMFB halves, one isolated p-well per bulk net
-nmos_vcm = Band("nmos_halves_vcm", [Block("nmos_vcm", "n", "pwell", "vcm",
-                                          centred(("xm3[ab]", "xm5[ab]"), ("xm6[ab]", "xm8[ab]")))])
+# NMOS CMFB halves in isolated p-wells. A vcm diffusion of four 20 um gates
+# is as wide as the cell, so each takes a band and a p-well of its own.
+nmos_vcm = [Band(f"nmos_halves_vcm_{row}", [Block(f"nmos_vcm_{row}", "n", "pwell", "vcm", [diffusion])])
+            for row, diffusion in enumerate(source_ended(("xm3[ab]", "xm5[ab]"), ("xm6[ab]", "xm8[ab]")), 1)]
 nmos_sense = Band("nmos_halves_sense", [
     Block(f"nmos_{net}", "n", "pwell", net, [own_ends(rf"xm{own}{side}\d+", rf"xm{other}{side}\d+")])
     for side, net, own, other in (("a", "senp", 7, 4), ("b", "senn", 4, 7))])
@@ -494,7 +492,7 @@ pmos_sense = {net: Block(f"pmos_{net}", "p", "nwell", net, [own_ends(rf"xm{own}{
               for side, net, own, other in (("a", "senp", 14, 16), ("b", "senn", 16, 14))}
 pmos_halves = Band("pmos_halves", [
     pmos_sense["senp"],
-    Block("pmos_vcm", "p", "nwell", "vcm", centred(("xm13[ab]", "xm15[ab]"))),
+    Block("pmos_vcm", "p", "nwell", "vcm", source_ended(("xm13[ab]", "xm15[ab]"))),
     pmos_sense["senn"]])
 
 # Pair current sources: each self-cascode split in halves, M9 and M10
@@ -545,8 +543,8 @@ pair_lower = Band("pair_lower", [Guard("vss", [island["bn_lower"], island["bp_lo
     "down": [("vbg",)],
 })
 
-BANDS = [*nmos_tops[::-1], nmos_vcm, nmos_sense, pmos_halves, pmos_sources, *pmos_tops, pair_lower, pair_upper]
-DEEP = (nmos_vcm, nmos_sense)
+BANDS = [*nmos_tops[::-1], *nmos_vcm, nmos_sense, pmos_halves, pmos_sources, *pmos_tops, pair_lower, pair_upper]
+DEEP = (*nmos_vcm, nmos_sense)
 
 # ----------------------------------------------------------------------------
 # Nets: a track where a net has two pins, a spine where it has two tracks
@@ -593,14 +591,15 @@ AXIS = 0.0
 spine_x = {net: snap(AXIS + (SPINE_ORDER.index(net) - MIDDLE) * SPINE_PITCH) for net in SPINES}
 
 # The deep n-well reaches DNW_MARGIN past the p-wells and must clear the
-# bands around it by DNW_GAP, which the two bands inside it reserve.
+# bands around it by DNW_GAP, which its first and last bands reserve. The
+# vdd tie runs in a wider gap below the last band.
 band_y, band_x, y = {}, {}, 0.0
 for band in BANDS:
     low, high = band.extent
     gap = BAND_GAP
     if band is DEEP[0]:
         low = min(low, min(o[1] for o in band.outers) - DNW_MARGIN - 0.4 - DNW_GAP)
-    if band is DEEP[1]:
+    if band is DEEP[-1]:
         high = max(high, max(o[3] for o in band.outers) + DNW_MARGIN + 0.4 + DNW_GAP)
         gap = 3.0
     band_y[band.name] = snap(y + (gap if band_y else 0) - low)
@@ -658,9 +657,9 @@ top.shapes(index["nwell"]).insert(nwell_ring)
 ring = dnw.enlarged(-RING_SIDE, -RING_SIDE)
 tap_ring(top, ring.left, ring.bottom, ring.right, ring.top, "nsdm")
 
-# Both sides of the ring tie to vdd in the gap between the two bands of
-# p-wells, two vias at each tie.
-tie_y = snap((band_y[DEEP[0].name] + DEEP[0].extent[1] + band_y[DEEP[1].name] + DEEP[1].extent[0]) / 2)
+# Both sides of the ring tie to vdd in the gap below the sense p-wells, two
+# vias at each tie.
+tie_y = snap((band_y[DEEP[-2].name] + DEEP[-2].extent[1] + band_y[DEEP[-1].name] + DEEP[-1].extent[0]) / 2)
 for x in (ring.left, ring.right):
     box(top, "met1", x - 0.3, tie_y - 0.2, x + 0.3, tie_y + 0.2)
     via1(top, x - 0.16, tie_y)
@@ -773,9 +772,9 @@ MATCHED = {
 OWN_ENDS = {"NMOS senp halves", "NMOS senn halves"}
 
 # One well per sense net, so a mirror's senp and senn halves lie on either
-# side of the axis; and an odd count a side in one diffusion leaves the two
-# mirrors of a PMOS sense well a third of a pitch apart. These groups are
-# printed, not checked.
+# side of the axis; and with one half a side, the two mirrors of a PMOS sense
+# well sit one gate pitch apart, in opposite order in the two wells. These
+# groups are printed, not checked.
 APART = {
     "NMOS xm4 sense":     (r"xm4a\d+", r"xm4b\d+"),
     "NMOS xm7 sense":     (r"xm7a\d+", r"xm7b\d+"),
@@ -837,6 +836,23 @@ if unequal_ends:
     sys.exit(f"error: sides with different diffusion-end shares: {', '.join(unequal_ends)}")
 print("diffusion ends: every group's sides have the same shares")
 
+# The vcm wells forward bias every n+ strip in them at 70 C. A drain strip at
+# a diffusion end has three sidewalls in the well and would carry its junction
+# current into the mirror node, so every vcm diffusion must end in sources.
+drain_ends = []
+for band in BANDS:
+    for block in band.blocks():
+        if block.bulk != "vcm":
+            continue
+        for strips, fingers in block.segments:
+            sources = {finger.device.source for finger in fingers}
+            if strips[0] not in sources or strips[-1] not in sources:
+                drain_ends.append(f"{block.name} ({' '.join(strips)})")
+if drain_ends:
+    sys.exit(f"error: vcm diffusions ending in a drain strip: {', '.join(drain_ends)}")
+print("vcm diffusions: every end is a source strip")
+
+# ----------------------------------------------------------------------------
 # Floating wells, for ota_wells in circuits/wells.sp
 # ----------------------------------------------------------------------------
 

@@ -560,19 +560,26 @@ extracted in both positions, at the commit that each row names.
        checked no CMFB half's centroid, so a gradient along the row became
        common-mode offset between the outputs.
      - low
-     - The vcm halves, NMOS and PMOS, lie in two-finger diffusions in A B
-       B A order about one centre, every half ending its diffusion with its
-       own drain strip. The PMOS senn well takes the senp well's order with
-       the roles exchanged. The build checks each mirror's halves against
-       its twin's and the end shares of every matched group. The groups
-       that cannot be common-centroid are listed with their reason ("OTA
-       layout", section 2).
-     - ``make layout`` at commit eb47bbf: xm3 and xm5, xm6 and xm8 at
-       (0, 71.96 um), xm4 and xm7 at (0, 84.92 um), xm13 and xm15, xm14
-       and xm16 at (0, 99.78 um). DRC 0 and LVS match (``signoff run
-       signoff/ota.toml --only drc,lvs,pex``), area 27,089 um2 as before.
-       ``ota_cm`` at tt, extracted: 10.84 and 10.71 mV (from 10.95 and
-       11.16 mV); ``cm`` at tt: cm_error 10.84 mV
+     - Each vcm half, NMOS and PMOS, is drawn as two fingers of half width
+       on either side of its own drain strip, one half of each twin a
+       diffusion, so every vcm diffusion ends in source strips (vss in the
+       NMOS p-wells, vdd in the PMOS n-well). The four NMOS vcm rows, one a
+       band, run xm3 xm5, xm6 xm8, xm8 xm6, xm5 xm3 from the bottom, which
+       is A B B A across the bands, and the PMOS row runs xm13 xm15 and
+       xm15 xm13. ``make layout`` prints the centroid of every CMFB half
+       group against its twin's and stops where they differ by more than
+       0.05 um, where the end shares of a matched group differ, or where a
+       vcm diffusion ends in a drain strip. The groups that cannot be
+       common-centroid are listed with their reason ("OTA layout",
+       section 2).
+     - ``make layout`` at commit eb1264d: xm3 and xm5, xm6 and xm8 at
+       (0, 86.960 um), xm4 and xm7 at (0, 113.520 um), xm13 and xm15 at
+       (0, 128.065 um), xm14 and xm16 at (0, 128.170 um), every vcm
+       diffusion end a source strip. ``signoff run signoff/ota.toml`` at
+       the same commit: SIGNOFF PASS, DRC 0, LVS match, area 34,351 um2
+       (27,089 um2 at commit eb47bbf, before output gain 4). ``ota_cm``,
+       extracted: 10.86, 15.74 and 11.95 mV at tt, ss_cold and ff_hot
+       (limit 25 mV), the output common mode below VCM in both ranges
 
 5.1 Common-mode loop (R22)
 --------------------------

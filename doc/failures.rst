@@ -247,7 +247,7 @@ the fallback by 1 s; the other benches settle with 10 s steps and keep
 them.
 
 22 Drain strips at the ends of the vcm diffusions
-================================================
+=================================================
 
 The first drawing of the vcm halves in A B B A order (design review R26) put
 one half of each twin in a two-finger diffusion on a shared vss strip, so
@@ -255,9 +255,12 @@ every vcm diffusion ended in drain strips. At 70 C the vcm well's junction
 current into those strips enters the mirror nodes m3, m5, m6, m8, m13 and
 m15, and the output common mode at ff_hot moved from +2.7 to -12.6 mV and
 THD at 15 Hz at ff_hot from 0.35% to 1.31% (``cm``, ``thd15``, ff_hot,
-schematic). The runs at tt did not show it. Every vcm diffusion now ends in
-source strips, and each vcm half is drawn as two fingers around its own
-drain strip ("OTA layout").
+schematic). The runs at tt did not show it. Each vcm half is now drawn as
+two fingers of half width on either side of its own drain strip, so every
+vcm diffusion ends in source strips, vss in the NMOS p-wells and vdd in the
+PMOS n-well. The NMOS rows keep the A B B A order across four bands, one row
+a band, and the layout build stops where a vcm diffusion ends in a drain
+strip ("OTA layout", section 2).
 
 23 Output common mode at output gain 4
 ======================================

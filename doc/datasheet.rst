@@ -467,19 +467,21 @@ this section below anew, whose first sentence names the commit of the
 design that was run. After a change to the circuit, the same command
 brings the section up to date.
 
-Before "Attempt 4: the redrawn OTA" of "Attempts: distortion at 15 Hz", the
-same run at commit f4a9a08 gave a working temperature of 10 C, with
-``thd_15hz`` missed above 17.6 C. After it, the run below gives 20 C. The aim
-of 45 C is not reached: THD at 15 Hz is missed at 27 C already (1.40%,
-``thd15`` at tt, extracted), and its junction term doubles about every 8 C.
-
 .. begin of the part written by model/temperature.py (make temperature)
 
-The figures below come from ``make temperature`` at commit 2e09eef, whose
-circuits and layout were last changed at commit 0d5d6d3.
-The working temperature is 20 C, the highest step up to which every row
+The figures below come from ``make temperature`` at commit eb1264d, whose
+circuits and layout were last changed at commit 0243952. It ran the ``ac``,
+``thd60`` and ``thd15`` benches at the tt corner with the OTA extracted by
+Magic (capacitance only), and the bias block and the top level as schematic.
+The working temperature is 27 C, the highest step up to which every row
 holds at every step from 0 C. The first row missed is ``thd_15hz``, above
-20.8 C.
+27.2 C. At 27 C it is 0.9909%, against a limit of at most 1%.
+
+Earlier runs of the same command gave 10 C at commit f4a9a08 on the design
+before "Attempt 4: the redrawn OTA" of "Attempts: distortion at 15 Hz"
+(``thd_15hz`` missed above 17.6 C), and 20 C at commit 2e09eef on the design
+of attempt 4 (``thd_15hz`` missed above 20.8 C). The aim of 45 C is not
+reached.
 
 The figures of the three benches at each temperature are given below.
 A figure that misses its row's limit is marked with an asterisk.
@@ -500,158 +502,158 @@ A figure that misses its row's limit is marked with an asterisk.
      - 70 C
    * - Gain at 1 Hz, 300 Hz range (dB)
      - -1 to 1 dB
-     - -0.2832
-     - -0.2931
-     - -0.3296
-     - -0.3873
-     - -0.4264
-     - -0.6655
-     - -1.211\*
-     - -2.432\*
-     - -4.808\*
+     - -0.2404
+     - -0.2432
+     - -0.2575
+     - -0.2836
+     - -0.3005
+     - -0.389
+     - -0.5818
+     - -1.089\*
+     - -2.287\*
    * - Gain at 60 Hz, 300 Hz range (dB)
      -
-     - -0.2926
-     - -0.3032
-     - -0.3432
-     - -0.4066
-     - -0.4486
-     - -0.697
-     - -1.24
-     - -2.342
-     - -4.385
+     - -0.2896
+     - -0.2935
+     - -0.3082
+     - -0.3322
+     - -0.3483
+     - -0.4446
+     - -0.6605
+     - -1.119
+     - -2.033
    * - Greatest gain, 300 Hz range (dB)
      -
-     - -0.2832
-     - -0.2931
-     - -0.3296
-     - -0.3873
-     - -0.4264
-     - -0.6615
-     - -1.177
-     - -2.24
-     - -4.255
+     - -0.2404
+     - -0.2431
+     - -0.256
+     - -0.278
+     - -0.293
+     - -0.3835
+     - -0.5818
+     - -1.014
+     - -1.897
    * - -3 dB frequency, 300 Hz range (Hz)
      - 240 to 360 Hz
-     - 313.8
-     - 311
-     - 307
-     - 303.5
-     - 301.8
-     - 294.8
-     - 285.9
-     - 280.5
-     - 291.1
+     - 297.1
+     - 293.7
+     - 290.2
+     - 287.7
+     - 286.4
+     - 281.3
+     - 274.1
+     - 267.3
+     - 267.8
    * - Gain at 1 Hz, 75 Hz range (dB)
      - -1 to 1 dB
-     - -0.3292
-     - -0.3892
-     - -0.5557
-     - -0.8064
-     - -0.97
-     - -1.906\*
-     - -3.809\*
-     - -7.176\*
-     - -12.36\*
+     - -0.2641
+     - -0.2855
+     - -0.3495
+     - -0.4477
+     - -0.5122
+     - -0.8953
+     - -1.746\*
+     - -3.579\*
+     - -6.973\*
    * - Gain at 15 Hz, 75 Hz range (dB)
      - -1 to 1 dB
-     - -0.3404
-     - -0.4043
-     - -0.58
-     - -0.8418
-     - -1.011\*
-     - -1.982\*
-     - -3.944\*
-     - -7.372\*
-     - -12.53\*
+     - -0.3089
+     - -0.3327
+     - -0.4015
+     - -0.506
+     - -0.5746
+     - -0.9805
+     - -1.852\*
+     - -3.595\*
+     - -6.765\*
    * - Greatest gain, 75 Hz range (dB)
      -
-     - -0.3292
-     - -0.3892
-     - -0.5555
-     - -0.8046
-     - -0.9671
-     - -1.906
-     - -3.809
-     - -7.176
-     - -12.36
+     - -0.2641
+     - -0.2855
+     - -0.3495
+     - -0.4477
+     - -0.5122
+     - -0.8952
+     - -1.732
+     - -3.451
+     - -6.659
    * - -3 dB frequency, 75 Hz range (Hz)
      - 60 to 90 Hz
-     - 84.06
-     - 82.72
-     - 80.89
-     - 79.18
-     - 78.28
-     - 74.77
-     - 71.84
-     - 73.77
-     - 87.15
+     - 79.72
+     - 78.55
+     - 77.23
+     - 76.07
+     - 75.46
+     - 72.87
+     - 69.41
+     - 67.55
+     - 71.37
    * - Ratio of the -3 dB frequencies
      - 3.68 to 4.32
-     - 3.733
-     - 3.76
+     - 3.727
+     - 3.739
+     - 3.758
+     - 3.781
      - 3.795
-     - 3.833
-     - 3.855
-     - 3.942
-     - 3.98
-     - 3.802
-     - 3.34\*
+     - 3.86
+     - 3.949
+     - 3.958
+     - 3.752
    * - Peaking above the 1 Hz gain (dB)
      - at most 1 dB
      - 0
-     - 0
-     - 0.0002317
-     - 0.001759
-     - 0.002873
-     - 0.004005
-     - 0.03377
-     - 0.1917
-     - 0.5526
+     - 8.53e-05
+     - 0.001498
+     - 0.005527
+     - 0.007469
+     - 0.00541
+     - 0.01486
+     - 0.1281
+     - 0.3904
    * - Output peak, 200 mV at 60 Hz (mV)
      -
-     - 193.4
-     - 193
-     - 191.5
-     - 189.4
-     - 188.1
-     - 180.6
-     - 166.3
-     - 142.7
-     - 110.8
+     - 193.7
+     - 193.5
+     - 192.9
+     - 192
+     - 191.4
+     - 187.9
+     - 180.9
+     - 167.6
+     - 145.9
    * - THD, 200 mV peak at 60 Hz (%)
      - at most 1%
-     - 0.3732
-     - 0.3984
-     - 0.4861
-     - 0.6285
-     - 0.7209
-     - 1.201\*
-     - 1.928\*
-     - 2.682\*
-     - 3.098\*
+     - 0.3121
+     - 0.332
+     - 0.396
+     - 0.4887
+     - 0.5471
+     - 0.858
+     - 1.408\*
+     - 2.21\*
+     - 3.122\*
    * - Output peak, 200 mV at 15 Hz (mV)
      -
-     - 192.1
-     - 189.9
-     - 184.4
-     - 177
-     - 172.4
-     - 150.3
-     - 117.2
-     - 78.81
-     - 44.17
+     - 193.2
+     - 192.2
+     - 189.7
+     - 186.2
+     - 183.9
+     - 172
+     - 150.5
+     - 118.8
+     - 81.15
    * - THD, 200 mV peak at 15 Hz (%)
      - at most 1%
-     - 0.4411
-     - 0.5762
-     - 0.9452
-     - 1.397\*
-     - 1.637\*
-     - 2.511\*
-     - 3.101\*
-     - 3.044\*
-     - 2.39\*
+     - 0.3696
+     - 0.4619
+     - 0.6918
+     - 0.9909
+     - 1.165\*
+     - 1.958\*
+     - 2.96\*
+     - 3.793\*
+     - 3.943\*
 
 The temperature at which each row crosses its limit is given below,
 interpolated linearly between the steps.
@@ -664,19 +666,19 @@ interpolated linearly between the steps.
      - Crossing
    * - ``gain_1hz_300``
      - -1 to 1 dB
-     - missed above 46.1 C
+     - missed above 58.2 C
    * - ``gain_1hz_75``
      - -1 to 1 dB
-     - missed above 30.3 C
+     - missed above 41.2 C
    * - ``gain_15hz_75``
      - -1 to 1 dB
-     - missed above 29.8 C
+     - missed above 40.2 C
    * - ``thd_60hz``
      - at most 1%
-     - missed above 35.8 C
+     - missed above 42.6 C
    * - ``thd_15hz``
      - at most 1%
-     - missed above 20.8 C
+     - missed above 27.2 C
    * - ``f3db_300``
      - 240 to 360 Hz
      - not crossed
@@ -685,7 +687,7 @@ interpolated linearly between the steps.
      - not crossed
    * - ``f3db_ratio``
      - 3.68 to 4.32
-     - missed above 62.6 C
+     - not crossed
    * - ``loop_peaking``
      - at most 1 dB
      - not crossed

@@ -9,6 +9,7 @@ import csv
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -43,9 +44,22 @@ FIGURES = {
     "thd15.thd_pct":       ("THD, 200 mV peak at 15 Hz", "%"),
 }
 
+# Earlier runs of this section with their designs, and the aim in C
+EARLIER = (
+    ("f4a9a08", 'the design before "Attempt 4: the redrawn OTA" of "Attempts: distortion at 15 Hz"',
+     10, "thd_15hz", 17.6),
+    ("2e09eef", "the design of attempt 4", 20, "thd_15hz", 20.8),
+)
+AIM = 45
+
+CELL_WORDS = {"ota": "the OTA", "bias": "the bias block"}
+CELL_LABELS = {"ota": "OTA", "bias": "bias"}
+
 MARKS = (".. begin of the part written by model/temperature.py (make temperature)",
          ".. end of the part written by model/temperature.py")
 
+EXTRACTED_CELL = re.compile(r"^\* (\w+), extracted by (\w+)")
+SUBCIRCUIT = re.compile(r"^\.subckt (\w+)", re.IGNORECASE)
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
 
@@ -149,6 +163,62 @@ def results(runs, temperatures, row_list):
     return values
 
 
+def netlists(runs, temperatures):
+    """The cells that every run simulated, as {cell: extracting tool or None
+    for the schematic}. Every run must have simulated the same ones."""
+    found = None
+    for temperature in temperatures:
+        for bench in BENCHES:
+            path = Path(runs) / bench / f"{CORNER}_temp_{temperature:.1f}" / "cells.spice"
+            if not path.is_file():
+                raise MeasureError(f"{path}: no such file")
+            cells, tool = {}, None
+            for line in path.read_text(errors="replace").splitlines():
+                match = EXTRACTED_CELL.match(line)
+                if match:
+                    tool = match[1], match[2]
+                match = SUBCIRCUIT.match(line)
+                if match:
+                    cells[match[1]] = tool[1] if tool and tool[0] == match[1] else None
+                    tool = None
+            if not cells:
+                raise MeasureError(f"{path}: no cell")
+            if found is not None and cells != found:
+                raise MeasureError(f"{path}: other netlists than the runs before it")
+            found = cells
+    return found
+
+
+def parasitics(config=CONFIG):
+    """The parasitics that the configuration extracts, by cell."""
+    with open(config, "rb") as stream:
+        table = tomllib.load(stream)
+    return {cell["name"]: cell.get("parasitics", "") for cell in table.get("cell", [])}
+
+
+def netlist_words(cells, extracted_parasitics):
+    """The netlists in words, as the datasheet gives them."""
+    kinds = {"c": "capacitance only", "rc": "resistance and capacitance"}
+    extracted, schematic = [], []
+    for cell, tool in cells.items():
+        name = CELL_WORDS.get(cell, cell)
+        if tool:
+            kind = kinds.get(extracted_parasitics.get(cell, ""))
+            extracted.append(f"{name} extracted by {tool}" + (f" ({kind})" if kind else ""))
+        else:
+            schematic.append(name)
+    schematic.append("the top level")
+    text = " and ".join(extracted) if extracted else "every cell as schematic"
+    if extracted:
+        text += ", and " + " and ".join(schematic) + " as schematic"
+    return text
+
+
+def netlist_label(cells):
+    return ", ".join(f"{CELL_LABELS.get(cell, cell)} {'extracted' if tool else 'schematic'}"
+                     for cell, tool in cells.items())
+
+
 # ----------------------------------------------------------------------------
 # Crossings
 # ----------------------------------------------------------------------------
@@ -212,8 +282,9 @@ def text_table(temperatures, values, row_list):
                      for line in lines)
 
 
-def plot(path, temperatures, values, highest):
-    figure, (gain_axes, thd_axes) = plt.subplots(1, 2, figsize=(7, 3.2))
+def plot(path, temperatures, values, highest, title):
+    figure, (gain_axes, thd_axes) = plt.subplots(1, 2, figsize=(7, 3.4))
+    figure.suptitle(title, fontsize=8)
     gain_axes.plot(temperatures, values["ac.gain_60hz_300_db"], "o-", color="tab:blue",
                    label="60 Hz, 300 Hz range")
     gain_axes.plot(temperatures, values["ac.gain_15hz_75_db"], "s-", color="tab:orange",
@@ -251,7 +322,7 @@ def commits():
     return run, design, bool(changed)
 
 
-def verdict(temperatures, row_list, margin_table, highest):
+def verdict(temperatures, row_list, margin_table, highest, values=None):
     """Sentences on the working temperature and the row that sets it."""
     coldest = f"{temperatures[0]:g} C"
     if highest is None:
@@ -262,24 +333,48 @@ def verdict(temperatures, row_list, margin_table, highest):
         return [f"Every row holds at every step from {coldest} to {highest:g} C."]
     first = []
     for row, margins in zip(row_list, margin_table):
-        first += [(crossing, row.name) for crossing, met in crossings(temperatures, margins) if not met][:1]
-    crossing, name = min(first)
-    return [f"The working temperature is {highest:g} C, the highest step up to which every row",
-            f"holds at every step from {coldest}. The first row missed is ``{name}``, above",
-            f"{crossing:.1f} C."]
+        first += [(crossing, row) for crossing, met in crossings(temperatures, margins) if not met][:1]
+    crossing, row = min(first, key=lambda entry: entry[0])
+    sentences = [f"The working temperature is {highest:g} C, the highest step up to which every row "
+                 f"holds at every step from {coldest}.",
+                 f"The first row missed is ``{row.name}``, above {crossing:.1f} C."]
+    if values is not None:
+        value = values[row.figure][list(temperatures).index(highest)]
+        unit = "" if row.unit in ("", "%") else " "
+        sentences.append(f"At {highest:g} C it is {number(value)}{unit}{row.unit}, against a limit of "
+                         f"{row.limit()}.")
+    return sentences
 
 
-def section(temperatures, values, row_list, summary, sentences):
-    run, design, changed = commits()
+def history(run, highest):
+    """Sentences on the earlier runs of this section and the aim."""
+    earlier = [f"{temperature:g} C at commit {commit} on {design} (``{row}`` missed above "
+               f"{crossing:.1f} C)" for commit, design, temperature, row, crossing in EARLIER
+               if commit != run]
+    sentences = []
+    if earlier:
+        sentences.append("Earlier runs of the same command gave " + ", and ".join(earlier) + ".")
+    reached = highest is not None and highest >= AIM
+    sentences.append(f"The aim of {AIM:g} C is {'reached' if reached else 'not reached'}.")
+    return sentences
+
+
+def paragraph(sentences, width=76):
+    return textwrap.wrap(" ".join(sentences), width, break_long_words=False, break_on_hyphens=False)
+
+
+def section(temperatures, values, row_list, summary, sentences, highest, netlist, run):
+    _, design, changed = commits()
     by_figure = {row.figure: row for row in row_list}
-    lines = [
-        f"The figures below come from ``make temperature`` at commit {run}, whose",
-        f"circuits and layout were last changed at commit {design}.",
-    ]
+    benches = ", ".join(f"``{bench}``" for bench in BENCHES[:-1]) + f" and ``{BENCHES[-1]}``"
+    opening = [f"The figures below come from ``make temperature`` at commit {run}, whose circuits "
+               f"and layout were last changed at commit {design}.",
+               f"It ran the {benches} benches at the {CORNER} corner with {netlist}."]
     if changed:
-        lines += ["The circuits, layout, benches or sign-off configuration held changes",
-                  "that were not committed when the run was made."]
-    lines += sentences + [
+        opening.append("The circuits, layout, benches or sign-off configuration held changes "
+                       "that were not committed when the run was made.")
+    lines = paragraph(opening + sentences) + [""] + paragraph(history(run, highest))
+    lines += [
         "",
         "The figures of the three benches at each temperature are given below.",
         "A figure that misses its row's limit is marked with an asterisk.",
@@ -340,6 +435,7 @@ def main(arguments):
 
     row_list = rows()
     values = results(runs, temperatures, row_list)
+    cells = netlists(runs, temperatures)
     margin_table = [np.array([row.margin(value) for value in values[row.figure]]) for row in row_list]
     summary = {row.name: describe(temperatures, margins) for row, margins in zip(row_list, margin_table)}
     highest = working_temperature(temperatures, margin_table)
@@ -349,11 +445,15 @@ def main(arguments):
     for row in row_list:
         print(f"{row.name:<14}{row.limit():<18}{summary[row.name]}")
     print()
-    sentences = verdict(temperatures, row_list, margin_table, highest)
+    sentences = verdict(temperatures, row_list, margin_table, highest, values)
     print(" ".join(sentences).replace("``", ""))
 
-    plot(png, temperatures, values, highest)
-    update(datasheet, section(temperatures, values, row_list, summary, sentences))
+    run = commits()[0]
+    title = (f"{', '.join(BENCHES)} at {CORNER}, {netlist_label(cells)}, commit {run} "
+             "(make temperature)")
+    plot(png, temperatures, values, highest, title)
+    update(datasheet, section(temperatures, values, row_list, summary, sentences, highest,
+                              netlist_words(cells, parasitics()), run))
 
 
 if __name__ == "__main__":

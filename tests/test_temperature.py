@@ -64,6 +64,21 @@ def test_verdict_names_first_row_missed():
     assert text == "No step holds every row, because ``early`` is missed at 0 C already."
 
 
+def test_verdict_gives_the_figure_at_the_working_temperature():
+    rows = [temperature.Row({"name": "thd_15hz", "figure": "thd15.thd_pct", "max": 1, "unit": "%"})]
+    values = {"thd15.thd_pct": np.array([0.5, 0.99, 1.2])}
+    text = " ".join(temperature.verdict(TEMPERATURES, rows, [1 - values["thd15.thd_pct"]], 10, values))
+    assert "At 10 C it is 0.99%, against a limit of at most 1%." in text
+
+
+def test_history_leaves_out_the_run_itself():
+    commit = temperature.EARLIER[-1][0]
+    text = " ".join(temperature.history(commit, 20))
+    assert f"at commit {commit}" not in text
+    assert text.endswith(f"The aim of {temperature.AIM:g} C is not reached.")
+    assert " ".join(temperature.history("0000000", 50)).endswith("is reached.")
+
+
 # ----------------------------------------------------------------------------
 # Results
 # ----------------------------------------------------------------------------
@@ -126,6 +141,33 @@ def test_results_row_missing_from_table_fails(tmp_path):
     table.write_text("\n".join(table.read_text().splitlines()[:-1]) + "\n")
     with pytest.raises(MeasureError, match="no value of thd_60hz at tt temp=10.0"):
         temperature.results(tmp_path, [0.0, 10.0], ROWS)
+
+
+def cells(folder, header="* ota, extracted by Magic"):
+    for bench in temperature.BENCHES:
+        for temperature_c in (0.0, 10.0):
+            run = folder / bench / f"tt_temp_{temperature_c:.1f}"
+            run.mkdir(parents=True, exist_ok=True)
+            (run / "cells.spice").write_text(f"* The cells of bench {bench}\n{header}\n"
+                                             ".subckt ota vdd vss\n.ends\n* bias\n"
+                                             ".subckt bias vdd vss\n.ends\n")
+    return folder
+
+
+def test_netlists_name_the_extracted_cells(tmp_path):
+    found = temperature.netlists(cells(tmp_path), [0.0, 10.0])
+    assert found == {"ota": "Magic", "bias": None}
+    assert temperature.netlist_words(found, {"ota": "c"}) == (
+        "the OTA extracted by Magic (capacitance only), and the bias block and the top level "
+        "as schematic")
+    assert temperature.netlist_label(found) == "OTA extracted, bias schematic"
+
+
+def test_netlists_that_differ_between_runs_fail(tmp_path):
+    cells(tmp_path)
+    (tmp_path / "thd15" / "tt_temp_10.0" / "cells.spice").write_text("* ota\n.subckt ota vdd vss\n")
+    with pytest.raises(MeasureError, match="other netlists"):
+        temperature.netlists(tmp_path, [0.0, 10.0])
 
 
 def test_datasheet_without_marks_fails(tmp_path):

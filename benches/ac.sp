@@ -31,7 +31,7 @@ cload   outp    outn    2p
 .nodeset v(xdut.xp)={vcm} v(xdut.xn)={vcm} v(outp)={vcm} v(outn)={vcm}
 + v(xdut.xcore.ota1_bp)={vcm} v(xdut.xcore.ota1_bn)={vcm} v(xdut.xcore.ota2_bp)={vcm} v(xdut.xcore.ota2_bn)={vcm}
 
-* Gear integration keeps the 10 s steps of the optran run from leaving the
+* Gear integration keeps the 5 s steps of the optran run from leaving the
 * fast nodes ringing around their DC, which trapezoidal steps do. This deck
 * runs no transient of its own.
 .option method=gear
@@ -45,7 +45,7 @@ cload   outp    outn    2p
 * where all of them fail, as at the slow corner, by a 10000 s transient from
 * zero. The transient is that long because the input bulks settle with time
 * constants of up to 1000 s there.
-optran 1 1 1 10 10000 0
+optran 1 1 1 5 10000 0
 
 save outp outn
 
@@ -65,7 +65,7 @@ set peaking_300 = "$&peaking_300_db"
 * The optran setting is given again, because reset drops it.
 alterparam range_75 = 1
 reset
-optran 1 1 1 10 10000 0
+optran 1 1 1 5 10000 0
 ac dec 50 0.1 10k
 let gain = db(v(outp) - v(outn))
 meas ac gain_1hz_75_db find gain at=1

@@ -39,9 +39,9 @@ cload   outp    outn    2p
 * Operating point by Newton's iteration, then gmin and source stepping, and
 * where all of them fail, as at the slow corner, by a 10000 s transient from
 * zero. The transient is that long because the input bulks settle with time
-* constants of up to 1000 s there. Its steps are 1 s: with 10 s steps the
-* first step found no solution on the drawn OTA at ss_cold.
-optran 1 1 1 1 10000 0
+* constants of up to 1000 s there. Its steps are 5 s, the step at which
+* every bench finds its operating point at ss_cold ("Failures", section 27).
+optran 1 1 1 5 10000 0
 
 save xdut.xp xdut.xn outp outn vcm vcm#branch
 
@@ -62,7 +62,7 @@ print vcm_300_na
 * The optran setting is given again, because reset drops it.
 alterparam range_75 = 1
 reset
-optran 1 1 1 1 10000 0
+optran 1 1 1 5 10000 0
 tran 100u 50m 0 500u
 let cm_x = (v(xdut.xp) + v(xdut.xn)) / 2 - v(vcm)
 let cm_out = (v(outp) + v(outn)) / 2 - v(vcm)

@@ -44,7 +44,7 @@ iinject2n  0        sense2n  dc 0  ac 0
 .nodeset v(xp)={vcm} v(xn)={vcm} v(outp)={vcm} v(outn)={vcm}
 + v(xdut.ota1_bp)={vcm} v(xdut.ota1_bn)={vcm} v(xdut.ota2_bp)={vcm} v(xdut.ota2_bn)={vcm}
 
-* Gear integration keeps the 10 s steps of the optran run from leaving the
+* Gear integration keeps the 5 s steps of the optran run from leaving the
 * fast nodes ringing around their DC, which trapezoidal steps do. This deck
 * runs no transient of its own.
 .option method=gear
@@ -70,7 +70,7 @@ foreach range 300 75
   * Operating point as in the other benches, given after each reset because
   * reset drops it: Newton's iteration, gmin and source stepping, then a
   * 10000 s transient from zero where those fail, as at the slow corner.
-  optran 1 1 1 10 10000 0
+  optran 1 1 1 5 10000 0
 
   foreach ota 1 2
     save sense{$ota}p sense{$ota}n vinject{$ota}p#branch vinject{$ota}n#branch

@@ -40,7 +40,7 @@ cload   outp    outn    2p
 * where all of them fail, as at the slow corner, by a 10000 s transient from
 * zero. The transient is that long because the input bulks settle with time
 * constants of up to 1000 s there.
-optran 1 1 1 10 10000 0
+optran 1 1 1 5 10000 0
 
 save outp outn sourcep sourcen
 

@@ -32,17 +32,29 @@ rxn     sourcen xn      100k
 
 cload   outp    outn    2p
 
-* C2, five 2 pF units per side
+* C2, eleven 2 pF units per side, as in the filter
 xc2p0   outp    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2p1   outp    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2p2   outp    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2p3   outp    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2p4   outp    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2p5   outp    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2p6   outp    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2p7   outp    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2p8   outp    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2p9   outp    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2p10  outp    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2n0   outn    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2n1   outn    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2n2   outn    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2n3   outn    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2n4   outn    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2n5   outn    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2n6   outn    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2n7   outn    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2n8   outn    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2n9   outn    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2n10  outn    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * itl1 is raised from 100 because the operating point's first transient step
 * at ss and 0 C runs out of iterations on a pseudo-resistor's middle well.

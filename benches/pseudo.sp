@@ -51,7 +51,7 @@ xcref   cref    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * Analysis
 * ----------------------------------------------------------------------------
 
-* Gear integration keeps the 10 s steps of the optran run from leaving the
+* Gear integration keeps the 5 s steps of the optran run from leaving the
 * fast nodes ringing around their DC, which trapezoidal steps do.
 .option method=gear
 
@@ -64,18 +64,21 @@ xcref   cref    0       sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * where all of them fail, as at the slow corner, by a 10000 s transient from
 * zero. The transient is that long because the input bulks settle with time
 * constants of up to 1000 s there.
-optran 1 1 1 10 10000 0
+optran 1 1 1 5 10000 0
 
 save xdut.xcore.ota1_bp xdut.xcore.ota1_bn xdut.xcore.ota2_bp xdut.xcore.ota2_bn vcm vcref#branch
 save xdut.xcore.ota1_r1 xdut.xcore.ota1_r2 xdut.xcore.ota1_r3 xdut.xcore.ota1_r4
 save xdut.xcore.ota2_r1 xdut.xcore.ota2_r2 xdut.xcore.ota2_r3 xdut.xcore.ota2_r4
-tran 100u 60m 0 500u
+* The bulks are read from the operating point itself, the one that the AC
+* runs below use. With 10 s steps at ss_cold the fallback under a transient
+* had not finished after 13 minutes, while under op it took seconds.
+op
 
 * Bulk DC against VCM
 foreach ota 1 2
   foreach bulk bp bn
-    meas tran bulk_v find v(xdut.xcore.ota{$ota}_{$bulk}) at=60m
-    let bulk_dc_mv = 1000 * (bulk_v - v(vcm)[length(vcm) - 1])
+    let bulk_v = v(xdut.xcore.ota{$ota}_{$bulk})
+    let bulk_dc_mv = 1000 * (bulk_v - v(vcm))
     echo "xota{$ota} {$bulk}"
     print bulk_dc_mv
   end

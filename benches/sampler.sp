@@ -92,7 +92,7 @@ cs       platep  platen  2p
 * where all of them fail, as at the slow corner, by a 10000 s transient from
 * zero. The transient is that long because the input bulks settle with time
 * constants of up to 1000 s there.
-optran 1 1 1 10 10000 0
+optran 1 1 1 5 10000 0
 
 save outp outn platep platen
 
@@ -115,7 +115,7 @@ set error_300 = "$&error_300_mv"
 * The optran setting is given again, because reset drops it.
 alterparam range_75 = 1
 reset
-optran 1 1 1 10 10000 0
+optran 1 1 1 5 10000 0
 let tstop = stop_time
 tran 1u $&tstop 0 10u
 let out = v(outp) - v(outn)

@@ -43,25 +43,25 @@ xpr4b   r4   bn   bn   r4   sky130_fd_pr__pfet_01v8     w=40   l=0.5 as=11.6   a
 * p+ edge in the well loads the bulk and weakens the pseudo-resistor divider.
 
 * main pair, two fingers a side
-xm1a    d1   vbg  s1   bn   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=4.35   ad=2.9    ps=30.87  pd=20.58
-xm1b    d1   vbg  s1   bn   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=4.35   ad=2.9    ps=30.87  pd=20.58
-xm2a    d2   vbg  s2   bp   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=4.35   ad=2.9    ps=30.87  pd=20.58
-xm2b    d2   vbg  s2   bp   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=4.35   ad=2.9    ps=30.87  pd=20.58
+xm1a    d1   vbg  s1   bn   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=4.35   ad=2.9    ps=30.87  pd=20.58 nf=2
+xm1b    d1   vbg  s1   bn   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=4.35   ad=2.9    ps=30.87  pd=20.58 nf=2
+xm2a    d2   vbg  s2   bp   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=4.35   ad=2.9    ps=30.87  pd=20.58 nf=2
+xm2b    d2   vbg  s2   bp   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=4.35   ad=2.9    ps=30.87  pd=20.58 nf=2
 
 * auxiliary pair between the sources, one finger a side (m = 0.5)
-xm11    s2   vbg  s1   bn   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=2.9    ad=5.8    ps=20.58  pd=41.16
-xm12    s1   vbg  s2   bp   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=2.9    ad=5.8    ps=20.58  pd=41.16
+xm11    s2   vbg  s1   bn   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=2.9    ad=5.8    ps=20.58  pd=41.16 nf=2
+xm12    s1   vbg  s2   bp   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   as=2.9    ad=5.8    ps=20.58  pd=41.16 nf=2
 
 * ----------------------------------------------------------------------------
 * Pair current sources
 * ----------------------------------------------------------------------------
 * 256 um2 tops, because a 1% mismatch of the two Iset is 9 mV at the input
-xmbt    ib   ib   mb   vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=4.64   ad=9.28   ps=32.58  pd=65.16
-xmbb    mb   ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=4   as=4.64   ad=4.64   ps=32.58  pd=32.58
-xm9t    s1   ib   m9   vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=4.64   ad=9.28   ps=32.58  pd=65.16
-xm9b    m9   ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=4   as=4.64   ad=4.64   ps=32.58  pd=32.58
-xm10t   s2   ib   m10  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=4.64   ad=9.28   ps=32.58  pd=65.16
-xm10b   m10  ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=4   as=4.64   ad=4.64   ps=32.58  pd=32.58
+xmbt    ib   ib   mb   vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=4.64   ad=9.28   ps=32.58  pd=65.16 nf=2
+xmbb    mb   ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=4   as=4.64   ad=4.64   ps=32.58  pd=32.58 nf=2
+xm9t    s1   ib   m9   vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=4.64   ad=9.28   ps=32.58  pd=65.16 nf=2
+xm9b    m9   ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=4   as=4.64   ad=4.64   ps=32.58  pd=32.58 nf=2
+xm10t   s2   ib   m10  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8   as=4.64   ad=9.28   ps=32.58  pd=65.16 nf=2
+xm10b   m10  ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=4   as=4.64   ad=4.64   ps=32.58  pd=32.58 nf=2
 
 * ----------------------------------------------------------------------------
 * NMOS self-cascode mirrors
@@ -71,52 +71,55 @@ xm10b   m10  ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=4   as=4.64   a
 * gate stays near 0.26 V at tt and the pair keeps about 90 mV of source-drain
 * voltage. as, ad, ps and pd are those of the drawn OTA.
 * The output sinks have gain 4 by four tops, which raises Gm by a third
-* against the same junction current on the outputs. The vcm halves' area
-* sets most of the offset, hence 1.68 x 20 um. Their W/L is 16 % under a
-* quarter of the output bottom's, which brings the output common mode from
-* about 26 mV to 11 mV above VCM at tt.
+* against the same junction current on the outputs. The vcm halves set
+* most of the offset by their area and the output common mode by their
+* width. At 1.92 x 20 um the common mode sits 13 to 15 mV above VCM at tt,
+* and every 1% of width moves it by about 1.5 mV.
 * Every vcm diffusion ends in vss strips. A drain strip at an end would
 * carry the vcm well's junction current into the mirror node, which at 70 C
 * moves the output common mode by about -15 mV. Each vcm half is therefore
 * drawn as two fingers of half width on either side of its own drain strip.
+* nf = 2 wherever a device is drawn as two fingers, because the kit's
+* models do not scale with W alone: two 0.84 um fingers carry 10% less than
+* one of 1.68 um at the same L.
 * In each sense well the drain strips of the mirror that sinks from the
 * well's own output end the diffusion (xm7 on senp, xm4 on senn), so that
 * the junction current the well drives into them lowers that output's own
 * sink current.
 
 * diode at d1, halves on vcm
-xm3t    d1   d1   m3   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm3a    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.3654 ad=0.2436 ps=3.39   pd=2.26
-xm3b    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.3654 ad=0.2436 ps=3.39   pd=2.26
+xm3t    d1   d1   m3   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16 nf=2
+xm3a    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=20   as=0.4176 ad=0.2784 ps=3.75   pd=2.5  nf=2
+xm3b    m3   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=20   as=0.4176 ad=0.2784 ps=3.75   pd=2.5  nf=2
 
 * diode at d2
-xm5t    d2   d2   m5   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm5a    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.3654 ad=0.2436 ps=3.39   pd=2.26
-xm5b    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.3654 ad=0.2436 ps=3.39   pd=2.26
+xm5t    d2   d2   m5   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16 nf=2
+xm5a    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=20   as=0.4176 ad=0.2784 ps=3.75   pd=2.5  nf=2
+xm5b    m5   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=20   as=0.4176 ad=0.2784 ps=3.75   pd=2.5  nf=2
 
 * translating sinks into the PMOS diodes
-xm6t    t1   d1   m6   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm6a    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.3654 ad=0.2436 ps=3.39   pd=2.26
-xm6b    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.3654 ad=0.2436 ps=3.39   pd=2.26
-xm8t    t2   d2   m8   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm8a    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.3654 ad=0.2436 ps=3.39   pd=2.26
-xm8b    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=20   as=0.3654 ad=0.2436 ps=3.39   pd=2.26
+xm6t    t1   d1   m6   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16 nf=2
+xm6a    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=20   as=0.4176 ad=0.2784 ps=3.75   pd=2.5  nf=2
+xm6b    m6   d1   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=20   as=0.4176 ad=0.2784 ps=3.75   pd=2.5  nf=2
+xm8t    t2   d2   m8   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16 nf=2
+xm8a    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=20   as=0.4176 ad=0.2784 ps=3.75   pd=2.5  nf=2
+xm8b    m8   d2   vss  vcm  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=20   as=0.4176 ad=0.2784 ps=3.75   pd=2.5  nf=2
 
 * output sink at outn, gain 4, CMFB halves on senp and senn
-xm4t0   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm4t1   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm4t2   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm4t3   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm4t0   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16 nf=2
+xm4t1   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16 nf=2
+xm4t2   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16 nf=2
+xm4t3   outn d1   m4   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16 nf=2
 xm4a0   m4   d1   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=6.3  as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 xm4a1   m4   d1   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=6.3  as=0.1827 ad=0.1827 ps=1.55   pd=1.55
 xm4b0   m4   d1   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=6.3  as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 xm4b1   m4   d1   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=6.3  as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 
 * output sink at outp
-xm7t0   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm7t1   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm7t2   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm7t3   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm7t0   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16 nf=2
+xm7t1   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16 nf=2
+xm7t2   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16 nf=2
+xm7t3   outp d2   m7   vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=4    as=9.28   ad=9.28   ps=65.16  pd=65.16 nf=2
 xm7a0   m7   d2   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=6.3  as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 xm7a1   m7   d2   vss  senp sky130_fd_pr__nfet_01v8_lvt w=1.26 l=6.3  as=0.1827 ad=0.3654 ps=1.55   pd=3.1
 xm7b0   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=6.3  as=0.1827 ad=0.1827 ps=1.55   pd=1.55
@@ -132,31 +135,34 @@ xm7b1   m7   d2   vss  senn sky130_fd_pr__nfet_01v8_lvt w=1.26 l=6.3  as=0.1827 
 * of each output mirror: its own mirror's drain at one end, a shared vdd
 * strip and the other mirror's drain at the other end. W/L = 2.4 keeps the
 * 300 Hz range's headroom at ss_cold.
-* The vcm halves are drawn as the NMOS ones, with vdd strips at the ends.
+* The vcm halves are drawn as the NMOS ones, with vdd strips at the ends,
+* in fingers of 1.26 um. Fingers of 0.63 um carry twice the current of
+* 1.26 um at the same W/L, so the halves are 2 x 1.26 at L = 2.1, which
+* carries what one 1.26 x 1.33 finger does.
 
 * diode at t1, halves on vcm in their own n-well
-xm13t   t1   t1   m13  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm13a   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1.33 as=0.27405 ad=0.1827 ps=2.76  pd=1.84
-xm13b   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1.33 as=0.27405 ad=0.1827 ps=2.76  pd=1.84
+xm13t   t1   t1   m13  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16 nf=2
+xm13a   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=2.52 l=2.1  as=0.5481 ad=0.3654 ps=4.65   pd=3.1  nf=2
+xm13b   m13  t1   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=2.52 l=2.1  as=0.5481 ad=0.3654 ps=4.65   pd=3.1  nf=2
 
 * diode at t2
-xm15t   t2   t2   m15  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm15a   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1.33 as=0.27405 ad=0.1827 ps=2.76  pd=1.84
-xm15b   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1.33 as=0.27405 ad=0.1827 ps=2.76  pd=1.84
+xm15t   t2   t2   m15  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16 nf=2
+xm15a   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=2.52 l=2.1  as=0.5481 ad=0.3654 ps=4.65   pd=3.1  nf=2
+xm15b   m15  t2   vdd  vcm  sky130_fd_pr__pfet_01v8_lvt w=2.52 l=2.1  as=0.5481 ad=0.3654 ps=4.65   pd=3.1  nf=2
 
 * output source into outp, gain 4, CMFB halves on senp and senn
-xm14t0  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm14t1  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm14t2  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm14t3  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm14t0  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16 nf=2
+xm14t1  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16 nf=2
+xm14t2  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16 nf=2
+xm14t3  outp t1   m14  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16 nf=2
 xm14a0  m14  t1   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.1218 ad=0.2436 ps=1.13   pd=2.26
 xm14b0  m14  t1   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.1218 ad=0.2436 ps=1.13   pd=2.26
 
 * output source into outn
-xm16t0  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm16t1  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm16t2  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16
-xm16t3  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16
+xm16t0  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16 nf=2
+xm16t1  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16 nf=2
+xm16t2  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16 nf=2
+xm16t3  outn t2   m16  vdd  sky130_fd_pr__pfet_01v8_lvt w=32   l=8    as=9.28   ad=9.28   ps=65.16  pd=65.16 nf=2
 xm16a0  m16  t2   vdd  senp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.1218 ad=0.2436 ps=1.13   pd=2.26
 xm16b0  m16  t2   vdd  senn sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.1218 ad=0.2436 ps=1.13   pd=2.26
 

@@ -20,7 +20,7 @@ dr4     vss  r4   sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=16
 * ----------------------------------------------------------------------------
 * PMOS CMFB half n-wells to substrate
 * ----------------------------------------------------------------------------
-dnvcm   vss  vcm  sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=50.2   pj=38.3
+dnvcm   vss  vcm  sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=83.5   pj=51.9
 dnsenp  vss  senp sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=11.6   pj=13.6
 dnsenn  vss  senn sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=11.6   pj=13.6
 
@@ -28,9 +28,9 @@ dnsenn  vss  senn sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=11
 * NMOS CMFB half p-wells to the deep n-well, deep n-well to substrate
 * ----------------------------------------------------------------------------
 * The deep n-well is tied to vdd inside the OTA.
-dpvcm   vcm  vdd  sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=1113.6 pj=693.5
+dpvcm   vcm  vdd  sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=1153.6 pj=694.5
 dpsenp  senp vdd  sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=107.3  pj=64.6
 dpsenn  senn vdd  sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=107.3  pj=64.6
-ddnw    vss  vdd  sky130_fd_pr__model__parasitic__diode_ps2dn area=4308.1 pj=273.3
+ddnw    vss  vdd  sky130_fd_pr__model__parasitic__diode_ps2dn area=4350.0 pj=274.3
 
 .ends ota_wells

@@ -285,3 +285,42 @@ Scaling one group of devices at a time showed the NMOS vcm halves to set
 most of it (41.6 to 27.7 mV with four times their area), so they went from
 1.26 x 8 um to 1.68 x 20 um: 31.8 mV on the schematic (``mismatch``, tt,
 30 samples).
+
+26 Finger width of the drawn vcm halves
+=======================================
+
+The schematic gave each vcm half one device, 1.68 x 20 um (NMOS) and
+1.26 x 1.33 um (PMOS), while the drawing folds each half into two fingers
+of half the width around its own drain strip. LVS merges the fingers and
+matched, but the kit's models give a 0.84 um finger about 10% less current
+than a 1.68 um one at the same W/L, and a 0.63 um PMOS finger about twice
+the current of a 1.26 um one. The extracted filter put the output common
+mode 10.9 mV below VCM at tt instead of 11.2 mV above it, and THD at 15 Hz
+at 0.99% at tt and 1.02% at ff_hot (``cm``, ``thd15``, extracted, commit
+eb1264d), against 0.81% and 0.53% on the schematic. Every device drawn in
+fingers now carries nf in the schematic, which then gives 0.97% at tt. The
+PMOS vcm halves went to two 1.26 um fingers at L = 2.1 um, which carry the
+current of one 1.26 x 1.33 um finger. The NMOS vcm halves first went to
+L = 17.5 um with the same width, which gave their current back but cut
+their area, and the offset sigma rose to 32.2 mV (limit 30 mV;
+``mismatch``, tt, extracted). At 1.92 x 20 um they keep the area and the
+offset sigma is 20.5 mV, with the common mode 15.3 mV above VCM at tt
+(``mismatch``, ``cm``, tt, extracted).
+
+27 Operating point at ss_cold on the final OTA
+==============================================
+
+On the final OTA Newton's iteration, gmin stepping and source stepping still
+fail at ss_cold (dynamic gmin stepping stalls near 1.4e-15 S), and the
+transient fallback became as fragile as in section 21, at other steps. With
+1 s steps it stopped at its first step with a timestep too small in
+``thd60`` and in the 300 Hz range of ``cm``. With 10 s steps it had not
+finished after 13 minutes in ``pseudo`` and ``sampler``. With 2, 5 or 20 s
+steps every bench at ss_cold finds its operating point in under two
+minutes, and the figures agree between those steps (``thd60`` 0.379% to
+0.380%, ``cm`` 10.14 mV, ``sampler`` 0.53 to 0.67 mV, ss_cold, extracted,
+outside signoff). Every filter bench now steps the fallback by 5 s. The
+``pseudo`` bench also reads the bulks from its operating point rather than
+at 60 ms of a transient, which is also the point that its AC runs use for
+the corner. At tt the bulks read this way lie 5 to 11 mV above those read
+from the transient.

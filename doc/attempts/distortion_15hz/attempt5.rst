@@ -313,10 +313,148 @@ Notes on the variants:
 5 The adopted design, drawn and extracted
 =========================================
 
-The figures of the drawn design come from the final sign-off run and are
-given in section 6.
+The first drawing of variant 17 folded every vcm half into two fingers of
+half its width around its own drain strip, and the schematic kept one
+device a half. LVS merges the fingers and matched, but the kit's models do
+not scale with width alone. At tt a 0.84 um NMOS finger carries about 10%
+less than a 1.68 um one at the same W/L, and a 0.63 um PMOS finger about
+twice as much as a 1.26 um one ("Failures", section 26). The extracted
+filter therefore sat below VCM and lost most of the margin at tt and all of
+it at ff_hot (variant 18). With nf = 2 on every device drawn in two fingers
+the schematic gives what the extraction gives (variant 19), and the vcm
+halves were then sized on the drawn fingers.
+
+The variants of this step are listed below. "Extracted" means the drawn OTA
+of that variant, built by ``make layout`` and extracted; cm figures are the
+output common mode minus VCM in the 300 Hz and 75 Hz ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 24 14 14
+
+   * - #
+     - Variant
+     - THD 15 Hz tt (%)
+     - cm tt / ss_cold / ff_hot (mV)
+     - THD 15 Hz ss_cold / ff_hot (%)
+     - offset / cm sigma (mV)
+   * - 18
+     - 17 as first drawn, extracted (commit eb1264d)
+     - 0.991
+     - -10.9, -6.7 / -16.4, -11.9 / -12.0, -8.7
+     - 0.429 / 1.022
+     - 28.0 / 2.74
+   * - 19
+     - 18 on the schematic with nf = 2
+     - 0.971
+     - -10.9 / not run / -15.0 (300 Hz range)
+     - not run / 1.358
+     - not run
+   * - 20
+     - 19 with NMOS vcm halves at L = 17.5 um and PMOS vcm halves of two
+       1.26 um fingers at L = 2.1 um, extracted
+     - 0.827
+     - +7.2, +10.0 / -1.5, +2.2 / +5.2, +2.1
+     - 0.407 / 0.596
+     - 32.2 (missed) / 3.47
+   * - 21
+     - 20 with NMOS vcm halves of 1.86 x 20 um, extracted
+     - 0.825
+     - +7.6, +10.5 / +1.4, +4.9 / +3.4, +0.7
+     - not run / 0.502
+     - 28.4 / 2.65
+   * - 22
+     - 20 with NMOS vcm halves of 2.2 x 20 um, schematic
+     - 0.806
+     - +34.9, +34.4 / +32.6, +33.8 (missed) / +20.6, +9.8
+     - not run / 1.144
+     - 15.5 / 3.03 (extracted)
+   * - 23
+     - 20 with NMOS vcm halves of 1.96 x 20 um, extracted
+     - 0.796
+     - +16.3, +18.4 / +10.0, +13.3 / +9.7, +4.3
+     - not run / 0.760
+     - 20.1 / 3.40
+   * - 24
+     - 20 with NMOS vcm halves of 1.92 x 20 um, extracted (adopted)
+     - 0.804
+     - +12.9, +15.3 / +6.8, +10.1 / +7.3, +2.9
+     - 0.404 / 0.654
+     - 20.5 / 3.15
+
+Variants 20 to 24 come from ``cm`` at the three corners, ``thd15`` at tt
+and ff_hot and ``mismatch`` at tt. Variant 20 is from a whole
+``signoff run``, and variant 24's figures are those of section 6.
+Variant 22 was not extracted except for its mismatch run.
+
+The NMOS vcm halves' width sets the output common mode, by about 1.5 mV
+for 1% of width, and with it both the offset sigma and the THD at ff_hot.
+The offset sigma falls steeply as the common mode rises (28.4 mV at
++10.5 mV, 20.1 mV at +18.4 mV), while THD at 15 Hz at ff_hot rises (0.50%
+to 0.76%). Variant 24 keeps the offset sigma a third under its limit, the
+common mode 10 mV under its limit and THD at 15 Hz at ff_hot a third
+under 1%.
+
+The drawn OTA of variant 24 measures 93.6 x 367.9 um, 34,435 um2, with
+DRC 0 and LVS matching (``signoff run signoff/ota.toml``, SIGNOFF PASS,
+commit a690cb2), and every schematic junction equals the extracted one
+(``review/junctions.py``).
 
 6 Result
 ========
 
-To be given from the final sign-off run.
+THD at 15 Hz is met at every corner with the extracted OTA: 0.804% at tt,
+0.404% at ss_cold and 0.654% at ff_hot (``thd15``, ``signoff run
+signoff/lowpass.toml``, commit a690cb2), against the 1% limit and the
+0.9% target at tt. Its pending row was removed. Every row met at tt and
+ss_cold by attempt 4 is still met there, and the rows of the aim hold at tt:
+power 92.6 nW (limit 100 nW) and offset sigma 20.5 mV (limit 30 mV).
+
+The rows that attempt 4 missed at ff_hot are still missed, as the analysis
+of "Attempts: junction rows at the hot corner" expects, but every one of
+them but two moved toward its limit. The figures below come from the same
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row at ff_hot
+     - Attempt 4
+     - Attempt 5
+     - Limit
+   * - THD at 60 Hz
+     - 2.57%
+     - 1.71%
+     - at most 1%
+   * - Gain at 1 Hz, 300 Hz range
+     - -8.34 dB
+     - -6.00 dB
+     - -1 dB
+   * - Gain at 1 Hz, 75 Hz range
+     - -21.45 dB
+     - -17.45 dB
+     - -1 dB
+   * - Gain at 15 Hz, 75 Hz range
+     - -22.67 dB
+     - -18.72 dB
+     - -1 dB
+   * - Passband gain at 60 Hz (function)
+     - -8.76 dB
+     - -6.52 dB
+     - -1 dB
+   * - Ratio of the -3 dB frequencies
+     - 2.41
+     - 2.87
+     - 3.68 to 4.32
+   * - Pseudo-resistor corner
+     - 3.13 Hz
+     - 3.16 Hz
+     - at most 0.1 Hz
+   * - Common-mode loop, 75 Hz range
+     - no crossing
+     - no crossing (-6.0 dB at 0.1 Hz)
+     - 45 deg
+
+The pseudo-resistor corner does not depend on the CMFB halves, and the
+common-mode loop of the 75 Hz range still has no unity crossing at 70 C.

@@ -2,19 +2,26 @@
 Attempts: distortion at 15 Hz
 =============================
 
-THD at 15 Hz (``thd15``: 200 mV peak at the output, 75 Hz range) is missed at
-tt, limit 1%. Attempts 1 to 3 are those of "Attempts: junction rows at the
-hot corner", and the design as drawn after them gave 1.63% at tt (``thd15``,
-tt, extracted). Attempt 4 aimed at 0.8% at tt with every other row at tt and
-ss_cold still met, and attempt 5 is in progress. Each attempt has a record
-of its own beside this one. Every figure comes from ``signoff sim`` on
-``signoff/lowpass.toml``, one run per bench and corner. "Schematic" means the
-OTA's schematic netlist in both positions (``--schematic``), "extracted" the
-drawn OTA extracted. The mismatch figures are sigmas over the 30 fixed seeds
-at tt.
+THD at 15 Hz (``thd15``: 200 mV peak at the output, 75 Hz range) was missed at
+tt, limit 1%, until attempt 5, which meets it at every corner. Attempts 1 to 3
+are those of "Attempts: junction rows at the hot corner", and the design as
+drawn after them gave 1.63% at tt (``thd15``, tt, extracted). Attempt 4 aimed
+at 0.8% at tt with every other row at tt and ss_cold still met, and attempt 5
+aimed at 0.9% at tt. Each attempt has a record of its own beside this one.
+Every figure comes from ``signoff sim`` on ``signoff/lowpass.toml``, one run
+per bench and corner. "Schematic" means the OTA's schematic netlist in both
+positions (``--schematic``), "extracted" the drawn OTA extracted. The mismatch
+figures are sigmas over the 30 fixed seeds at tt.
 
 1 Analysis
 ==========
+
+This is the analysis that attempts 1 to 4 worked from. Attempt 5 measured
+how the junction term splits between the NMOS and the PMOS halves and redid
+it ("Attempt 5: output gain four, narrow PMOS", sections 2 and 3): the p+
+strips of the PMOS halves weigh far more than their current suggests, so
+fewer and narrower PMOS halves, and Gm raised by the output mirrors' gain,
+do reduce the junction term, against the conclusion below.
 
 The third harmonic at 15 Hz has two terms, and both reach the output through
 1/Gm of the 75 Hz range's OTAs:
@@ -109,19 +116,19 @@ extracted).
      - 1.40%
      - 0.51%
      - 0.33%
+     - replaced by attempt 5
+   * - "Attempt 5: output gain four, narrow PMOS"
+     - 0.80%
+     - 0.40%
+     - 0.65%
      - the design as built
-   * - Attempt 5
-     -
-     -
-     -
-     - in progress, no figures yet
 
 3 Best figure
 =============
 
-THD at 15 Hz stays missed at tt at 1.40% (``thd15``, tt, extracted) with
-attempt 4, the design as built, against the 1% limit and the 0.8% target. It
-is listed in ``signoff/pending`` with this figure. Two lower figures at tt
-were not kept. Attempt 3 gave 1.28% but an offset sigma of 69.2 mV, and
-variant 10 of attempt 4 gave 1.21% but missed the offset sigma, the 15 Hz
-gain of the 75 Hz range and the power at ff_hot ("Attempt 4: the redrawn OTA", section 2).
+THD at 15 Hz is met at every corner with attempt 5, the design as built:
+0.804% at tt, 0.404% at ss_cold and 0.654% at ff_hot (``thd15``, ``signoff
+run signoff/lowpass.toml``, extracted, commit a690cb2), under the 0.9%
+target at tt. Its pending row was removed. The junction split that attempt
+5 measured, and the analysis redone with it, are in "Attempt 5: output gain
+four, narrow PMOS", sections 2 and 3.

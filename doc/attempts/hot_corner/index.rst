@@ -80,8 +80,12 @@ the offset sigma at tt, all extracted.
 3 Best figures
 ==============
 
-The best figure of each row still missed is listed below, with the attempt
-that gave it. Attempt 2 is the design as built.
+Since these three attempts the OTA was changed twice more, by attempts 4
+and 5 of "Attempts: distortion at 15 Hz", and the design as built is that
+of attempt 5. The best figure of each row still missed is listed below, with
+the attempt that gave it, against the figure as built (``signoff run
+signoff/lowpass.toml``, ff_hot, extracted, commit a690cb2). THD at 15 Hz,
+missed after these attempts, is now met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -93,24 +97,24 @@ that gave it. Attempt 2 is the design as built.
    * - function (ff_hot)
      - -6.51 dB
      - 3
-     - -9.33 dB
+     - -6.52 dB
    * - f3db_ratio (ff_hot)
      - 2.90
      - 3
-     - 2.42
+     - 2.87
    * - thd_60hz (ff_hot)
-     - 3.29%
-     - 2
-     - 3.29%
-   * - thd_15hz (tt, ff_hot)
-     - 1.28%, 1.56%
-     - 3
-     - 1.63%, 1.80%
+     - 1.71%
+     - 5 of "Attempts: distortion at 15 Hz"
+     - 1.71%
    * - cm_stability (ff_hot)
      - no unity crossing in the 75 Hz range
-     - 1 to 3
-     - no unity crossing
-   * - gain_1hz_300, gain_1hz_75, gain_15hz_75 (ff_hot)
-     - -5.78, -17.83, -19.42 dB
+     - every attempt
+     - no unity crossing (-6.0 dB at 0.1 Hz)
+   * - gain_1hz_300 (ff_hot)
+     - -5.78 dB
      - 3
-     - -8.92, -21.56, -22.77 dB
+     - -6.00 dB
+   * - gain_1hz_75, gain_15hz_75 (ff_hot)
+     - -17.45, -18.72 dB
+     - 5 of "Attempts: distortion at 15 Hz"
+     - -17.45, -18.72 dB

@@ -116,14 +116,13 @@ resistors and capacitors).
 The table gives the least, typical and greatest value over the three
 corners. Typical is tt. Each figure names the bench that measured it. The
 transistor figures come from ``signoff run signoff/lowpass.toml`` at commit
-74ffec2, with the OTA drawn and extracted (capacitance only) in both
+a690cb2, with the OTA drawn and extracted (capacitance only) in both
 positions and the bias block and the top level as schematic. The model
 figures come from the ``model`` bench of the same run, whose fits are taken
 from that run's own block simulations at each corner. A mismatch figure is
 the sigma of 30 fixed-seed samples. The supply power at ss_cold and ff_hot,
 which the power row does not hold, comes from ``signoff sim
-signoff/lowpass.toml power --corner ss_cold,ff_hot`` at commit 259ed65,
-whose circuits are the same.
+signoff/lowpass.toml power --corner ss_cold,ff_hot`` on the same circuits.
 
 .. list-table::
    :header-rows: 1
@@ -136,132 +135,133 @@ whose circuits are the same.
      - Unit
      - Run
    * - -3 dB frequency, 300 Hz range
-     - 269.3
-     - 303.5
-     - 314.2
+     - 252.4
+     - 290.7
+     - 272.1
      - Hz
      - ``ac``, transistors
    * - -3 dB frequency, 75 Hz range
-     - 72.26
-     - 79.18
-     - 130.6
+     - 68.26
+     - 76.52
+     - 94.73
      - Hz
      - ``ac``, transistors
    * - Ratio of the -3 dB frequencies
-     - 2.41
-     - 3.83
-     - 3.83
+     - 2.87
+     - 3.80
+     - 3.80
      -
      - ``ac``, transistors
    * - Gain at 60 Hz, 300 Hz range
-     - -8.76
-     - -0.41
-     - -0.28
+     - -6.52
+     - -0.39
+     - -0.32
      - dB
      - ``function``, transistors
    * - Gain at 1 Hz, 75 Hz range
-     - -21.45
-     - -0.81
-     - -0.28
+     - -17.45
+     - -0.64
+     - -0.25
      - dB
      - ``ac``, transistors
    * - Rejection at 3 kHz against 60 Hz
-     - 30.4
-     - 39.1
-     - 41.0
+     - 33.8
+     - 40.4
+     - 42.5
      - dB
      - ``function``, transistors
    * - THD, 200 mV peak at 60 Hz, 300 Hz range
-     - 0.48
-     - 0.63
-     - 2.57
+     - 0.38
+     - 0.43
+     - 1.71
      - %
      - ``thd60``, transistors
    * - THD, 200 mV peak at 15 Hz, 75 Hz range
-     - 0.33
-     - 1.40
-     - 1.40
+     - 0.40
+     - 0.80
+     - 0.80
      - %
      - ``thd15``, transistors
    * - Output peak at 1% THD, 60 Hz
-     - 47.0
-     - 219.3
-     - 248.1
+     - 74.2
+     - 256.1
+     - 256.1
      - mV
      - ``model``, model
    * - Output noise, 1 Hz to 1 kHz, 300 Hz range
-     - 142.9
-     - 236.6
-     - 236.6
+     - 162.8
+     - 234.3
+     - 234.3
      - uV rms
      - ``model``, transistors (.noise)
    * - Dynamic range, 300 Hz range
-     - 47.33
-     - 56.33
-     - 58.09
+     - 50.17
+     - 57.76
+     - 58.22
      - dB
      - ``model``, model
    * - Output common mode from VCM
-     - 2.69
-     - 11.16
-     - 11.16
+     - 7.27
+     - 15.34
+     - 15.34
      - mV
      - ``cm``, transistors
    * - Output common-mode sigma (tt)
      -
-     - 5.22
+     - 3.15
      -
      - mV
      - ``mismatch``, transistors
    * - Output offset sigma (tt, ff_hot)
-     - 12.3
-     - 26.5
-     - 26.5
+     - 10.2
+     - 20.5
+     - 20.5
      - mV
      - ``mismatch``, transistors
    * - Common-mode loop phase margin
-     - 90.6
-     - 91.3
-     - 91.3
+     - 90.3
+     - 90.7
+     - 90.7
      - deg
      - ``cmloop``, transistors
    * - Start-up to settled outputs
-     - 1.30
-     - 1.37
-     - 2.37
+     - 1.80
+     - 1.80
+     - 2.92
      - ms
      - ``startup``, transistors
    * - Pseudo-resistor corner
-     - 0.0021
+     - 0.0017
      - 0.026
-     - 3.13
+     - 3.16
      - Hz
      - ``pseudo``, transistors
    * - Supply power, 300 Hz range
-     - 65.4
-     - 78.4
-     - 96.8
+     - 76.7
+     - 92.6
+     - 114.5
      - nW
      - ``power``, transistors
    * - Held error on the sampling capacitor
-     - 0.044
-     - 0.220
-     - 0.726
+     - 0.035
+     - 0.231
+     - 0.671
      - mV
      - ``sampler``, transistors
    * - Model -3 dB frequency against transistors
-     - 0.71
-     - 0.79
-     - 1.01
+     - 0.93
+     - 0.95
+     - 2.18
      - %
      - ``model``, model
 
 The output noise is least at ff_hot, where the lossy integrators also lower
 the gain (section 6). The phase margin at ff_hot is not measured, because in
 the 75 Hz range the common-mode loop gain stays below one at every frequency
-(-11.6 dB at 0.1 Hz, "Design review", section 5). At tt the model puts the
-THD at 200 mV and 60 Hz at 0.641%, and a transient of the transistors in the
-same bench gives 0.628%.
+(-6.0 dB at 0.1 Hz, "Design review", section 5). At tt the model puts the
+THD at 200 mV and 60 Hz at 0.430%, and a transient of the transistors in the
+same bench gives 0.429%. The supply power at ff_hot exceeds 100 nW, a figure
+that the specification holds at typical only.
 
 3.1 Power-up
 ------------
@@ -718,9 +718,10 @@ At ff_hot the forward-biased junctions of the NMOS CMFB halves load each
 output with about as much conductance as the OTA's transconductance, so the
 integrators are lossy. The rows below are missed there, and each has three
 recorded attempts with its best figure ("Attempts: junction rows at the hot
-corner", "Attempts: pseudo-resistor corner"). THD at 15 Hz is missed at tt;
-it has four attempts ("Attempts: distortion at 15 Hz"). The present figures
-come from the ``signoff run`` of section 3.
+corner", "Attempts: pseudo-resistor corner"). THD at 15 Hz, missed at tt
+until the fifth of its attempts, is met at every corner ("Attempts:
+distortion at 15 Hz"). The present figures come from the ``signoff run`` of
+section 3.
 
 .. list-table::
    :header-rows: 1
@@ -732,38 +733,34 @@ come from the ``signoff run`` of section 3.
      - Best attempt
    * - Gain at 60 Hz, every corner
      - -1 to 1 dB
-     - -8.76 dB at ff_hot
+     - -6.52 dB at ff_hot
      - -6.51 dB
    * - Ratio of the -3 dB frequencies
      - 3.68 to 4.32
-     - 2.41 at ff_hot
+     - 2.87 at ff_hot
      - 2.90
    * - THD at 60 Hz
      - at most 1%
-     - 2.57% at ff_hot
-     - 2.57%
-   * - THD at 15 Hz
-     - at most 1%
-     - 1.40% at tt; met at ff_hot (0.33%)
-     - 1.28% at tt (attempt 3, which misses the offset sigma)
+     - 1.71% at ff_hot
+     - 1.71%
    * - Gain at 1 Hz, 300 Hz range
      - -1 to 1 dB
-     - -8.34 dB at ff_hot
+     - -6.00 dB at ff_hot
      - -5.78 dB
    * - Gain at 1 Hz and 15 Hz, 75 Hz range
      - -1 to 1 dB
-     - -21.45 and -22.67 dB at ff_hot
-     - -17.83 and -19.42 dB
+     - -17.45 and -18.72 dB at ff_hot
+     - -17.45 and -18.72 dB
    * - Pseudo-resistor corner
      - at most 0.1 Hz
-     - 3.13 Hz at ff_hot
+     - 3.16 Hz at ff_hot
      - 0.33 Hz
    * - Common-mode loop phase margin
      - at least 45 deg
      - no crossing at ff_hot, 75 Hz range
      -
 
-The dynamic range at ff_hot (47.33 dB, ``model`` bench of the ``signoff
+The dynamic range at ff_hot (50.17 dB, ``model`` bench of the ``signoff
 run`` of section 3) meets the specification's 40 dB. It is set by the 1% THD
-amplitude of the lossy loop, which the model puts at 47.0 mV of output
+amplitude of the lossy loop, which the model puts at 74.2 mV of output
 (section 4).

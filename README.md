@@ -50,37 +50,37 @@ VCM's current is the net current of the CMFB halves' wells and junctions. It is 
 
 ## 3 Results
 
-Every figure below comes from `signoff run signoff/lowpass.toml` at commit 74ffec2 (the OTA alone from `signoff run signoff/ota.toml` at commit 0d5d6d3, whose circuits and layout are the same; the supply power at ss_cold and ff_hot, which the power row does not hold, from `signoff sim signoff/lowpass.toml power --corner ss_cold,ff_hot` at commit 259ed65, with the same circuits), in ngspice 45, with the drawn OTA extracted (capacitance only) in both positions, the bias block and the top level as schematic, and the well diodes of `circuits/wells.sp` on the OTA's well pins. The rows marked (model) are computed by the Python model of `model/` from the `model` bench's own block runs at the same corner. The datasheet ("alabulk-lowpass datasheet", `doc/datasheet.rst`) gives the same figures as least, typical and greatest, with the main curves. The corners are tt (0.60 V, 27 C), ss_cold (ss, 0.54 V, 0 C, high R and C) and ff_hot (ff, 0.66 V, 70 C, low R and C).
+Every figure below comes from `signoff run signoff/lowpass.toml` at commit a690cb2 (the OTA alone from `signoff run signoff/ota.toml` on the same circuits and layout; the supply power at ss_cold and ff_hot, which the power row does not hold, from `signoff sim signoff/lowpass.toml power --corner ss_cold,ff_hot` on the same circuits), in ngspice 45, with the drawn OTA extracted (capacitance only) in both positions, the bias block and the top level as schematic, and the well diodes of `circuits/wells.sp` on the OTA's well pins. The rows marked (model) are computed by the Python model of `model/` from the `model` bench's own block runs at the same corner. The datasheet ("alabulk-lowpass datasheet", `doc/datasheet.rst`) gives the same figures as least, typical and greatest, with the main curves. The corners are tt (0.60 V, 27 C), ss_cold (ss, 0.54 V, 0 C, high R and C) and ff_hot (ff, 0.66 V, 70 C, low R and C).
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 |--------|-------|----|---------|--------|-------|
-| -3 dB frequency, 300 Hz range | `ac` | 303.5 Hz | 269.3 Hz | 314.2 Hz | 240 to 360 Hz at tt |
-| -3 dB frequency, 75 Hz range | `ac` | 79.18 Hz | 72.26 Hz | 130.6 Hz | 60 to 90 Hz at tt |
-| Ratio of the -3 dB frequencies | `ac` | 3.83 | 3.73 | 2.41 (missed) | 3.68 to 4.32 |
+| -3 dB frequency, 300 Hz range | `ac` | 290.7 Hz | 252.4 Hz | 272.1 Hz | 240 to 360 Hz at tt |
+| -3 dB frequency, 75 Hz range | `ac` | 76.52 Hz | 68.26 Hz | 94.73 Hz | 60 to 90 Hz at tt |
+| Ratio of the -3 dB frequencies | `ac` | 3.80 | 3.70 | 2.87 (missed) | 3.68 to 4.32 |
 | Peaking above the 1 Hz gain | `ac` | 0.002 dB | 0 dB | 0 dB | at most 1 dB |
-| Gain at 1 Hz, 300 Hz range | `ac` | -0.39 dB | -0.25 dB | -8.34 dB (missed) | -1 to 1 dB |
-| Gain at 1 Hz, 75 Hz range | `ac` | -0.81 dB | -0.28 dB | -21.45 dB (missed) | -1 to 1 dB |
-| Gain at 15 Hz, 75 Hz range | `ac` | -0.84 dB | -0.30 dB | -22.67 dB (missed) | -1 to 1 dB |
-| THD, 200 mV peak at 60 Hz | `thd60` | 0.63% | 0.48% | 2.57% (missed) | at most 1% |
-| THD, 200 mV peak at 15 Hz | `thd15` | 1.40% (missed) | 0.51% | 0.33% | at most 1% |
-| Output common mode from VCM | `cm` | 11.16 mV | 10.21 mV | 2.69 mV | at most 25 mV |
-| Output common-mode sigma, 30 samples | `mismatch` | 5.22 mV | | | at most 10 mV at tt |
-| Output offset sigma, 30 samples | `mismatch` | 26.5 mV | | 12.3 mV | at most 30 mV at tt and ff_hot |
-| Supply power, 300 Hz range | `power` | 78.4 nW | 65.4 nW | 96.8 nW | at most 100 nW at tt |
-| Passband gain at 60 Hz | `function` | -0.41 dB | -0.28 dB | -8.76 dB (missed) | -1 to 1 dB |
-| Rejection at 3 kHz against 60 Hz | `function` | 39.1 dB | 41.0 dB | 30.4 dB | at least 36 dB at tt |
-| Common-mode loop phase margin | `cmloop` | 91.3 deg | 90.6 deg | no crossing in the 75 Hz range (not measured); 145.0 deg in the 300 Hz range | at least 45 deg |
-| Start-up to settled outputs | `startup` | 1.37 ms | 2.37 ms | 1.30 ms | at most 50 ms |
-| Pseudo-resistor corner | `pseudo` | 0.026 Hz | 0.0021 Hz | 3.13 Hz (missed) | at most 0.1 Hz |
-| Output common mode of the OTA alone | `ota_cm` (`signoff/ota.toml`) | 11.16 mV | 10.22 mV | 2.66 mV | at most 25 mV |
-| Held error on the sampling capacitor | `sampler` | 0.220 mV | 0.726 mV | 0.044 mV | at most 1 mV |
-| Output peak at 1% THD, 60 Hz (model) | `model` | 219.3 mV | 248.1 mV | 47.0 mV | |
-| Output noise, 1 Hz to 1 kHz (.noise) | `model` | 236.6 uV | 218.5 uV | 142.9 uV | |
-| Dynamic range, 300 Hz range (model) | `model` | 56.33 dB | 58.09 dB | 47.33 dB | at least 40 dB (46 dB stretch at tt) |
-| Model -3 dB frequency against transistors, worst range (model) | `model` | 0.79% | 0.71% | 1.01% | at most 8% |
-| Model THD at 200 mV and 60 Hz against transistors (model) | `model` | 1.98% | | | at most 10% at tt |
+| Gain at 1 Hz, 300 Hz range | `ac` | -0.33 dB | -0.24 dB | -6.00 dB (missed) | -1 to 1 dB |
+| Gain at 1 Hz, 75 Hz range | `ac` | -0.64 dB | -0.25 dB | -17.45 dB (missed) | -1 to 1 dB |
+| Gain at 15 Hz, 75 Hz range | `ac` | -0.70 dB | -0.33 dB | -18.72 dB (missed) | -1 to 1 dB |
+| THD, 200 mV peak at 60 Hz | `thd60` | 0.43% | 0.38% | 1.71% (missed) | at most 1% |
+| THD, 200 mV peak at 15 Hz | `thd15` | 0.80% | 0.40% | 0.65% | at most 1% |
+| Output common mode from VCM | `cm` | 15.34 mV | 10.14 mV | 7.27 mV | at most 25 mV |
+| Output common-mode sigma, 30 samples | `mismatch` | 3.15 mV | | | at most 10 mV at tt |
+| Output offset sigma, 30 samples | `mismatch` | 20.5 mV | | 10.2 mV | at most 30 mV at tt and ff_hot |
+| Supply power, 300 Hz range | `power` | 92.6 nW | 76.7 nW | 114.5 nW | at most 100 nW at tt |
+| Passband gain at 60 Hz | `function` | -0.39 dB | -0.32 dB | -6.52 dB (missed) | -1 to 1 dB |
+| Rejection at 3 kHz against 60 Hz | `function` | 40.4 dB | 42.5 dB | 33.8 dB | at least 36 dB at tt |
+| Common-mode loop phase margin | `cmloop` | 90.7 deg | 90.3 deg | no crossing in the 75 Hz range (not measured); 121.3 deg in the 300 Hz range | at least 45 deg |
+| Start-up to settled outputs | `startup` | 1.80 ms | 2.92 ms | 1.81 ms | at most 50 ms |
+| Pseudo-resistor corner | `pseudo` | 0.026 Hz | 0.0017 Hz | 3.16 Hz (missed) | at most 0.1 Hz |
+| Output common mode of the OTA alone | `ota_cm` (`signoff/ota.toml`) | 15.34 mV | 10.15 mV | 7.27 mV | at most 25 mV |
+| Held error on the sampling capacitor | `sampler` | 0.231 mV | 0.671 mV | 0.035 mV | at most 1 mV |
+| Output peak at 1% THD, 60 Hz (model) | `model` | 256.1 mV | 244.0 mV | 74.2 mV | |
+| Output noise, 1 Hz to 1 kHz (.noise) | `model` | 234.3 uV | 211.9 uV | 162.8 uV | |
+| Dynamic range, 300 Hz range (model) | `model` | 57.76 dB | 58.22 dB | 50.17 dB | at least 40 dB (46 dB stretch at tt) |
+| Model -3 dB frequency against transistors, worst range (model) | `model` | 0.95% | 0.93% | 2.18% | at most 8% |
+| Model THD at 200 mV and 60 Hz against transistors (model) | `model` | 0.23% | | | at most 10% at tt |
 
-Every row missed is listed in `signoff/pending` with its cause. At 70 C the forward-biased junctions of the CMFB halves load each output with about as much conductance as the OTA's transconductance, and THD at 15 Hz is missed at tt as well: the halves' strips on the outputs are forward biased by VDD/2, and their junction current reaches the output through 1/Gm. The hot-corner rows have three recorded attempts and an analysis in "Attempts: junction rows at the hot corner" and "Attempts: pseudo-resistor corner", and THD at 15 Hz four in "Attempts: distortion at 15 Hz", whose variants are in "Attempt 4: the redrawn OTA". Each record is a folder under `doc/attempts/` with an index, which holds the analysis and the best figures, and one file for each attempt. The rows that the specification's lock marks out of reach name their attempts' records in `out_of_reach`, one file each, and signoff reads those files. These rows stay in `signoff/pending` with their best figures and causes. The working temperature, the highest at which the `ac`, `thd60` and `thd15` rows hold at tt, is 20 C (`make temperature`; datasheet, section 5). The drawn OTA is described in "OTA layout" (`doc/layout.rst`, with `doc/ota_layout.png`), the runs at the crossings of supply, temperature and passives in "Corner crossings" (`doc/crossings.rst`, made on the design of attempt 2 and not run again since), the design failures in "Failures", and the design review, with the run that covers each finding, in "Design review".
+Every row missed is listed in `signoff/pending` with its cause. At 70 C the forward-biased junctions of the CMFB halves load each output with about as much conductance as the OTA's transconductance. The hot-corner rows have three recorded attempts and an analysis in "Attempts: junction rows at the hot corner" and "Attempts: pseudo-resistor corner". THD at 15 Hz, which the same junctions set at tt, took five attempts ("Attempts: distortion at 15 Hz") and is met at every corner since the fifth, with one narrow PMOS half a side on each output well and output mirrors of gain 4 ("Attempt 5: output gain four, narrow PMOS"). Each record is a folder under `doc/attempts/` with an index, which holds the analysis and the best figures, and one file for each attempt. The rows that the specification's lock marks out of reach name their attempts' records in `out_of_reach`, one file each, and signoff reads those files. These rows stay in `signoff/pending` with their best figures and causes. The working temperature, the highest at which the `ac`, `thd60` and `thd15` rows hold at tt, is 20 C (`make temperature`; datasheet, section 5). The drawn OTA is described in "OTA layout" (`doc/layout.rst`, with `doc/ota_layout.png`), the runs at the crossings of supply, temperature and passives in "Corner crossings" (`doc/crossings.rst`, made on the design of attempt 2 and not run again since), the design failures in "Failures", and the design review, with the run that covers each finding, in "Design review".
 
 ## 4 Tools
 

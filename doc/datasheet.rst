@@ -447,7 +447,8 @@ The drawn OTA is shown in Figure 4 ("OTA layout").
 
 .. figure:: ota_layout.png
 
-   Figure 4. Layout of one OTA with its input capacitors, 80.0 x 338.8 um
+   Figure 4. Layout of one OTA with its input capacitors, 93.6 x 367.9 um,
+   34,435 um2
    (``layout/ota.py``, drawn by ``layout/render.py``).
 
 5 Working temperature

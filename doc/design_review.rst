@@ -566,20 +566,25 @@ extracted in both positions, at the commit that each row names.
        NMOS p-wells, vdd in the PMOS n-well). The four NMOS vcm rows, one a
        band, run xm3 xm5, xm6 xm8, xm8 xm6, xm5 xm3 from the bottom, which
        is A B B A across the bands, and the PMOS row runs xm13 xm15 and
-       xm15 xm13. ``make layout`` prints the centroid of every CMFB half
+       xm15 xm13. At commit a690cb2 each NMOS half is 1.92 x 20 um in two
+       0.96 um fingers and each PMOS half two 1.26 x 2.1 um fingers, and
+       every two-finger device carries nf=2 in the schematic ("Failures",
+       section 26). ``make layout`` prints the centroid of every CMFB half
        group against its twin's and stops where they differ by more than
        0.05 um, where the end shares of a matched group differ, or where a
        vcm diffusion ends in a drain strip. The groups that cannot be
        common-centroid are listed with their reason ("OTA layout",
        section 2).
-     - ``make layout`` at commit eb1264d: xm3 and xm5, xm6 and xm8 at
-       (0, 86.960 um), xm4 and xm7 at (0, 113.520 um), xm13 and xm15 at
-       (0, 128.065 um), xm14 and xm16 at (0, 128.170 um), every vcm
-       diffusion end a source strip. ``signoff run signoff/ota.toml`` at
-       the same commit: SIGNOFF PASS, DRC 0, LVS match, area 34,351 um2
-       (27,089 um2 at commit eb47bbf, before output gain 4). ``ota_cm``,
-       extracted: 10.86, 15.74 and 11.95 mV at tt, ss_cold and ff_hot
-       (limit 25 mV), the output common mode below VCM in both ranges
+     - ``make layout`` at commit a690cb2 (design files unchanged since):
+       xm3 and xm5, xm6 and xm8 at (0, 87.200 um), xm4 and xm7 at
+       (0, 114.000 um), xm13 and xm15 at (0, 128.860 um), xm14 and xm16 at
+       (0, 128.650 um), every vcm diffusion end a source strip.
+       ``signoff run signoff/ota.toml`` at the same commit: SIGNOFF PASS,
+       DRC 0, LVS 70 devices and 19 ports match, area 34,435 um2 (34,351
+       um2 at commit eb1264d, 27,089 um2 at commit eb47bbf, before output
+       gain 4). ``ota_cm``, extracted, eleven C2 units a side: 15.34, 10.15
+       and 7.27 mV at tt, ss_cold and ff_hot (limit 25 mV), the output
+       common mode above VCM in both ranges.
 
 5.1 Common-mode loop (R22)
 --------------------------

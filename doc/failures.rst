@@ -103,7 +103,7 @@ carries almost all of the small-signal current. The ``pseudo`` bench counts
 both.
 
 10 Series resistance of the well diodes
-======================================
+=======================================
 
 The kit's ps2nw and pw2dn models carry a series resistance of 900 ohm m2,
 which becomes teraohms at the areas of these wells. On the middle well of a
@@ -137,7 +137,7 @@ schematic now carries the extracted areas and perimeters, and the halves were
 resized as recorded in "Attempts: junction rows at the hot corner".
 
 13 Operating point at ss and 0 C with typical capacitors
-=======================================================
+========================================================
 
 The first crossing record ("Corner crossings", section 6) found no operating
 point for ``cm`` and ``power`` in the 300 Hz range at ss, 0.54 V and 0 C with

@@ -7,15 +7,18 @@ two-input OTA with its four input capacitors, pseudo-resistors and CMFB
 halves, with output mirrors of gain 4. ``layout/ota.py`` reads every
 instance's W, L and nets from the netlist, places the devices from those
 sizes and writes ``build/gds/ota.gds`` with the top cell ``ota`` (``make
-layout``). It also writes every finger's gate position and diffusion-end
+layout``). Every instance that is drawn as two fingers carries nf=2 in the
+netlist, because the kit's models do not scale with W alone ("Failures",
+section 26). It also writes every finger's gate position and diffusion-end
 distances (sa, sb) to ``build/gds/ota_fingers.json`` for the stress review
 run. The plot in ``doc/ota_layout.png`` is generated from the GDS by
 ``layout/render.py`` (``make layout-png``).
 
-The cell measures 93.6 x 367.0 um, 34,351 um2 (``make layout`` and
-``signoff run signoff/ota.toml``, ota.area_um2, commit eb1264d). The drawing
-of commit eb47bbf, with output gain 3, measured 80.0 x 338.8 um, 27,089 um2.
-Section 1.1 gives where the 7,262 um2 were added.
+The cell measures 93.6 x 367.9 um, 34,435 um2 (``make layout`` and
+``signoff run signoff/ota.toml``, ota.area_um2, commit a690cb2). The drawing
+of commit eb1264d measured 93.6 x 367.0 um, 34,351 um2, and that of commit
+eb47bbf, with output gain 3, 80.0 x 338.8 um, 27,089 um2. Section 1.1 gives
+where the 84 um2 and the 7,346 um2 were added.
 
 1 Floorplan
 ===========
@@ -30,7 +33,8 @@ m16, m15, r2, r1, outp, senp) has its counterpart at the same distance to
 the right. The four 2 pF MIM capacitors form a 2 x 2 common-centroid array
 at the top, bp's plates on one diagonal and bn's on the other.
 
-The bands are listed below from the bottom of the cell to the top.
+The bands are listed below from the bottom of the cell to the top
+(``make layout``, commit a690cb2).
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +49,7 @@ The bands are listed below from the bottom of the cell to the top.
      - 24
      - substrate, p-tap ring on vss
    * - NMOS vcm halves, four bands of one row each
-     - xm3, xm5, xm6, xm8 halves, two fingers each (0.84 x 20)
+     - xm3, xm5, xm6, xm8 halves, two fingers each (0.96 x 20)
      - 16
      - four p-wells on vcm in the deep n-well
    * - NMOS output halves
@@ -54,7 +58,7 @@ The bands are listed below from the bottom of the cell to the top.
      - p-wells on senp and senn in the same deep n-well
    * - PMOS halves
      - xm14a0, xm16a0 (0.84 x 0.35); xm13, xm15 halves, two fingers each
-       (0.63 x 1.33); xm16b0, xm14b0 (0.84 x 0.35)
+       (1.26 x 2.1); xm16b0, xm14b0 (0.84 x 0.35)
      - 2 + 8 + 2
      - n-wells on senp, vcm and senn
    * - Pair current sources
@@ -86,50 +90,69 @@ size that the schematic gives them.
 
 The cell's width is that of its widest band, and its height the sum of the
 bands, their gaps and the capacitor array. The dimensions that changed
-against the drawing of commit eb47bbf are listed below, measured on the
-placement of ``layout/ota.py`` at both commits. The height of a band
-includes its gap to the band below.
+against the drawings of commits eb47bbf and eb1264d are listed below,
+measured on the placement of ``layout/ota.py`` at each commit. The height
+of a band includes its gap to the band below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 14 38
+   :widths: 28 12 12 12 36
 
    * - Dimension
      - eb47bbf (um)
      - eb1264d (um)
+     - a690cb2 (um)
      - Cause
    * - Cell width
      - 80.0
      - 93.6
-     - set by the pair current sources' band (79.5 um) before and by the
-       PMOS mirror tops' band now
+     - 93.6
+     - set by the pair current sources' band (79.5 um) at eb47bbf and by
+       the PMOS mirror tops' band since
    * - PMOS mirror tops' band, width
      - 74.7
+     - 93.1
      - 93.1
      - four output tops a side instead of three, two more 16 x 8 fingers a
        row
    * - NMOS vcm halves, height with the deep n-well's clearance
      - 17.7
      - 46.3
-     - four bands of 8.1 um instead of one of 10.0 um, because a row of
-       four 20 um gates is 81.5 um long
+     - 46.7
+     - four bands instead of one of 10.0 um, because a row of four 20 um
+       gates is 81.5 um long. A band is 8.1 um high with 0.84 um fingers
+       and 8.3 um with 0.96 um fingers.
    * - PMOS halves' band, height
      - 17.0
      - 16.5
-     - narrower fingers (0.84 and 0.63 um instead of 1.26 um)
+     - 17.0
+     - set by the widest finger, 1.26 um at eb47bbf, 0.84 um (sense
+       halves) at eb1264d and 1.26 um (vcm fingers) at a690cb2
    * - Every other band and the capacitor array, height
+     - 304.2
      - 304.2
      - 304.2
      - unchanged
    * - Cell height
      - 338.8
      - 367.0
+     - 367.9
      -
 
-The added width accounts for about 4,600 um2 at the former height and the
-added height for about 2,600 um2 at the new width. The NMOS mirror tops'
-band grew from 52.7 to 63.1 um and the NMOS vcm rows are 83.4 um wide, so
-neither sets the width.
+The 84 um2 added since commit eb1264d are 0.9 um of height at the full
+width. The vcm halves were resized to their drawn fingers, because the kit's
+models give a narrow finger a different current per width than one device
+of the full width ("Failures", section 26). Each NMOS half went from two
+0.84 um to two 0.96 um fingers (1.92 x 20 um), which adds 0.12 um to each of
+the four vcm bands, and each PMOS half from two 0.63 x 1.33 um to two
+1.26 x 2.1 um fingers, which adds 0.42 um to the PMOS halves' band. The
+longer PMOS gates widen that band from 26.0 to 32.1 um.
+
+Against commit eb47bbf, the added width accounts for about 4,600 um2 at the
+former height and the added height for about 2,700 um2 at the new width.
+The NMOS mirror tops' band grew from 52.7 to 63.1 um, the NMOS vcm rows are
+83.4 um wide and the PMOS halves' band 32.1 um, so none of them sets the
+width.
 
 2 Matching
 ==========
@@ -138,7 +161,7 @@ The layout build prints the centroid of every matched group and stops where
 two sides of a pair or a mirror differ by more than 0.05 um. The CMFB halves
 are matched as each mirror's halves against its twin mirror's. Every group
 except the NMOS halves of one sense well lies on the axis (x = 0.000 um), at
-one height per group, as listed below (``make layout``, commit eb1264d).
+one height per group, as listed below (``make layout``, commit a690cb2).
 
 .. list-table::
    :header-rows: 1
@@ -149,31 +172,31 @@ one height per group, as listed below (``make layout``, commit eb1264d).
      - Centroid (x, y um)
    * - Input pair; auxiliary pair
      - xm1 and xm2; xm11 and xm12
-     - (0, 242.270)
+     - (0, 243.170)
    * - Pair current sources
      - xm9, xm10 and xmb
-     - (0, 147.990)
+     - (0, 148.890)
    * - NMOS mirrors at d1 and d2, output sides
      - xm3t, xm6t, xm4t and xm5t, xm8t, xm7t; xm4t and xm7t
      - (0, 26.640)
    * - PMOS mirrors at t1 and t2, output sides
      - xm13t, xm14t and xm15t, xm16t; xm14t and xm16t
-     - (0, 189.790)
+     - (0, 190.690)
    * - NMOS vcm halves
      - xm3 and xm5; xm6 and xm8
-     - (0, 86.960)
+     - (0, 87.200)
    * - NMOS output halves, both sense wells
      - xm4 and xm7
-     - (0, 113.520)
+     - (0, 114.000)
    * - NMOS halves on senp; on senn
      - xm4a and xm7a; xm4b and xm7b
-     - (-15.025, 113.520); (15.025, 113.520)
+     - (-15.025, 114.000); (15.025, 114.000)
    * - PMOS vcm halves
      - xm13 and xm15
-     - (0, 128.065)
+     - (0, 128.860)
    * - PMOS output halves, both sense wells
      - xm14 and xm16
-     - (0, 128.170)
+     - (0, 128.650)
 
 The input pair is a 2 x 2 quad of islands (bp and bn above, bn and bp
 below), each one diffusion with the auxiliary finger at its outer end. The
@@ -209,9 +232,11 @@ listed below.
        a well of two halves could not end in the own output's drain strips
        on both sides (section 3).
    * - PMOS senp half against senn half, xm14 and xm16
-     - 23.150, 21.870
+     - 29.310, 28.030
      - One n-well per sense net, as for the NMOS halves, with one half of
-       each output mirror in each well.
+       each output mirror in each well. The PMOS vcm n-well lies between
+       the two, so its longer gates moved them apart from 23.150 and
+       21.870 um.
    * - PMOS xm14 against xm16 within one sense well
      - 0.640
      - A well holds one half of each mirror on a shared vdd strip, so the
@@ -234,7 +259,7 @@ The kit's models give a finger near a diffusion end more current, and Magic
 extracts no sa or sb. The drawing therefore gives both sides of every pair
 and mirror the same end shares, finger by finger. The distances from each
 gate edge to the two ends of its diffusion are listed below
-(``build/gds/ota_fingers.json``, commit eb1264d).
+(``build/gds/ota_fingers.json``, commit a690cb2).
 
 .. list-table::
    :header-rows: 1
@@ -260,7 +285,7 @@ gate edge to the two ends of its diffusion are listed below
        half
    * - PMOS vcm halves
      - S f D f S f D f S, source strips on vdd at both ends
-     - outer finger 0.29 and 5.15, inner finger 1.91 and 3.53, every half
+     - outer finger 0.29 and 7.46, inner finger 2.68 and 5.07, every half
    * - NMOS sense halves
      - xm7 xm4 xm4 xm7 on senp, xm4 xm7 xm7 xm4 on senn
      - end fingers 0.29 and 20.06, inner fingers 6.88 and 13.47; over the
@@ -278,8 +303,12 @@ the well's junction current into the mirror node ("Failures", section 22).
 
 The review run "R8" of ``review/run.sh`` puts every drawn finger's sa and sb
 into a copy of the schematic (``review/stress.py``, 66 instances split into
-112 fingers) and runs ``ota_offset`` at tt. The OTA's differential output is
-listed below (``ota_offset``, tt, schematic, commit eb1264d).
+112 fingers) and runs ``ota_offset`` at tt. Each finger becomes an instance
+of its own with nf=1. The ``ota_offset`` testbench wires the OTA as
+``ota_cm`` does but still carries five 2 pF units of C2 a side, against
+eleven in ``ota_cm``. The OTA's differential output is listed below
+(``ota_offset``, tt, schematic, commit a690cb2). The last row is the same
+variant with sa and sb removed again, a run outside ``review/run.sh``.
 
 .. list-table::
    :header-rows: 1
@@ -289,21 +318,27 @@ listed below (``ota_offset``, tt, schematic, commit eb1264d).
      - 300 Hz range (mV)
      - 75 Hz range (mV)
    * - As designed, no sa or sb
-     - -0.016
-     - -0.080
+     - +0.069
+     - -0.020
    * - With the drawn sa and sb
-     - +0.018
-     - +0.007
+     - -0.019
+     - -0.196
+   * - Split into the drawn fingers, no sa or sb
+     - -0.096
+     - -0.040
 
-The drawn sa and sb move the output by +0.034 and +0.087 mV. The same run
-moved it by +0.092 and +0.119 mV on the drawing of commit eb47bbf.
+The drawn sa and sb move the output by -0.088 and -0.177 mV against the
+schematic as designed. The split alone moves it by -0.165 and -0.021 mV,
+so the diffusion ends themselves account for +0.077 and -0.156 mV. At
+commit eb1264d the same run moved the output by +0.034 and +0.087 mV,
+when the schematic still gave each vcm half one device of the full width.
 
 2.2 Bulks as mirror images (R10)
 --------------------------------
 
 ``review/coupling.py`` reads the extracted netlist (``signoff extract
 signoff/ota.toml ota``) and prints each bulk's coupling to every input and
-output. The figures are listed below (extracted, commit eb1264d).
+output. The figures are listed below (extracted, commit a690cb2).
 
 .. list-table::
    :header-rows: 1
@@ -341,7 +376,7 @@ output. The figures are listed below (extracted, commit eb1264d).
      - 1.000
 
 Every coupling of bp agrees with bn's within 3%. The pair's bands did not
-change with this drawing, and neither did these figures. The pair's track
+change with the vcm halves, and neither did these figures. The pair's track
 levels are written so that a level holds a net and its counterpart where
 their tracks do not meet, with a vss track between the bp and bn tracks
 where they do.
@@ -381,7 +416,7 @@ both sides in the gap below the sense p-wells, on two vias at each tie.
 The floating wells, whose diodes sit in ``ota_wells`` of
 ``circuits/wells.sp``, are listed below. ``make layout`` prints these
 figures and stops if ``circuits/wells.sp`` differs from them (commit
-eb1264d, every row the same in both).
+a690cb2, every row the same in both).
 
 .. list-table::
    :header-rows: 1
@@ -405,8 +440,8 @@ eb1264d, every row the same in both).
    * - dnvcm
      - vcm
      - ps2nw
-     - 50.2
-     - 38.3
+     - 83.5
+     - 51.9
    * - dnsenp, dnsenn
      - senp, senn
      - ps2nw
@@ -415,8 +450,8 @@ eb1264d, every row the same in both).
    * - dpvcm
      - vcm
      - pw2dn
-     - 1113.6
-     - 693.5
+     - 1153.6
+     - 694.5
    * - dpsenp, dpsenn
      - senp, senn
      - pw2dn
@@ -425,17 +460,17 @@ eb1264d, every row the same in both).
    * - ddnw
      - vdd
      - ps2dn
-     - 4308.1
-     - 273.3
+     - 4350.0
+     - 274.3
 
 The bp and bn figures are the sums of their two islands, and the dpvcm
 figures the sums of the four vcm p-wells. The ddnw figures are those of the
-deep n-well alone (87.4 x 49.3 um).
+deep n-well alone (87.4 x 49.8 um).
 
 5 Verification
 ==============
 
-``signoff run signoff/ota.toml`` ended SIGNOFF PASS at commit eb1264d. Its
+``signoff run signoff/ota.toml`` ended SIGNOFF PASS at commit a690cb2. Its
 checks are listed below.
 
 .. list-table::
@@ -453,28 +488,30 @@ checks are listed below.
      - 70 devices and 19 ports match, circuits match uniquely
    * - pex
      - Magic extraction, parasitics = "c"
-     - 3433 fF of wiring capacitance, no resistors
+     - 3455 fF of wiring capacitance, no resistors
    * - spec
      - ``ota_cm`` on the extracted netlist at tt, ss_cold and ff_hot
-     - met at every corner, 10.86 to 15.74 mV
+     - met at every corner, 7.27 to 15.34 mV
    * - faults
      - ``tests/faults/crossed_pair.patch`` (xm1 and xm2 swap islands),
        built by ``make layout``
      - caught by lvs
    * - area
      - ota.area_um2
-     - 34,351 um2
+     - 34,435 um2
 
 The density and antenna rules are not run on this cell, wire resistance is
-not extracted, and ``ota_cm`` is not run under mismatch.
+not extracted, and ``ota_cm`` is not run under mismatch. The bias unit, the
+load and the C2 units of ``ota_cm`` are schematic devices (51 kit devices in
+no layout).
 
 The ``ota_cm`` testbench wires the drawn OTA as the filter's second
-integrator, with its sense taps on its own outputs, its well diodes, five
-2 pF units of C2 a side and a 2 pF load between the outputs, biased by
-``circuits/bias.sp``. It measures the output common mode less VCM at the end
-of a 50 ms transient in each range, and error_mv is the larger magnitude of
-the two (limit 25 mV). The figures are listed below (``ota_cm``, extracted,
-commit eb1264d).
+integrator, with its sense taps on its own outputs, its well diodes, eleven
+2 pF units of C2 a side as in the filter and a 2 pF load between the
+outputs, biased by ``circuits/bias.sp``. It measures the output common mode
+less VCM at the end of a 50 ms transient in each range, and error_mv is the
+larger magnitude of the two (limit 25 mV). The figures are listed below
+(``ota_cm``, extracted, commit a690cb2).
 
 .. list-table::
    :header-rows: 1
@@ -485,17 +522,21 @@ commit eb1264d).
      - 75 Hz range (mV)
      - error_mv (mV)
    * - tt
-     - -10.86
-     - -6.69
-     - 10.86
+     - +12.89
+     - +15.34
+     - 15.34
    * - ss_cold
-     - -15.74
-     - -11.67
-     - 15.74
+     - +7.02
+     - +10.15
+     - 10.15
    * - ff_hot
-     - -11.95
-     - -8.66
-     - 11.95
+     - +7.27
+     - +2.94
+     - 7.27
+
+The output common mode lies above VCM in both ranges at every corner. At
+commit eb1264d, with five C2 units and the former vcm halves, it lay 6.69 to
+15.74 mV below VCM.
 
 6 Junction areas
 ================
@@ -510,7 +551,7 @@ shared middle strip. ``review/junctions.py`` groups the devices of
 ``circuits/ota.sp`` and of the extracted netlist by gate, bulk, model,
 length and source and drain nets, sums widths and junctions over fingers,
 and compares them within 0.001 um2 and um. All 42 groups agree, with 0
-figures apart (extracted, commit eb1264d).
+figures apart (extracted, commit a690cb2).
 
 A strip's junction is the same whether it ends a diffusion or lies between
 two gates (0.3654 um2 and 3.1 um for a 1.26 um finger), so a diffusion of n

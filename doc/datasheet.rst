@@ -365,8 +365,8 @@ their bulks can be a few mV off in the same way.
 
 Every plot below is written by ``model/plots.py`` from the runs of the
 ``model`` bench at the three corners. The committed plots come from
-``make datasheet`` at commit 259ed65, whose circuits are those of the
-``signoff run`` above. The response of
+``make datasheet`` at commit b5e16ae, whose circuits are those of the
+``signoff run`` above (commit a690cb2). The response of
 both ranges is shown in Figure 1, transistors solid and model dashed, from
 the ``model`` bench's ac runs.
 
@@ -382,7 +382,7 @@ the bulks' differential voltage stays within the swept 40 mV; at ff_hot with
 200 mV in it does not, and its figure there is no figure. The tones are
 compared in the table below (``make datasheet``). No tone was run at
 ss_cold, where the deck's 10000 s operating-point transient with trapezoidal
-steps did not finish in ten minutes; the ``thd60`` bench gives 0.48% there.
+steps did not finish in ten minutes; the ``thd60`` bench gives 0.38% there.
 
 .. list-table::
    :header-rows: 1
@@ -396,39 +396,39 @@ steps did not finish in ten minutes; the ``thd60`` bench gives 0.48% there.
      - THD, model
    * - tt
      - 100 mV
-     - 95.3 mV
-     - 0.144%
-     - 95.3 mV
-     - 0.140%
+     - 95.6 mV
+     - 0.108%
+     - 95.5 mV
+     - 0.103%
    * - tt
      - 200 mV
-     - 189.4 mV
-     - 0.628%
-     - 189.5 mV
-     - 0.641%
+     - 190.9 mV
+     - 0.429%
+     - 190.7 mV
+     - 0.430%
    * - tt
      - 300 mV
-     - 277.0 mV
-     - 2.349%
-     - 277.2 mV
-     - 2.295%
+     - 283.0 mV
+     - 1.496%
+     - 280.9 mV
+     - 1.539%
    * - ff_hot
      - 75 mV
-     - 27.2 mV
-     - 0.288%
-     - 27.4 mV
-     - 0.302%
+     - 35.4 mV
+     - 0.255%
+     - 35.5 mV
+     - 0.253%
    * - ff_hot
      - 200 mV
-     - 68.3 mV
-     - 2.564%
-     - 57.0 mV
-     - 12.33% (bulks beyond the fit)
+     - 91.7 mV
+     - 1.707%
+     - 84.0 mV
+     - 7.10% (bulks beyond the fit)
 
-At ff_hot the model puts the 1% THD point at 47.0 mV of output. The
-transistors give 0.288% at 27.2 mV and 2.564% at 68.3 mV; a straight line
-through the two on log axes crosses 1% at 45.9 mV, which puts the dynamic
-range at ff_hot near 47.1 dB against the model's 47.33 dB.
+At ff_hot the model puts the 1% THD point at 74.2 mV of output. The
+transistors give 0.255% at 35.4 mV and 1.707% at 91.7 mV; a straight line
+through the two on log axes crosses 1% at 70.1 mV, which puts the dynamic
+range at ff_hot near 49.7 dB against the model's 50.17 dB.
 
 .. figure:: thd_amplitude.png
 

@@ -585,6 +585,26 @@ extracted in both positions, at the commit that each row names.
        gain 4). ``ota_cm``, extracted, eleven C2 units a side: 15.34, 10.15
        and 7.27 mV at tt, ss_cold and ff_hot (limit 25 mV), the output
        common mode above VCM in both ranges.
+   * - R27
+     - The lock named the attempts' records by title and section, while
+       signoff reads every ``out_of_reach`` entry as the path of one
+       attempt's record file, so eight rows reported no file. Their pending
+       rows carried a 'tool:' reason that was not a tool fault, and a
+       project test stood in for what signoff reads.
+     - medium
+     - Each record is split into one file an attempt with an index of
+       analysis, attempts and best figure (doc/attempts/hot_corner,
+       pseudo_corner and distortion_15hz), the lock's paths exist, the
+       project rows gain_1hz_300, gain_1hz_75 and gain_15hz_75 name the
+       hot-corner files, the 'tool:' reasons and the stand-in test are
+       gone.
+     - ``signoff run signoff/lowpass.toml --release`` at commit 57228bf:
+       the spec check fails on exactly the eight rows of
+       ``signoff/pending`` (function, f3db_ratio, thd_60hz, cm_stability,
+       pseudo_corner and the three gain rows, all at ff_hot), seven of them
+       noted as unmet and recorded as out of reach with their three record
+       files, and cm_stability not measured. Both faults are caught. It
+       ends SIGNOFF FAIL, because a release allows no open row.
 
 5.1 Common-mode loop (R22)
 --------------------------

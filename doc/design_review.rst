@@ -593,8 +593,9 @@ extracted in both positions, at the commit that each row names.
        project test stood in for what signoff reads.
      - medium
      - Each record is split into one file an attempt with an index of
-       analysis, attempts and best figure (doc/attempts/hot_corner,
-       pseudo_corner and distortion_15hz), the lock's paths exist, the
+       analysis, attempts and best figure ("Attempts: junction rows at the
+       hot corner", "Attempts: pseudo-resistor corner", "Attempts:
+       distortion at 15 Hz"), the lock's paths exist, the
        project rows gain_1hz_300, gain_1hz_75 and gain_15hz_75 name the
        hot-corner files, the 'tool:' reasons and the stand-in test are
        gone.

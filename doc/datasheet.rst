@@ -38,7 +38,7 @@ The pins are listed below.
    * - VCM
      - input
      - Common-mode reference, VDD/2. It drives bulks only and draws up to
-       10.9 nA (below).
+       16.8 nA (below).
    * - IREF
      - input
      - 5 nA reference current, sourced into the pin from VDD
@@ -49,9 +49,9 @@ The pins are listed below.
 VCM carries the net current of the CMFB halves' wells and junctions. The
 current from the VCM source into the pin, positive into the filter, is given
 below for both ranges. It is read at the end of the ``cm`` bench's 50 ms run
-(``signoff sim signoff/lowpass.toml cm --corner tt,ss_cold,ff_hot`` at commit
-a477649, OTA drawn and extracted). A VCM source with 1 Mohm of output
-resistance would move by 10.9 mV at ff_hot.
+(``signoff run signoff/lowpass.toml`` at commit a690cb2, OTA drawn and
+extracted). A VCM source with 1 Mohm of output resistance would move by
+16.8 mV at ff_hot (16.8 nA x 1 Mohm).
 
 .. list-table::
    :header-rows: 1
@@ -61,14 +61,14 @@ resistance would move by 10.9 mV at ff_hot.
      - 300 Hz range (nA)
      - 75 Hz range (nA)
    * - tt
-     - 0.137
-     - 0.140
+     - 0.211
+     - 0.216
    * - ss_cold
-     - 0.0031
-     - 0.0032
+     - 0.0048
+     - 0.0049
    * - ff_hot
-     - 10.78
-     - 10.94
+     - 16.59
+     - 16.83
 
 2 Operating conditions
 ======================
@@ -259,7 +259,8 @@ whose circuits are the same.
 The output noise is least at ff_hot, where the lossy integrators also lower
 the gain (section 6). The phase margin at ff_hot is not measured, because in
 the 75 Hz range the common-mode loop gain stays below one at every frequency
-(-11.6 dB at 0.1 Hz, "Design review", section 5). At tt the model puts the
+(-6.02 dB at 0.1 Hz in ``signoff run signoff/lowpass.toml`` at commit
+a690cb2, "Design review", section 5.1). At tt the model puts the
 THD at 200 mV and 60 Hz at 0.641%, and a transient of the transistors in the
 same bench gives 0.628%.
 
@@ -275,9 +276,11 @@ and the settling time is the last entry of a bulk into 1 mV of it, read from
 the transient. A second run from zero carries a 60 Hz tone of 25 mV peak on
 each input pin, and its gain is taken over one period from 10 ms and from
 1 s. The settled gain comes from the same tone in a run from the operating
-point that the other benches use. The figures below come from ``signoff sim
-signoff/lowpass.toml powerup --corner ss_cold,tt`` at commit 0ccb0ee, with
-the OTA drawn and extracted.
+point, found as in the other benches but with the transient fallback
+stepped by 1 s instead of 5 s. The figures below come from ``signoff sim
+signoff/lowpass.toml powerup --corner ss_cold,tt -j 2`` at commit 346b8dc,
+whose circuits, layout and benches are those of commit a690cb2, with the
+OTA drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -288,48 +291,49 @@ the OTA drawn and extracted.
      - tt
      - Unit
    * - Slowest bulk within 1 mV of its final value
-     - 671
-     - 28.5
+     - 662
+     - 28.9
      - s
    * - Bulks' final DC above VCM
-     - 57.6 to 58.0
-     - 15.7 to 19.5
+     - 58.0 to 58.7
+     - 16.8 to 21.3
      - mV
    * - Largest distance of a bulk from its final value at 10 ms
-     - 70.9
-     - 120.3
+     - 68.9
+     - 119.8
      - mV
    * - Largest distance of a bulk from its final value at 1 s
-     - 59.5
-     - 102.7
+     - 57.4
+     - 102.4
+     - mV
+   * - Largest change of a bulk over the second half of the run
+     - 0.014
+     - 0.022
      - mV
    * - Gain at 60 Hz, 300 Hz range, from 10 ms
-     - -0.296
-     - -0.447
+     - -0.317
+     - -0.413
      - dB
    * - Gain at 60 Hz, 300 Hz range, from 1 s
-     - -0.293
-     - -0.434
+     - -0.315
+     - -0.400
      - dB
    * - Gain at 60 Hz, 300 Hz range, settled
-     - -0.278
-     - -0.410
+     - -0.318
+     - -0.388
      - dB
 
-A node that powers the filter for one short measurement therefore sees the
-input bulks up to 71 mV (ss_cold) and 120 mV (tt) away from their DC, while
-the 60 Hz gain stays within 0.04 dB of its settled value. The cutoff and the
-THD during the bulks' settling were not measured.
+At both corners OTA1's bulks settle last (OTA2's within 438 s at ss_cold
+and 8.2 s at tt). A node that powers the filter for one short measurement
+therefore sees the input bulks up to 69 mV (ss_cold) and 120 mV (tt) away
+from their DC, while the 60 Hz gain stays within 0.03 dB of its settled
+value. The cutoff and the THD during the bulks' settling were not measured.
 
 At ss_cold the bulks are held by junction currents near 1e-18 A, and the
-simulated settling depends on the simulator's step and tolerance. The same
-netlist, with the deck that signoff wrote edited and run by ngspice alone,
-gave the figures below. A tighter current tolerance (abstol 1e-15) moved
-none of them by more than 0.5 mV or 50 s. The settling time at ss_cold is
-therefore known only to lie between about 11 and 28 minutes, and the
-bench's figure is the least of those found. The other benches take their
-operating point at ss_cold from a 10000 s transient of the same kind, so
-their bulks can be a few mV off in the same way.
+simulated settling depends on the simulator's step and tolerance. The deck
+that signoff wrote for ss_cold in the run above was edited and run by
+ngspice alone, with one thread, and gave the figures below. The bench's row
+holds the figures of the signoff run.
 
 .. list-table::
    :header-rows: 1
@@ -341,24 +345,35 @@ their bulks can be a few mV off in the same way.
      - Within 1 mV (s)
    * - 2 s (bench)
      - 1e-3
-     - 57.6 to 58.0
-     - 671
+     - 58.0 to 58.7
+     - 662
    * - 0.5 s
      - 1e-3
-     - 60.8 to 61.9
-     - 943
+     - 59.2 to 60.5
+     - 674
    * - 10 s
      - 1e-3
-     - 63.0 to 64.0
-     - 721
+     - 64.2 to 65.9
+     - 653
    * - 2 s
      - 1e-4
-     - 58.3 to 59.1
-     - 748
+     - 58.0 to 58.1
+     - 759
    * - 10 s
      - 1e-4
-     - 55.7 to 57.6
-     - 1693
+     - 57.6 to 58.1
+     - 762
+
+Unedited and run alone, the deck gave 57.9 to 58.7 mV and 666 s. A tighter
+current tolerance (abstol 1e-15) at the bench's step and relative tolerance
+gave 57.9 to 59.2 mV and 649 s. With a relative tolerance of 1e-4 the bulks
+still moved by 0.13 and 0.14 mV over the second half of the run, above the
+bench's 0.1 mV check, and the run from the operating point that follows
+found none (the transient fallback stopped with a timestep too small), so
+those two runs gave no gain. The settling time at ss_cold is therefore
+known only to lie between about 11 and 13 minutes. The other benches take
+their operating point at ss_cold from a 10000 s transient of the same kind,
+so their bulks can be a few mV off in the same way.
 
 4 Curves
 ========

@@ -500,8 +500,11 @@ that covers it at the commit that closes attempt 4, and its result.
 =============================
 
 The findings of the review of the third landing are listed below with the
-run that covers each. Their figures come from ``signoff sim`` with the OTA drawn and
-extracted in both positions, at the commit that each row names.
+run that covers each. Rows R22 to R25 give their figures on the final design,
+that of commit a690cb2 ("Attempts: distortion at 15 Hz", "Attempt 5: output
+gain four, narrow PMOS"), and R23 also those on the design of attempt 4 on
+which it was found. Each row names its runs, their commit and whether the
+OTA was extracted or its schematic simulated.
 
 .. list-table::
    :header-rows: 1
@@ -525,10 +528,31 @@ extracted in both positions, at the commit that each row names.
        corner (listed in ``signoff/pending``). Every loop's margin and its
        gain at 0.1 Hz are printed (``pm_300_ota1_deg``,
        ``loop_300_ota1_db`` and so on).
-     - ``cmloop`` at tt, ss_cold and ff_hot, commit a397be5 (section 5.1):
-       pm_deg 91.3 and 90.6 deg at tt and ss_cold; at ff_hot no pm_deg, with
-       145.0 deg in the 300 Hz range and a loop gain of -11.6 dB at 0.1 Hz
-       in the 75 Hz range.
+     - ``cmloop`` at tt, ss_cold and ff_hot in ``signoff run
+       signoff/lowpass.toml`` at commit a690cb2, OTA extracted (section
+       5.1): pm_deg 90.71 and 90.33 deg at tt and ss_cold. At ff_hot no
+       pm_deg is printed. The 300 Hz range has 121.7 and 121.3 deg there,
+       and the 75 Hz range a loop gain of -6.02 dB at 0.1 Hz.
+   * - R23
+     - The record of the 15 Hz distortion gave a strip between two gates the
+       junction of a strip that ends a diffusion, and took the NMOS halves,
+       whose n+ strips carry about 46 pA on each output well against 3.4 pA
+       for the PMOS halves' p+ strips, as the larger part of the junction
+       term. Attempt 4 was sized on that reading, with matching taken to
+       bind the junction term, and no run had split the term between the
+       NMOS p-wells and the PMOS n-wells.
+     - high
+     - The R23 runs of ``review/run.sh`` measure the split: the current of
+       one strip of either kind, and THD at 15 Hz with each group's strips
+       scaled and with strips of either kind added on the outputs. The
+       analysis was redone on those runs, and attempt 5 was sized on it
+       ("Attempts: distortion at 15 Hz", "Attempt 5: output gain four,
+       narrow PMOS", sections 2 and 3).
+     - The R23 runs at commit eee8a46 (attempt 4) and at commit 346b8dc
+       (final design), ``thd15`` at tt on the schematic (section 5.2): as
+       designed 1.371% and 0.788%, channel term 0.336% and 0.278%. The
+       record "Attempts: distortion at 15 Hz", "Attempt 5: output gain
+       four, narrow PMOS", section 2.
    * - R24
      - Every bench drives VCM from an ideal source, yet VCM biases the CMFB
        halves' wells and junctions, and its current was not stated. An
@@ -537,9 +561,12 @@ extracted in both positions, at the commit that each row names.
      - The ``cm`` bench prints the current from the VCM source into the
        filter in each range (``vcm_300_na``, ``vcm_75_na``), and the port
        tables of the README and the datasheet state it.
-     - ``cm`` at tt, ss_cold and ff_hot, commit a477649: 0.14, 0.003 and
-       10.9 nA in the range that draws more, into the filter; cm_error
-       unchanged (11.16, 10.21 and 2.69 mV).
+     - ``cm`` at tt, ss_cold and ff_hot in ``signoff run
+       signoff/lowpass.toml`` at commit a690cb2, OTA extracted: 0.216,
+       0.0049 and 16.8 nA into the filter in the 75 Hz range, which draws
+       more (0.211, 0.0048 and 16.6 nA in the 300 Hz range). The output
+       common mode lies 12.89, 6.76 and 7.26 mV above VCM in the 300 Hz
+       range and 15.34, 10.07 and 2.91 mV in the 75 Hz range.
    * - R25
      - ``startup`` checks only the outputs' DC, while at ss_cold the input
        bulks settle through the pseudo-resistors over minutes. A node that
@@ -549,10 +576,12 @@ extracted in both positions, at the commit that each row names.
        each bulk's settling to 1 mV from a 20000 s transient, and takes the
        60 Hz gain of the 300 Hz range from 10 ms and from 1 s against the
        settled gain (datasheet, section 3.1).
-     - ``powerup`` at ss_cold and tt, commit 0ccb0ee: every bulk within
-       1 mV after 671 s and 28.5 s; 60 Hz gain within 0.02 and 0.04 dB of
-       the settled gain from 10 ms. At ss_cold the settling moves between
-       671 and 1693 s with the simulator's step and tolerance (datasheet,
+     - ``signoff sim signoff/lowpass.toml powerup --corner ss_cold,tt``
+       at commit 346b8dc (final design), OTA extracted: every bulk within
+       1 mV after 662 s at ss_cold and 28.9 s at tt. The 60 Hz gain lies
+       within 0.001 and 0.024 dB of the settled gain from 10 ms, and within
+       0.003 and 0.012 dB from 1 s. At ss_cold the settling moves between
+       649 and 762 s with the simulator's step and tolerance (datasheet,
        section 3.1).
    * - R26
      - The NMOS CMFB halves on vcm were drawn A A B B (xm3 xm3 xm5 xm5, xm6
@@ -584,9 +613,10 @@ extracted in both positions, at the commit that each row names.
 5.1 Common-mode loop (R22)
 --------------------------
 
-The margins and loop gains that ``cmloop`` printed at commit a397be5 are
-listed below, from ``signoff sim signoff/lowpass.toml cmloop --corner
-tt,ss_cold,ff_hot``. A dash marks a loop whose gain does not cross one.
+The margins and loop gains that ``cmloop`` printed in ``signoff run
+signoff/lowpass.toml`` at commit a690cb2 are listed below, with the OTA
+drawn and extracted in both positions. A dash marks a loop whose gain does
+not cross one.
 
 .. list-table::
    :header-rows: 1
@@ -600,37 +630,137 @@ tt,ss_cold,ff_hot``. A dash marks a loop whose gain does not cross one.
      - Gain at 0.1 Hz, OTA2 (dB)
    * - tt
      - 300 Hz
-     - 91.5
-     - 91.3
-     - 31.0
-     - 31.0
+     - 91.1
+     - 90.71
+     - 32.96
+     - 32.97
    * - tt
      - 75 Hz
-     - 93.7
-     - 93.5
-     - 23.7
-     - 23.7
+     - 92.61
+     - 92.3
+     - 26.36
+     - 26.36
    * - ss_cold
      - 300 Hz
-     - 90.8
-     - 90.6
-     - 35.9
-     - 35.9
+     - 90.68
+     - 90.33
+     - 36.57
+     - 36.61
    * - ss_cold
      - 75 Hz
-     - 90.9
-     - 90.8
-     - 34.9
-     - 34.9
+     - 90.77
+     - 90.49
+     - 35.99
+     - 36.02
    * - ff_hot
      - 300 Hz
-     - 145.0
-     - 145.0
-     - 1.7
-     - 1.7
+     - 121.7
+     - 121.3
+     - 5.565
+     - 5.562
    * - ff_hot
      - 75 Hz
      - \-
      - \-
-     - -11.6
-     - -11.6
+     - -6.025
+     - -6.024
+
+5.2 Junction split (R23)
+------------------------
+
+The R23 runs of ``review/run.sh`` were made on the design of attempt 4 at
+commit eee8a46 and on the final design at commit 346b8dc, whose circuits,
+layout, benches and review scripts are those of commit a690cb2. Every THD
+figure is ``thd15`` at tt with the OTA's schematic netlist in both
+positions. ``review/junction_scale.py`` scales a group's strips beyond the
+gate edge, in area and free perimeter. A scale of zero is taken as 1e-3,
+because the kit's models put their own large defaults in place of a zero
+geometry. The added strips are 1.26 um end strips: n+ strips of
+nfet_01v8_lvt devices (L = 6.3 um) on vss with their p-wells on the output,
+or p+ strips of pfet_01v8_lvt devices (L = 1 um) on vdd with their n-wells
+on the output, two devices of two strips each on each output. The run with
+both groups at zero is not part of ``review/run.sh``. It applies
+``review/junction_scale.py`` once with both groups' device patterns.
+
+THD at 15 Hz in each run is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Run
+     - Attempt 4, eee8a46 (%)
+     - Final, 346b8dc (%)
+   * - As designed
+     - 1.371
+     - 0.788
+   * - NMOS output halves' strips (xm4, xm7) times 0
+     - 1.115
+     - 0.583
+   * - NMOS output halves' strips times 0.5
+     - 1.260
+     - 0.685
+   * - NMOS output halves' strips times 2
+     - 1.497
+     - 0.959
+   * - PMOS output halves' strips (xm14, xm16) times 0
+     - 0.579
+     - 0.508
+   * - PMOS output halves' strips times 0.5
+     - 0.987
+     - 0.646
+   * - PMOS output halves' strips times 2
+     - 2.027
+     - 1.063
+   * - Both groups' strips times 0 (channel term)
+     - 0.336
+     - 0.278
+   * - Four n+ end strips added on each output
+     - 1.524
+     - 0.806
+   * - Four p+ end strips added on each output
+     - 1.686
+     - 1.079
+
+The current of one strip at VDD/2 of forward bias (``kit_strip``) is listed
+below. The bench holds kit devices only, so its runs at both commits gave
+the same figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Strip, 1.26 um wide
+     - tt (pA)
+     - ff_hot (pA)
+   * - n+ at the end of a diffusion
+     - 11.66
+     - 913.7
+   * - n+ shared, each neighbour's share
+     - 3.85
+     - 302.1
+   * - p+ at the end of a diffusion
+     - 0.935
+     - 80.1
+   * - p+ shared, each neighbour's share
+     - 0.157
+     - 13.4
+
+The kit's models leave the gate edges out of the junction perimeter, so a
+strip shared by two gates carries two thirds of an end strip's current as
+n+ and a third as p+, where the analysis for attempt 4 had taken them as
+equal ("Attempts: distortion at 15 Hz", section 1). On the design of attempt 4 the PMOS strips set most of the junction
+term. With them at zero THD falls to 0.579%, against 1.115% for the NMOS
+strips, and per picoampere an added p+ strip weighs about 25 times as much
+as an n+ strip (0.315 points for 3.7 pA of p+ strips, 0.153 points for
+46.6 pA of n+ strips). The final design holds one PMOS half of 0.84 x 0.35
+um of each output mirror on each output well, instead of three of
+1.26 x 1 um. There the PMOS strips at zero take THD from 0.788% to 0.508%
+and the NMOS strips to 0.583%, so the PMOS strips still weigh more, but no
+longer by far. The four added p+ strips raise THD by 0.291 points and the
+four n+ strips by 0.018 points.
+
+The strips of ``kit_strip`` and the added p+ strips are 1.26 um wide, the
+width of attempt 4's PMOS halves. No strip current was run at the 0.84 um
+width of the final PMOS output halves, so their current on each output well
+is not given here.

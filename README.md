@@ -40,13 +40,13 @@ The top-level ports are listed below.
 | VDD, VSS   | supply    | 0.54 to 0.66 V |
 | INP, INN   | input     | Differential input around VCM, from a 100 kohm source per pin |
 | OUTP, OUTN | output    | Differential output into the 2 pF sampling capacitor, as defined below |
-| VCM        | input     | Common-mode reference, VDD/2; it drives bulks only and draws 0.14 nA at tt, 0.003 nA at ss_cold and 10.9 nA at ff_hot |
+| VCM        | input     | Common-mode reference, VDD/2; it drives bulks only and draws 0.22 nA at tt, 0.0049 nA at ss_cold and 16.8 nA at ff_hot |
 | IREF       | input     | 5 nA reference current, sourced into the pin from VDD |
 | RANGE      | input     | Static CMOS level: 0 selects the 300 Hz range, VDD the 75 Hz range |
 
 OUTP and OUTN drive the 2 pF differential sampling capacitor of the next stage through its switches. Before each connection the capacitor is reset to zero differential by a switch across its plates, which opens before the track switches close. The track switches then hold it across OUTP and OUTN for the tracking window, at least 3.5 ms in the 300 Hz range and 10.5 ms in the 75 Hz range, and open to hold the sample. The held value is then within 1 mV of the settled output (`sampler` bench, all three corners). The other benches load the outputs with 2 pF across the pins at all times.
 
-VCM's current is the net current of the CMFB halves' wells and junctions. It is the current from the VCM source into the pin, positive into the filter, in the range that draws more, from the `cm` bench at the end of its 50 ms run (`signoff sim signoff/lowpass.toml cm --corner tt,ss_cold,ff_hot` at commit a477649, OTA extracted). A VCM source with 1 Mohm of output resistance would therefore move by 10.9 mV at ff_hot.
+VCM's current is the net current of the CMFB halves' wells and junctions. It is the current from the VCM source into the pin, positive into the filter, in the range that draws more, from the `cm` bench at the end of its 50 ms run (`signoff run signoff/lowpass.toml` at commit a690cb2, OTA extracted). The 75 Hz range draws more at every corner. A VCM source with 1 Mohm of output resistance would therefore move by 16.8 mV at ff_hot (16.8 nA x 1 Mohm).
 
 ## 3 Results
 

@@ -322,7 +322,10 @@ finished after 13 minutes in ``pseudo`` and ``sampler``. With 2, 5 or 20 s
 steps every bench at ss_cold finds its operating point in under two
 minutes, and the figures agree between those steps (``thd60`` 0.379% to
 0.380%, ``cm`` 10.14 mV, ``sampler`` 0.53 to 0.67 mV, ss_cold, extracted,
-outside signoff). Every filter bench now steps the fallback by 5 s. The
+outside signoff). Every filter bench of a sign-off row now steps the
+fallback by 5 s. The OTA's own ``ota_cm`` bench keeps 10 s steps and the
+``powerup`` diagnostic 1 s steps, with which both settle at every corner
+they run. The
 ``pseudo`` bench also reads the bulks from its operating point rather than
 at 60 ms of a transient, which is also the point that its AC runs use for
 the corner. At tt the bulks read this way lie 5 to 11 mV above those read

@@ -28,6 +28,8 @@ then changes the OTA as follows:
   mirrors 1.68 x 20 um (were 1.26 x 8 um). The vcm halves' area sets most of
   the offset, and their W/L, 16% under a quarter of the output bottom's,
   centres the output common mode. The PMOS vcm halves are 1.26 x 1.33 um.
+  These are the sizes of variant 17. The drawn fingers changed them to
+  1.92 x 20 um and two 1.26 um fingers at L = 2.1 um (section 5).
 - Every vcm diffusion ends in source strips. With drain strips at its ends
   the vcm well's junction current enters the mirror nodes at 70 C (section
   4).

@@ -49,15 +49,17 @@ datasheet: layout
 TEMPERATURES := 0,10,20,27,30,40,50,60,70
 
 # signoff sim fails wherever the sweep misses a row, so its status is ignored.
-# The generator fails instead on any run that left no figures, and the old
-# runs are removed first so that none can stand in. About two minutes on 2
-# cores.
+# Its report is kept beside the runs, because signoff refuses an output folder
+# holding other files. The generator records a run that the report names as
+# failed as no result, and fails on any other run that left no figures. The
+# old runs are removed first so that none can stand in. About two minutes on
+# 2 cores, and 30 minutes more for a run that hangs until signoff's time-out.
 temperature: layout
-	rm -rf build/temperature
+	rm -rf build/temperature build/temperature.log
 	-signoff sim signoff/lowpass.toml ac thd60 thd15 --corner tt --at temp=$(TEMPERATURES) \
-	  -j 2 --out build/temperature
-	python3 -m model.temperature build/temperature/spec $(TEMPERATURES) doc/temperature.png \
-	  doc/datasheet.rst
+	  -j 2 --out build/temperature 2>&1 | tee build/temperature.log
+	python3 -m model.temperature build/temperature/spec build/temperature.log $(TEMPERATURES) \
+	  doc/temperature.png doc/datasheet.rst
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

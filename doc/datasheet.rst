@@ -469,19 +469,41 @@ brings the section up to date.
 
 .. begin of the part written by model/temperature.py (make temperature)
 
-The figures below come from ``make temperature`` at commit eb1264d, whose
-circuits and layout were last changed at commit 0243952. It ran the ``ac``,
-``thd60`` and ``thd15`` benches at the tt corner with the OTA extracted by
-Magic (capacitance only), and the bias block and the top level as schematic.
-The working temperature is 27 C, the highest step up to which every row
-holds at every step from 0 C. The first row missed is ``thd_15hz``, above
-27.2 C. At 27 C it is 0.9909%, against a limit of at most 1%.
+The figures below come from ``make temperature`` at commit 346b8dc, whose
+circuits, layout, benches and sign-off configurations were last changed at
+commit a690cb2. It ran the ``ac``, ``thd60`` and ``thd15`` benches at the tt
+corner with the OTA extracted by Magic (capacitance only), and the bias
+block and the top level as schematic. The ``thd60`` run at 0 C gave no
+result (ngspice had not finished after 30 minutes), so ``thd_60hz`` is not
+known there. No working temperature can be given, because it needs every row
+held at every step from 0 C. From 10 C, every row holds at every step up to
+30 C. The first row missed is ``thd_15hz``, above 31.3 C. At 30 C it is
+0.9341%, against a limit of at most 1%.
 
-Earlier runs of the same command gave 10 C at commit f4a9a08 on the design
-before "Attempt 4: the redrawn OTA" of "Attempts: distortion at 15 Hz"
-(``thd_15hz`` missed above 17.6 C), and 20 C at commit 2e09eef on the design
-of attempt 4 (``thd_15hz`` missed above 20.8 C). The aim of 45 C is not
-reached.
+The earlier runs of the same command are given below, with the design of
+"Attempts: distortion at 15 Hz" that each ran.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Design
+     - Working temperature
+     - First row missed
+   * - f4a9a08
+     - Before attempt 4
+     - 10 C
+     - ``thd_15hz``, above 17.6 C
+   * - 2e09eef
+     - Attempt 4
+     - 20 C
+     - ``thd_15hz``, above 20.8 C
+   * - eb1264d
+     - Attempt 5, each vcm half modelled as one device ("Failures", section 26)
+     - 27 C
+     - ``thd_15hz``, above 27.2 C
+
+The aim of 45 C is not reached.
 
 The figures of the three benches at each temperature are given below.
 A figure that misses its row's limit is marked with an asterisk.
@@ -502,161 +524,161 @@ A figure that misses its row's limit is marked with an asterisk.
      - 70 C
    * - Gain at 1 Hz, 300 Hz range (dB)
      - -1 to 1 dB
-     - -0.2404
-     - -0.2432
-     - -0.2575
-     - -0.2836
-     - -0.3005
-     - -0.389
-     - -0.5818
-     - -1.089\*
-     - -2.287\*
+     - -0.2585
+     - -0.2653
+     - -0.2898
+     - -0.3285
+     - -0.3549
+     - -0.5201
+     - -0.8976
+     - -1.72\*
+     - -3.342\*
    * - Gain at 60 Hz, 300 Hz range (dB)
      -
-     - -0.2896
-     - -0.2935
-     - -0.3082
-     - -0.3322
-     - -0.3483
-     - -0.4446
-     - -0.6605
-     - -1.119
-     - -2.033
+     - -0.3068
+     - -0.315
+     - -0.3433
+     - -0.3875
+     - -0.4166
+     - -0.588
+     - -0.961
+     - -1.72
+     - -3.145
    * - Greatest gain, 300 Hz range (dB)
      -
-     - -0.2404
-     - -0.2431
-     - -0.256
-     - -0.278
-     - -0.293
-     - -0.3835
-     - -0.5818
-     - -1.014
-     - -1.897
+     - -0.2585
+     - -0.2653
+     - -0.2898
+     - -0.3285
+     - -0.3549
+     - -0.5171
+     - -0.8711
+     - -1.597
+     - -2.99
    * - -3 dB frequency, 300 Hz range (Hz)
      - 240 to 360 Hz
-     - 297.1
-     - 293.7
-     - 290.2
-     - 287.7
-     - 286.4
-     - 281.3
-     - 274.1
-     - 267.3
-     - 267.8
+     - 300.5
+     - 297.4
+     - 293.8
+     - 290.7
+     - 289.3
+     - 283.3
+     - 275.6
+     - 268
+     - 267.1
    * - Gain at 1 Hz, 75 Hz range (dB)
      - -1 to 1 dB
-     - -0.2641
-     - -0.2855
-     - -0.3495
-     - -0.4477
-     - -0.5122
-     - -0.8953
-     - -1.746\*
-     - -3.579\*
-     - -6.973\*
+     - -0.2952
+     - -0.3356
+     - -0.4556
+     - -0.6366
+     - -0.7546
+     - -1.424\*
+     - -2.769\*
+     - -5.126\*
+     - -8.828\*
    * - Gain at 15 Hz, 75 Hz range (dB)
      - -1 to 1 dB
-     - -0.3089
-     - -0.3327
-     - -0.4015
-     - -0.506
-     - -0.5746
-     - -0.9805
-     - -1.852\*
-     - -3.595\*
-     - -6.765\*
+     - -0.3394
+     - -0.3832
+     - -0.5104
+     - -0.6989
+     - -0.821
+     - -1.518\*
+     - -2.932\*
+     - -5.41\*
+     - -9.111\*
    * - Greatest gain, 75 Hz range (dB)
      -
-     - -0.2641
-     - -0.2855
-     - -0.3495
-     - -0.4477
-     - -0.5122
-     - -0.8952
-     - -1.732
-     - -3.451
-     - -6.659
+     - -0.2952
+     - -0.3356
+     - -0.4555
+     - -0.635
+     - -0.752
+     - -1.424
+     - -2.769
+     - -5.126
+     - -8.828
    * - -3 dB frequency, 75 Hz range (Hz)
      - 60 to 90 Hz
-     - 79.72
-     - 78.55
-     - 77.23
-     - 76.07
-     - 75.46
-     - 72.87
-     - 69.41
-     - 67.55
-     - 71.37
+     - 80.75
+     - 79.57
+     - 77.99
+     - 76.52
+     - 75.76
+     - 72.49
+     - 68.59
+     - 66.23
+     - 70.29
    * - Ratio of the -3 dB frequencies
      - 3.68 to 4.32
-     - 3.727
-     - 3.739
-     - 3.758
-     - 3.781
-     - 3.795
-     - 3.86
-     - 3.949
-     - 3.958
-     - 3.752
+     - 3.721
+     - 3.738
+     - 3.767
+     - 3.8
+     - 3.818
+     - 3.909
+     - 4.018
+     - 4.046
+     - 3.8
    * - Peaking above the 1 Hz gain (dB)
      - at most 1 dB
      - 0
-     - 8.53e-05
-     - 0.001498
-     - 0.005527
-     - 0.007469
-     - 0.00541
-     - 0.01486
-     - 0.1281
-     - 0.3904
+     - 0
+     - 0.0001063
+     - 0.001533
+     - 0.002586
+     - 0.003037
+     - 0.02653
+     - 0.1228
+     - 0.3515
    * - Output peak, 200 mV at 60 Hz (mV)
      -
-     - 193.7
-     - 193.5
-     - 192.9
-     - 192
-     - 191.4
-     - 187.9
-     - 180.9
-     - 167.6
-     - 145.9
+     - no result
+     - 193.1
+     - 192.2
+     - 190.9
+     - 190
+     - 185.2
+     - 175.6
+     - 158.7
+     - 133.1
    * - THD, 200 mV peak at 60 Hz (%)
      - at most 1%
-     - 0.3121
-     - 0.332
-     - 0.396
-     - 0.4887
-     - 0.5471
-     - 0.858
-     - 1.408\*
-     - 2.21\*
-     - 3.122\*
+     - no result
+     - 0.3142
+     - 0.3579
+     - 0.4295
+     - 0.4767
+     - 0.735
+     - 1.168\*
+     - 1.69\*
+     - 2.085\*
    * - Output peak, 200 mV at 15 Hz (mV)
      -
-     - 193.2
-     - 192.2
-     - 189.7
-     - 186.2
-     - 183.9
-     - 172
-     - 150.5
-     - 118.8
-     - 81.15
+     - 192.6
+     - 191.2
+     - 187.7
+     - 182.7
+     - 179.7
+     - 163.8
+     - 137.7
+     - 103.4
+     - 67.6
    * - THD, 200 mV peak at 15 Hz (%)
      - at most 1%
-     - 0.3696
-     - 0.4619
-     - 0.6918
-     - 0.9909
-     - 1.165\*
-     - 1.958\*
-     - 2.96\*
-     - 3.793\*
-     - 3.943\*
+     - 0.3409
+     - 0.4017
+     - 0.5742
+     - 0.8044
+     - 0.9341
+     - 1.453\*
+     - 1.89\*
+     - 2\*
+     - 1.821\*
 
 The temperature at which each row crosses its limit is given below,
-interpolated linearly between the steps.
+interpolated linearly between the steps with a result.
 
 .. list-table::
    :header-rows: 1
@@ -666,19 +688,19 @@ interpolated linearly between the steps.
      - Crossing
    * - ``gain_1hz_300``
      - -1 to 1 dB
-     - missed above 58.2 C
+     - missed above 51.2 C
    * - ``gain_1hz_75``
      - -1 to 1 dB
-     - missed above 41.2 C
+     - missed above 33.7 C
    * - ``gain_15hz_75``
      - -1 to 1 dB
-     - missed above 40.2 C
+     - missed above 32.6 C
    * - ``thd_60hz``
      - at most 1%
-     - missed above 42.6 C
+     - missed above 46.1 C, no result at 0 C
    * - ``thd_15hz``
      - at most 1%
-     - missed above 27.2 C
+     - missed above 31.3 C
    * - ``f3db_300``
      - 240 to 360 Hz
      - not crossed
@@ -692,20 +714,22 @@ interpolated linearly between the steps.
      - at most 1 dB
      - not crossed
 
-.. end of the part written by model/temperature.py
-
 The gain at 60 Hz in the 300 Hz range and at 15 Hz in the 75 Hz range, and
 the THD of the two tones, are shown against temperature in Figure 5. The
-dashed line marks the working temperature. The 60 Hz gain of the ``ac``
-bench is the small-signal counterpart of the ``function`` bench's passband
-gain and is drawn against the same -1 dB limit, but it holds no row and is
-not counted in the working temperature.
+dashed line marks 30 C, the highest step held from 10 C. A step without a
+result is left out of its curve. The 60 Hz gain of the ``ac`` bench is the
+small-signal counterpart of the ``function`` bench's passband gain and is
+drawn against the same -1 dB limit, but it holds no row and is not counted
+in the working temperature.
 
 .. figure:: temperature.png
 
    Figure 5. Gain and THD against temperature at tt process and 0.60 V
-   (``ac``, ``thd60`` and ``thd15`` benches, extracted OTA,
-   ``make temperature``).
+   (``ac``, ``thd60`` and ``thd15`` benches, tt corner, OTA extracted, bias
+   schematic, ``make temperature`` at commit 346b8dc, design of commit
+   a690cb2).
+
+.. end of the part written by model/temperature.py
 
 6 Departures from the specification
 ===================================

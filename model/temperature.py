@@ -1,11 +1,13 @@
 # ----------------------------------------------------------------------------
 # temperature.py  working temperature from the tt temperature sweep
 # ----------------------------------------------------------------------------
-# python3 -m model.temperature RUNS TEMPERATURES PNG DATASHEET
-# RUNS is the spec folder that `signoff sim ... --at temp=TEMPERATURES` leaves.
-# The part of DATASHEET between the two MARKS is written anew.
+# python3 -m model.temperature RUNS LOG TEMPERATURES PNG DATASHEET
+# RUNS is the spec folder that `signoff sim ... --at temp=TEMPERATURES` leaves,
+# and LOG holds what that call printed. The part of DATASHEET between the two
+# MARKS is written anew.
 
 import csv
+import os
 import re
 import subprocess
 import sys
@@ -46,11 +48,14 @@ FIGURES = {
 
 # Earlier runs of this section with their designs, and the aim in C
 EARLIER = (
-    ("f4a9a08", 'the design before "Attempt 4: the redrawn OTA" of "Attempts: distortion at 15 Hz"',
-     10, "thd_15hz", 17.6),
-    ("2e09eef", "the design of attempt 4", 20, "thd_15hz", 20.8),
+    ("f4a9a08", "Before attempt 4", 10, "thd_15hz", 17.6),
+    ("2e09eef", "Attempt 4", 20, "thd_15hz", 20.8),
+    ("eb1264d", 'Attempt 5, each vcm half modelled as one device ("Failures", section 26)',
+     27, "thd_15hz", 27.2),
 )
 AIM = 45
+
+FIGURE_TITLE = "Figure 5. Gain and THD against temperature at tt process and 0.60 V"
 
 CELL_WORDS = {"ota": "the OTA", "bias": "the bias block"}
 CELL_LABELS = {"ota": "OTA", "bias": "bias"}
@@ -61,6 +66,9 @@ MARKS = (".. begin of the part written by model/temperature.py (make temperature
 EXTRACTED_CELL = re.compile(r"^\* (\w+), extracted by (\w+)")
 SUBCIRCUIT = re.compile(r"^\.subckt (\w+)", re.IGNORECASE)
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+SIGNOFF_RUN = re.compile(r"^(\w+) (\w+) temp=([-+]?\d+(?:\.\d*)?): (.*)$")
+ASSIGNMENT = re.compile(r"^\w+=")
+REASON_TAIL = re.compile(r"\s*\([^)]*\)|;\s*see .*$")
 
 
 # ----------------------------------------------------------------------------
@@ -76,7 +84,10 @@ class Row:
         self.unit = entry.get("unit", "")
 
     def margin(self, value):
-        """Distance inside the limits, negative where the row is missed."""
+        """Distance inside the limits, negative where the row is missed, NaN
+        where the run gave no result."""
+        if np.isnan(value):
+            return np.nan
         margins = []
         if self.low is not None:
             margins.append(value - self.low)
@@ -123,21 +134,45 @@ def printed(log):
     return figures
 
 
-def results(runs, temperatures, row_list):
-    """Every figure of FIGURES at every temperature, as {figure: array}. The
-    rows' figures are taken from values.csv and must agree with the logs."""
+def failures(log):
+    """The runs that signoff reported without figures, as {(bench,
+    temperature): reason}."""
+    log = Path(log)
+    if not log.is_file():
+        raise MeasureError(f"{log}: no such signoff log")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = SIGNOFF_RUN.match(line)
+        if match and match[2] == CORNER and not ASSIGNMENT.match(match[4]):
+            found[match[1], float(match[3])] = REASON_TAIL.sub("", match[4]).strip()
+    return found
+
+
+def results(runs, temperatures, row_list, failed=None):
+    """Every figure of FIGURES at every temperature, as {figure: array}, NaN
+    for a run in failed. The rows' figures are taken from values.csv and must
+    agree with the logs."""
     runs = Path(runs)
+    failed = failed or {}
     values = {figure: np.full(len(temperatures), np.nan) for figure in FIGURES}
     for index, temperature in enumerate(temperatures):
         for bench in BENCHES:
             log = runs / bench / f"{CORNER}_temp_{temperature:.1f}" / "run.log"
+            names = [figure.split(".", 1)[1] for figure in FIGURES if figure.startswith(bench + ".")]
+
+            # A run that signoff reported as failed must have printed nothing.
+            if (bench, float(temperature)) in failed:
+                figures = printed(log) if log.is_file() else {}
+                if any(name in figures for name in names):
+                    raise MeasureError(f"{log}: figures printed by a run that signoff reported "
+                                       "without a result")
+                continue
+
             figures = printed(log)
-            for figure in FIGURES:
-                if figure.startswith(bench + "."):
-                    name = figure.split(".", 1)[1]
-                    if name not in figures:
-                        raise MeasureError(f"{log}: {name} was not printed")
-                    values[figure][index] = figures[name]
+            for name in names:
+                if name not in figures:
+                    raise MeasureError(f"{log}: {name} was not printed")
+                values[f"{bench}.{name}"][index] = figures[name]
 
     table = runs / "values.csv"
     if not table.is_file():
@@ -152,24 +187,38 @@ def results(runs, temperatures, row_list):
     for row in row_list:
         if row.figure not in values:
             raise MeasureError(f"row {row.name} holds {row.figure}, which the table leaves out")
+
+        # signoff leaves a row out of values.csv where one of its runs gave no
+        # result, so such a row is taken from the logs alone.
+        unmeasured = np.isnan(values[row.figure]).any()
+        if unmeasured and not any(name == row.name for name, _ in judged):
+            continue
+
         for index, temperature in enumerate(temperatures):
             where = f"{CORNER} temp={temperature:.1f}"
+            logged = values[row.figure][index]
+            if np.isnan(logged):
+                if (row.name, where) in judged:
+                    raise MeasureError(f"{table}: a value of {row.name} at {where}, where the run "
+                                       "gave no result")
+                continue
             if (row.name, where) not in judged:
                 raise MeasureError(f"{table}: no value of {row.name} at {where}")
-            logged = values[row.figure][index]
             if not np.isclose(judged[row.name, where], logged, rtol=1e-4, atol=1e-9):
                 raise MeasureError(f"{row.name} at {where}: {judged[row.name, where]:g} in "
                                    f"values.csv against {logged:g} in the log")
     return values
 
 
-def netlists(runs, temperatures):
+def netlists(runs, temperatures, failed=None):
     """The cells that every run simulated, as {cell: extracting tool or None
     for the schematic}. Every run must have simulated the same ones."""
     found = None
     for temperature in temperatures:
         for bench in BENCHES:
             path = Path(runs) / bench / f"{CORNER}_temp_{temperature:.1f}" / "cells.spice"
+            if not path.is_file() and (bench, float(temperature)) in (failed or {}):
+                continue
             if not path.is_file():
                 raise MeasureError(f"{path}: no such file")
             cells, tool = {}, None
@@ -224,8 +273,11 @@ def netlist_label(cells):
 # ----------------------------------------------------------------------------
 
 def crossings(temperatures, margins):
-    """Temperatures where a margin changes sign, linear between steps, each
-    with True where the row is met above it."""
+    """Temperatures where a margin changes sign, linear between the steps
+    with a result, each with True where the row is met above it."""
+    temperatures, margins = np.asarray(temperatures, float), np.asarray(margins, float)
+    known = ~np.isnan(margins)
+    temperatures, margins = temperatures[known], margins[known]
     found = []
     for index in range(1, len(temperatures)):
         before, after = margins[index - 1], margins[index]
@@ -238,8 +290,8 @@ def crossings(temperatures, margins):
 
 def working_temperature(temperatures, margin_table):
     """Highest step up to which every row holds at every step from the
-    coldest, or None where one is missed at the coldest."""
-    held = np.all(np.asarray(margin_table) >= 0, axis=0)
+    coldest, or None where one is missed or gave no result at the coldest."""
+    held = np.all(np.asarray(margin_table, float) >= 0, axis=0)
     highest = None
     for temperature, holds in zip(temperatures, held):
         if not holds:
@@ -248,14 +300,34 @@ def working_temperature(temperatures, margin_table):
     return highest
 
 
+def first_complete(margin_table):
+    """Index of the coldest step at which every row gave a result, or None."""
+    complete = ~np.any(np.isnan(np.asarray(margin_table, float)), axis=0)
+    return int(np.argmax(complete)) if complete.any() else None
+
+
+def degrees(temperatures):
+    words = [f"{temperature:g}" for temperature in temperatures]
+    text = words[-1] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+    return text + " C"
+
+
 def describe(temperatures, margins):
-    margins = np.asarray(margins)
-    if np.all(margins < 0):
-        return "none"
-    if np.all(margins >= 0):
-        return "not crossed"
-    return ", ".join(f"{'met' if met else 'missed'} above {temperature:.1f} C"
-                     for temperature, met in crossings(temperatures, margins))
+    margins = np.asarray(margins, float)
+    known = margins[~np.isnan(margins)]
+    missing = [temperature for temperature, margin in zip(temperatures, margins) if np.isnan(margin)]
+    if not known.size:
+        return "no result"
+    if np.all(known < 0):
+        text = "none"
+    elif np.all(known >= 0):
+        text = "not crossed"
+    else:
+        text = ", ".join(f"{'met' if met else 'missed'} above {temperature:.1f} C"
+                         for temperature, met in crossings(temperatures, margins))
+    if missing:
+        text += f", no result at {degrees(missing)}"
+    return text
 
 
 # ----------------------------------------------------------------------------
@@ -263,7 +335,7 @@ def describe(temperatures, margins):
 # ----------------------------------------------------------------------------
 
 def number(value):
-    return f"{value:.4g}"
+    return "no result" if np.isnan(value) else f"{value:.4g}"
 
 
 def text_table(temperatures, values, row_list):
@@ -282,7 +354,7 @@ def text_table(temperatures, values, row_list):
                      for line in lines)
 
 
-def plot(path, temperatures, values, highest, title):
+def plot(path, temperatures, values, line, label, title):
     figure, (gain_axes, thd_axes) = plt.subplots(1, 2, figsize=(7, 3.4))
     figure.suptitle(title, fontsize=8)
     gain_axes.plot(temperatures, values["ac.gain_60hz_300_db"], "o-", color="tab:blue",
@@ -298,9 +370,8 @@ def plot(path, temperatures, values, highest, title):
     thd_axes.axhline(1, color="grey", linewidth=0.8, label="1% limit")
     thd_axes.set(xlabel="Temperature (C)", ylabel="THD, 200 mV peak (%)")
     for axes in (gain_axes, thd_axes):
-        if highest is not None:
-            axes.axvline(highest, color="tab:green", linestyle="--", linewidth=0.8,
-                         label="working temperature")
+        if line is not None:
+            axes.axvline(line, color="tab:green", linestyle="--", linewidth=0.8, label=label)
         axes.grid(True, alpha=0.3)
         axes.legend(fontsize=7)
     save(figure, path)
@@ -315,65 +386,135 @@ def git(*arguments):
 
 def commits():
     """The commit that the run was made at and the last one that changed the
-    circuits or the layout, flagged where the tree differs from them."""
+    circuits, layout, benches or sign-off configurations, flagged where the
+    tree differs from them."""
+    paths = ("circuits", "layout", "benches", "signoff/*.toml")
     run = git("rev-parse", "--short", "HEAD")
-    design = git("log", "-1", "--format=%h", "--", "circuits", "layout")
-    changed = git("status", "--porcelain", "--", "circuits", "layout", "benches", "signoff")
+    design = git("log", "-1", "--format=%h", "--", *paths)
+    changed = git("status", "--porcelain", "--", *paths)
     return run, design, bool(changed)
 
 
-def verdict(temperatures, row_list, margin_table, highest, values=None):
+def without_result(temperatures, row_list, margin_table, failed):
+    """Sentences on the runs that gave no result."""
+    sentences = []
+    for bench in BENCHES:
+        for index, temperature in enumerate(temperatures):
+            names = [f"``{row.name}``" for row, margins in zip(row_list, margin_table)
+                     if row.figure.startswith(bench + ".") and np.isnan(margins[index])]
+            if not names:
+                continue
+            reason = failed.get((bench, float(temperature)))
+            sentences.append(f"The ``{bench}`` run at {temperature:g} C gave no result"
+                             + (f" ({reason})" if reason else "") + ", so "
+                             + " and ".join(names) + " " + ("is" if len(names) == 1 else "are")
+                             + " not known there.")
+    return sentences
+
+
+def edge(temperatures, margin_table, highest):
+    """The step that bounds the rows held, and the step it is held from. This
+    is the working temperature where there is one, and otherwise the highest
+    step held from the coldest step at which every row gave a result."""
+    if highest is not None:
+        return highest, temperatures[0]
+    start = first_complete(margin_table)
+    if start is None or start == 0:
+        return None, None
+    table = np.asarray(margin_table, float)[:, start:]
+    return working_temperature(temperatures[start:], table), temperatures[start]
+
+
+def verdict(temperatures, row_list, margin_table, highest, values=None, failed=None):
     """Sentences on the working temperature and the row that sets it."""
+    temperatures = list(temperatures)
+    margin_table = np.asarray(margin_table, float)
     coldest = f"{temperatures[0]:g} C"
+    sentences = without_result(temperatures, row_list, margin_table, failed or {})
+    missed = [f"``{row.name}``" for row, margins in zip(row_list, margin_table) if margins[0] < 0]
+    if highest is None and missed:
+        return sentences + [f"No step holds every row, because {', '.join(missed)} "
+                            f"{'is' if len(missed) == 1 else 'are'} missed at {coldest} already."]
+
+    bound, start = edge(temperatures, margin_table, highest)
     if highest is None:
-        missed = [f"``{row.name}``" for row, margins in zip(row_list, margin_table) if margins[0] < 0]
-        return [f"No step holds every row, because {', '.join(missed)} "
-                f"{'is' if len(missed) == 1 else 'are'} missed at {coldest} already."]
-    if highest == temperatures[-1]:
-        return [f"Every row holds at every step from {coldest} to {highest:g} C."]
+        sentences.append("No working temperature can be given, because it needs every row held at "
+                         f"every step from {coldest}.")
+        if bound is None:
+            return sentences
+        sentences.append(f"From {start:g} C, every row holds at every step up to {bound:g} C.")
+    if bound == temperatures[-1]:
+        if highest is not None:
+            sentences.append(f"Every row holds at every step from {coldest} to {bound:g} C.")
+        return sentences
+
     first = []
     for row, margins in zip(row_list, margin_table):
-        first += [(crossing, row) for crossing, met in crossings(temperatures, margins) if not met][:1]
+        first += [(crossing, row) for crossing, met in crossings(temperatures, margins)
+                  if not met and crossing > start][:1]
+    if highest is not None:
+        sentences.append(f"The working temperature is {highest:g} C, the highest step up to which "
+                         f"every row holds at every step from {coldest}.")
+    if not first:
+        return sentences
     crossing, row = min(first, key=lambda entry: entry[0])
-    sentences = [f"The working temperature is {highest:g} C, the highest step up to which every row "
-                 f"holds at every step from {coldest}.",
-                 f"The first row missed is ``{row.name}``, above {crossing:.1f} C."]
+    sentences.append(f"The first row missed is ``{row.name}``, above {crossing:.1f} C.")
     if values is not None:
-        value = values[row.figure][list(temperatures).index(highest)]
+        value = values[row.figure][temperatures.index(bound)]
         unit = "" if row.unit in ("", "%") else " "
-        sentences.append(f"At {highest:g} C it is {number(value)}{unit}{row.unit}, against a limit of "
+        sentences.append(f"At {bound:g} C it is {number(value)}{unit}{row.unit}, against a limit of "
                          f"{row.limit()}.")
     return sentences
 
 
 def history(run, highest):
-    """Sentences on the earlier runs of this section and the aim."""
-    earlier = [f"{temperature:g} C at commit {commit} on {design} (``{row}`` missed above "
-               f"{crossing:.1f} C)" for commit, design, temperature, row, crossing in EARLIER
-               if commit != run]
-    sentences = []
+    """Table lines of the earlier runs of this section, and the sentence on
+    the aim."""
+    earlier = [entry for entry in EARLIER if entry[0] != run]
+    lines = []
     if earlier:
-        sentences.append("Earlier runs of the same command gave " + ", and ".join(earlier) + ".")
+        lines += paragraph(['The earlier runs of the same command are given below, with the '
+                            'design of "Attempts: distortion at 15 Hz" that each ran.'])
+        lines += [
+            "",
+            ".. list-table::",
+            "   :header-rows: 1",
+            "",
+            "   * - Commit",
+            "     - Design",
+            "     - Working temperature",
+            "     - First row missed",
+        ]
+        for commit, design, temperature, row, crossing in earlier:
+            lines += [f"   * - {commit}", f"     - {design}", f"     - {temperature:g} C",
+                      f"     - ``{row}``, above {crossing:.1f} C"]
+        lines.append("")
     reached = highest is not None and highest >= AIM
-    sentences.append(f"The aim of {AIM:g} C is {'reached' if reached else 'not reached'}.")
-    return sentences
+    return lines + [f"The aim of {AIM:g} C is {'reached' if reached else 'not reached'}."]
 
 
-def paragraph(sentences, width=76):
-    return textwrap.wrap(" ".join(sentences), width, break_long_words=False, break_on_hyphens=False)
+def paragraph(sentences, width=76, indent=""):
+    return textwrap.wrap(" ".join(sentences), width, initial_indent=indent, subsequent_indent=indent,
+                         break_long_words=False, break_on_hyphens=False)
 
 
-def section(temperatures, values, row_list, summary, sentences, highest, netlist, run):
+def bench_words():
+    return ", ".join(f"``{bench}``" for bench in BENCHES[:-1]) + f" and ``{BENCHES[-1]}``"
+
+
+def section(temperatures, values, row_list, summary, sentences, highest, bound, netlist, run,
+            png):
+    """The text between the MARKS. bound is the dashed line's step and the
+    step that its rows are held from, as edge() gives them."""
     _, design, changed = commits()
     by_figure = {row.figure: row for row in row_list}
-    benches = ", ".join(f"``{bench}``" for bench in BENCHES[:-1]) + f" and ``{BENCHES[-1]}``"
-    opening = [f"The figures below come from ``make temperature`` at commit {run}, whose circuits "
-               f"and layout were last changed at commit {design}.",
-               f"It ran the {benches} benches at the {CORNER} corner with {netlist}."]
+    opening = [f"The figures below come from ``make temperature`` at commit {run}, whose circuits, "
+               f"layout, benches and sign-off configurations were last changed at commit {design}.",
+               f"It ran the {bench_words()} benches at the {CORNER} corner with {netlist[0]}."]
     if changed:
-        opening.append("The circuits, layout, benches or sign-off configuration held changes "
+        opening.append("The circuits, layout, benches or sign-off configurations held changes "
                        "that were not committed when the run was made.")
-    lines = paragraph(opening + sentences) + [""] + paragraph(history(run, highest))
+    lines = paragraph(opening + sentences) + [""] + history(run, highest)
     lines += [
         "",
         "The figures of the three benches at each temperature are given below.",
@@ -393,10 +534,12 @@ def section(temperatures, values, row_list, summary, sentences, highest, netlist
         for value in values[figure]:
             mark = r"\*" if row and row.margin(value) < 0 else ""
             lines.append(f"     - {number(value)}{mark}")
+    missing = any(np.isnan(values[row.figure]).any() for row in row_list)
     lines += [
         "",
         "The temperature at which each row crosses its limit is given below,",
-        "interpolated linearly between the steps.",
+        "interpolated linearly between the steps"
+        + (" with a result." if missing else "."),
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -407,6 +550,26 @@ def section(temperatures, values, row_list, summary, sentences, highest, netlist
     ]
     for row in row_list:
         lines += [f"   * - ``{row.name}``", f"     - {row.limit()}", f"     - {summary[row.name]}"]
+
+    # Figure and its caption
+    line, start = bound
+    figure_words = ["The gain at 60 Hz in the 300 Hz range and at 15 Hz in the 75 Hz range, and the "
+                    "THD of the two tones, are shown against temperature in Figure 5."]
+    if highest is not None:
+        figure_words.append("The dashed line marks the working temperature.")
+    elif line is not None:
+        figure_words.append(f"The dashed line marks {line:g} C, the highest step held from "
+                            f"{start:g} C.")
+    if missing:
+        figure_words.append("A step without a result is left out of its curve.")
+    figure_words.append("The 60 Hz gain of the ``ac`` bench is the small-signal counterpart of the "
+                        "``function`` bench's passband gain and is drawn against the same -1 dB "
+                        "limit, but it holds no row and is not counted in the working temperature.")
+    caption = [FIGURE_TITLE, f"({bench_words()} benches, {CORNER} corner, {netlist[1]}, "
+               f"``make temperature`` at commit {run}"
+               + (f", design of commit {design})." if design != run else ").")]
+    lines += ["", *paragraph(figure_words), "", f".. figure:: {png}", "",
+              *paragraph(caption, indent="   ")]
     return lines
 
 
@@ -425,35 +588,41 @@ def update(path, lines):
 
 
 def main(arguments):
-    if len(arguments) != 4:
-        sys.exit("usage: python3 -m model.temperature RUNS TEMPERATURES PNG DATASHEET")
-    runs, temperature_list, png, datasheet = arguments
+    if len(arguments) != 5:
+        sys.exit("usage: python3 -m model.temperature RUNS LOG TEMPERATURES PNG DATASHEET")
+    runs, log, temperature_list, png, datasheet = arguments
     try:
         temperatures = np.array(sorted(float(value) for value in temperature_list.split(",")))
     except ValueError:
         raise MeasureError(f"not a list of temperatures: {temperature_list}") from None
 
     row_list = rows()
-    values = results(runs, temperatures, row_list)
-    cells = netlists(runs, temperatures)
+    failed = failures(log)
+    values = results(runs, temperatures, row_list, failed)
+    cells = netlists(runs, temperatures, failed)
     margin_table = [np.array([row.margin(value) for value in values[row.figure]]) for row in row_list]
     summary = {row.name: describe(temperatures, margins) for row, margins in zip(row_list, margin_table)}
     highest = working_temperature(temperatures, margin_table)
+    line, start = edge(temperatures, margin_table, highest)
 
     print(text_table(temperatures, values, row_list))
     print()
     for row in row_list:
         print(f"{row.name:<14}{row.limit():<18}{summary[row.name]}")
     print()
-    sentences = verdict(temperatures, row_list, margin_table, highest, values)
+    sentences = verdict(temperatures, row_list, margin_table, highest, values, failed)
     print(" ".join(sentences).replace("``", ""))
 
-    run = commits()[0]
-    title = (f"{', '.join(BENCHES)} at {CORNER}, {netlist_label(cells)}, commit {run} "
-             "(make temperature)")
-    plot(png, temperatures, values, highest, title)
+    run, design, _ = commits()
+    title = (f"{', '.join(BENCHES)} at {CORNER}, {netlist_label(cells)}, commit {run}"
+             + (f", design {design}" if design != run else "") + " (make temperature)")
+    label = ("working temperature" if highest is not None
+             else f"highest step held from {start:g} C" if start is not None else None)
+    plot(png, temperatures, values, line, label, title)
+    figure_path = os.path.relpath(png, Path(datasheet).parent)
+    netlist = netlist_words(cells, parasitics()), netlist_label(cells)
     update(datasheet, section(temperatures, values, row_list, summary, sentences, highest,
-                              netlist_words(cells, parasitics()), run))
+                              (line, start), netlist, run, figure_path))
 
 
 if __name__ == "__main__":

@@ -44,12 +44,29 @@ def test_describe_never_and_always():
     assert temperature.describe(TEMPERATURES, [1, 0.5, -0.5]) == "missed above 15.0 C"
 
 
+def test_describe_leaves_out_steps_without_result():
+    assert temperature.describe(TEMPERATURES, [np.nan, 0.5, -0.5]) == (
+        "missed above 15.0 C, no result at 0 C")
+    assert temperature.describe(TEMPERATURES, [0.5, np.nan, -0.5]) == (
+        "missed above 10.0 C, no result at 10 C")
+    assert temperature.describe(TEMPERATURES, [np.nan] * 3) == "no result"
+
+
 def test_working_temperature_stops_at_first_miss():
     table = [[1, 1, 1], [1, -1, 1]]
     assert temperature.working_temperature(TEMPERATURES, table) == 0
     assert temperature.working_temperature(TEMPERATURES, table[::-1]) == 0
     assert temperature.working_temperature(TEMPERATURES, [[1, 1, -1], [1, 1, 1]]) == 10
     assert temperature.working_temperature(TEMPERATURES, [[-1, 1, 1], [1, 1, 1]]) is None
+
+
+def test_step_without_result_is_never_held():
+    table = [[np.nan, 1, -1], [1, 1, 1]]
+    assert temperature.working_temperature(TEMPERATURES, table) is None
+    assert temperature.working_temperature(TEMPERATURES, [[1, np.nan, 1], [1, 1, 1]]) == 0
+    assert temperature.edge(TEMPERATURES, table, None) == (10, 10)
+    assert temperature.edge(TEMPERATURES, table, 20) == (20, 0)
+    assert np.isnan(temperature.Row({"name": "thd", "figure": "thd60.thd_pct", "max": 1}).margin(np.nan))
 
 
 def test_verdict_names_first_row_missed():
@@ -64,6 +81,20 @@ def test_verdict_names_first_row_missed():
     assert text == "No step holds every row, because ``early`` is missed at 0 C already."
 
 
+def test_verdict_without_result_at_the_coldest_step():
+    rows = [temperature.Row({"name": name, "figure": f"{bench}.x", "max": 1})
+            for name, bench in (("hot", "ac"), ("cold", "thd60"))]
+    table = [np.array([1, 1, -1]), np.array([np.nan, 1, 1])]
+    failed = {("thd60", 0.0): "ngspice had not finished after 30 minutes"}
+    text = " ".join(temperature.verdict(TEMPERATURES, rows, table, None, failed=failed))
+    assert text.startswith("The ``thd60`` run at 0 C gave no result (ngspice had not finished "
+                           "after 30 minutes), so ``cold`` is not known there.")
+    assert "No working temperature can be given" in text
+    assert "From 10 C, every row holds at every step up to 10 C." in text
+    assert "``hot``, above 15.0 C" in text
+    assert "working temperature is" not in text
+
+
 def test_verdict_gives_the_figure_at_the_working_temperature():
     rows = [temperature.Row({"name": "thd_15hz", "figure": "thd15.thd_pct", "max": 1, "unit": "%"})]
     values = {"thd15.thd_pct": np.array([0.5, 0.99, 1.2])}
@@ -73,10 +104,12 @@ def test_verdict_gives_the_figure_at_the_working_temperature():
 
 def test_history_leaves_out_the_run_itself():
     commit = temperature.EARLIER[-1][0]
-    text = " ".join(temperature.history(commit, 20))
-    assert f"at commit {commit}" not in text
+    text = "\n".join(temperature.history(commit, 20))
+    assert f"* - {commit}" not in text
+    assert f"* - {temperature.EARLIER[0][0]}" in text
     assert text.endswith(f"The aim of {temperature.AIM:g} C is not reached.")
-    assert " ".join(temperature.history("0000000", 50)).endswith("is reached.")
+    assert temperature.history("0000000", 50)[-1].endswith("is reached.")
+    assert temperature.history("0000000", None)[-1].endswith("is not reached.")
 
 
 # ----------------------------------------------------------------------------
@@ -95,12 +128,14 @@ FIGURES = {
 def sweep(folder, thd=(0.5, 1.5), csv_thd=None):
     lines = ["row,where,value,unit,netlist"]
     for temperature_c, thd_pct in zip((0.0, 10.0), thd):
-        for bench, text in dict(FIGURES, thd60=f"amplitude_mv = 190\nthd_pct = {thd_pct}\n").items():
+        thd60 = "" if thd_pct is None else f"amplitude_mv = 190\nthd_pct = {thd_pct}\n"
+        for bench, text in dict(FIGURES, thd60=thd60).items():
             run = folder / bench / f"tt_temp_{temperature_c:.1f}"
             run.mkdir(parents=True)
             (run / "run.log").write_text("Circuit: * run at tt\n" + text)
         value = thd_pct if csv_thd is None else csv_thd
-        lines.append(f"thd_60hz,tt temp={temperature_c:.1f},{value},%,schematic")
+        if value is not None:
+            lines.append(f"thd_60hz,tt temp={temperature_c:.1f},{value},%,schematic")
     (folder / "values.csv").write_text("\n".join(lines) + "\n")
     return folder
 
@@ -141,6 +176,33 @@ def test_results_row_missing_from_table_fails(tmp_path):
     table.write_text("\n".join(table.read_text().splitlines()[:-1]) + "\n")
     with pytest.raises(MeasureError, match="no value of thd_60hz at tt temp=10.0"):
         temperature.results(tmp_path, [0.0, 10.0], ROWS)
+
+
+def test_failures_read_from_the_signoff_report(tmp_path):
+    log = tmp_path / "signoff.log"
+    log.write_text("thd60 tt temp=0.0: ngspice had not finished after 30 minutes (patience = 3 "
+                   "triples every time-out); see build/temperature/spec/thd60/tt_temp_0.0/run.log\n"
+                   "thd60 tt temp=10.0: amplitude_mv=193.1, thd_pct=0.31416\n"
+                   "row thd_60hz, not measured: 1 of 9 runs gave no value\n")
+    assert temperature.failures(log) == {("thd60", 0.0): "ngspice had not finished after 30 minutes"}
+
+
+def test_results_run_without_result(tmp_path):
+    sweep(tmp_path, thd=(None, 1.5), csv_thd=None)
+    table = tmp_path / "values.csv"
+    table.write_text(table.read_text().splitlines()[0] + "\n")
+    failed = {("thd60", 0.0): "ngspice had not finished after 30 minutes"}
+    values = temperature.results(tmp_path, [0.0, 10.0], ROWS, failed)
+    assert np.isnan(values["thd60.thd_pct"][0]) and values["thd60.thd_pct"][1] == 1.5
+    assert np.isnan(values["thd60.amplitude_mv"][0])
+    with pytest.raises(MeasureError, match="amplitude_mv was not printed"):
+        temperature.results(tmp_path, [0.0, 10.0], ROWS)
+
+
+def test_results_failed_run_with_figures_fails(tmp_path):
+    sweep(tmp_path)
+    with pytest.raises(MeasureError, match="reported without a result"):
+        temperature.results(tmp_path, [0.0, 10.0], ROWS, {("thd60", 10.0): "stopped"})
 
 
 def cells(folder, header="* ota, extracted by Magic"):

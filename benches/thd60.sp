@@ -37,9 +37,10 @@ cload   outp    outn    2p
 * Operating point by Newton's iteration, then gmin and source stepping, and
 * where all of them fail, as at the slow corner, by a 10000 s transient from
 * zero. The transient is that long because the input bulks settle with time
-* constants of up to 1000 s there. Its steps are 5 s, the step at which
-* every bench finds its operating point at ss_cold ("Failures", section 27).
-optran 1 1 1 5 10000 0
+* constants of up to 1000 s there. Its steps are 2 s: with 5 s the fallback
+* does not finish at tt and 0 C, and with 1 s it fails at ss_cold ("Failures",
+* section 27).
+optran 1 1 1 2 10000 0
 
 save outp outn
 tran 25u 133.3333m 0 25u

@@ -323,7 +323,11 @@ steps every bench at ss_cold finds its operating point in under two
 minutes, and the figures agree between those steps (``thd60`` 0.379% to
 0.380%, ``cm`` 10.14 mV, ``sampler`` 0.53 to 0.67 mV, ss_cold, extracted,
 outside signoff). Every filter bench of a sign-off row now steps the
-fallback by 5 s. The OTA's own ``ota_cm`` bench keeps 10 s steps and the
+fallback by 5 s, except ``thd60``. In the working-temperature sweep its
+fallback with 5 s steps had not finished at tt and 0 C after 30 minutes,
+while 1, 2, 10 and 20 s steps finish there in under a minute with THD at
+60 Hz between 0.303% and 0.305% (``thd60``, tt, 0 C, extracted, outside
+signoff), so ``thd60`` steps by 2 s. The OTA's own ``ota_cm`` bench keeps 10 s steps and the
 ``powerup`` diagnostic 1 s steps, with which both settle at every corner
 they run. The
 ``pseudo`` bench also reads the bulks from its operating point rather than

@@ -484,16 +484,14 @@ brings the section up to date.
 
 .. begin of the part written by model/temperature.py (make temperature)
 
-The figures below come from ``make temperature`` at commit 346b8dc, whose
+The figures below come from ``make temperature`` at commit d631dcf, whose
 circuits, layout, benches and sign-off configurations were last changed at
-commit a690cb2. It ran the ``ac``, ``thd60`` and ``thd15`` benches at the tt
+commit d631dcf. It ran the ``ac``, ``thd60`` and ``thd15`` benches at the tt
 corner with the OTA extracted by Magic (capacitance only), and the bias
-block and the top level as schematic. The ``thd60`` run at 0 C gave no
-result (ngspice had not finished after 30 minutes), so ``thd_60hz`` is not
-known there. No working temperature can be given, because it needs every row
-held at every step from 0 C. From 10 C, every row holds at every step up to
-30 C. The first row missed is ``thd_15hz``, above 31.3 C. At 30 C it is
-0.9341%, against a limit of at most 1%.
+block and the top level as schematic. The working temperature is 30 C, the
+highest step up to which every row holds at every step from 0 C. The first
+row missed is ``thd_15hz``, above 31.3 C. At 30 C it is 0.9341%, against a
+limit of at most 1%.
 
 The earlier runs of the same command are given below, with the design of
 "Attempts: distortion at 15 Hz" that each ran.
@@ -649,7 +647,7 @@ A figure that misses its row's limit is marked with an asterisk.
      - 0.3515
    * - Output peak, 200 mV at 60 Hz (mV)
      -
-     - no result
+     - 193.4
      - 193.1
      - 192.2
      - 190.9
@@ -660,7 +658,7 @@ A figure that misses its row's limit is marked with an asterisk.
      - 133.1
    * - THD, 200 mV peak at 60 Hz (%)
      - at most 1%
-     - no result
+     - 0.3039
      - 0.3142
      - 0.3579
      - 0.4295
@@ -693,7 +691,7 @@ A figure that misses its row's limit is marked with an asterisk.
      - 1.821\*
 
 The temperature at which each row crosses its limit is given below,
-interpolated linearly between the steps with a result.
+interpolated linearly between the steps.
 
 .. list-table::
    :header-rows: 1
@@ -712,7 +710,7 @@ interpolated linearly between the steps with a result.
      - missed above 32.6 C
    * - ``thd_60hz``
      - at most 1%
-     - missed above 46.1 C, no result at 0 C
+     - missed above 46.1 C
    * - ``thd_15hz``
      - at most 1%
      - missed above 31.3 C
@@ -731,18 +729,16 @@ interpolated linearly between the steps with a result.
 
 The gain at 60 Hz in the 300 Hz range and at 15 Hz in the 75 Hz range, and
 the THD of the two tones, are shown against temperature in Figure 5. The
-dashed line marks 30 C, the highest step held from 10 C. A step without a
-result is left out of its curve. The 60 Hz gain of the ``ac`` bench is the
-small-signal counterpart of the ``function`` bench's passband gain and is
-drawn against the same -1 dB limit, but it holds no row and is not counted
-in the working temperature.
+dashed line marks the working temperature. The 60 Hz gain of the ``ac``
+bench is the small-signal counterpart of the ``function`` bench's passband
+gain and is drawn against the same -1 dB limit, but it holds no row and is
+not counted in the working temperature.
 
 .. figure:: temperature.png
 
    Figure 5. Gain and THD against temperature at tt process and 0.60 V
    (``ac``, ``thd60`` and ``thd15`` benches, tt corner, OTA extracted, bias
-   schematic, ``make temperature`` at commit 346b8dc, design of commit
-   a690cb2).
+   schematic, ``make temperature`` at commit d631dcf).
 
 .. end of the part written by model/temperature.py
 

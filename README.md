@@ -80,7 +80,7 @@ Every figure below comes from `signoff run signoff/lowpass.toml` at commit a690c
 | Model -3 dB frequency against transistors, worst range (model) | `model` | 0.95% | 0.93% | 2.18% | at most 8% |
 | Model THD at 200 mV and 60 Hz against transistors (model) | `model` | 0.23% | | | at most 10% at tt |
 
-Every row missed is listed in `signoff/pending` with its cause. At 70 C the forward-biased junctions of the CMFB halves load each output with about as much conductance as the OTA's transconductance. The hot-corner rows have three recorded attempts and an analysis in "Attempts: junction rows at the hot corner" and "Attempts: pseudo-resistor corner". THD at 15 Hz, which the same junctions set at tt, took five attempts ("Attempts: distortion at 15 Hz") and is met at every corner since the fifth, with one narrow PMOS half a side on each output well and output mirrors of gain 4 ("Attempt 5: output gain four, narrow PMOS"). Each record is a folder under `doc/attempts/` with an index, which holds the analysis and the best figures, and one file for each attempt. The rows that the specification's lock marks out of reach name their attempts' records in `out_of_reach`, one file each, and signoff reads those files. These rows stay in `signoff/pending` with their best figures and causes. The working temperature, the highest at which the `ac`, `thd60` and `thd15` rows hold at tt at every step from 0 C, cannot be given for the final OTA, because the `thd60` run at 0 C gave no result (ngspice had not finished after signoff's 30-minute time-out). From 10 C every row holds up to 30 C, and `thd_15hz` is missed above 31.3 C (`make temperature` at commit 346b8dc, design of commit a690cb2, OTA extracted; datasheet, section 5). The drawn OTA is described in "OTA layout" (`doc/layout.rst`, with `doc/ota_layout.png`), the runs at the crossings of supply, temperature and passives in "Corner crossings" (`doc/crossings.rst`, made by `make crossings` at commit 346b8dc on the final OTA of commit a690cb2, extracted), the design failures in "Failures", and the design review, with the run that covers each finding, in "Design review".
+Every row missed is listed in `signoff/pending` with its cause. At 70 C the forward-biased junctions of the CMFB halves load each output with about as much conductance as the OTA's transconductance. The hot-corner rows have three recorded attempts and an analysis in "Attempts: junction rows at the hot corner" and "Attempts: pseudo-resistor corner". THD at 15 Hz, which the same junctions set at tt, took five attempts ("Attempts: distortion at 15 Hz") and is met at every corner since the fifth, with one narrow PMOS half a side on each output well and output mirrors of gain 4 ("Attempt 5: output gain four, narrow PMOS"). Each record is a folder under `doc/attempts/` with an index, which holds the analysis and the best figures, and one file for each attempt. The rows that the specification's lock marks out of reach name their attempts' records in `out_of_reach`, one file each, and signoff reads those files. These rows stay in `signoff/pending` with their best figures and causes. The working temperature, the highest at which the `ac`, `thd60` and `thd15` rows hold at tt at every step from 0 C, is 30 C, and `thd_15hz` is the first row missed, above 31.3 C (`make temperature` at commit d631dcf, OTA extracted; datasheet, section 5). The drawn OTA is described in "OTA layout" (`doc/layout.rst`, with `doc/ota_layout.png`), the runs at the crossings of supply, temperature and passives in "Corner crossings" (`doc/crossings.rst`, made by `make crossings` at commit 346b8dc on the final OTA of commit a690cb2, extracted), the design failures in "Failures", and the design review, with the run that covers each finding, in "Design review".
 
 ## 4 Tools
 

@@ -502,11 +502,12 @@ def bench_words():
     return ", ".join(f"``{bench}``" for bench in BENCHES[:-1]) + f" and ``{BENCHES[-1]}``"
 
 
-def section(temperatures, values, row_list, summary, sentences, highest, bound, netlist, run,
+def section(temperatures, values, row_list, summary, sentences, highest, bound, netlist, state,
             png):
     """The text between the MARKS. bound is the dashed line's step and the
-    step that its rows are held from, as edge() gives them."""
-    _, design, changed = commits()
+    step that its rows are held from, as edge() gives them, and state is what
+    commits() gives."""
+    run, design, changed = state
     by_figure = {row.figure: row for row in row_list}
     opening = [f"The figures below come from ``make temperature`` at commit {run}, whose circuits, "
                f"layout, benches and sign-off configurations were last changed at commit {design}.",
@@ -613,7 +614,8 @@ def main(arguments):
     sentences = verdict(temperatures, row_list, margin_table, highest, values, failed)
     print(" ".join(sentences).replace("``", ""))
 
-    run, design, _ = commits()
+    state = commits()
+    run, design, _ = state
     title = (f"{', '.join(BENCHES)} at {CORNER}, {netlist_label(cells)}, commit {run}"
              + (f", design {design}" if design != run else "") + " (make temperature)")
     label = ("working temperature" if highest is not None
@@ -622,7 +624,7 @@ def main(arguments):
     figure_path = os.path.relpath(png, Path(datasheet).parent)
     netlist = netlist_words(cells, parasitics()), netlist_label(cells)
     update(datasheet, section(temperatures, values, row_list, summary, sentences, highest,
-                              (line, start), netlist, run, figure_path))
+                              (line, start), netlist, state, figure_path))
 
 
 if __name__ == "__main__":

@@ -300,6 +300,9 @@ well are left out of that comparison, because the other well balances them.
 The build also stops where a vcm diffusion ends in a drain strip. A drain
 strip at an end has three sidewalls in the vcm well, and at 70 C it carries
 the well's junction current into the mirror node ("Failures", section 22).
+It stops as well where an instance is drawn in another number of fingers
+than the nf that the schematic gives it, because the kit's models do not
+scale with width alone ("Failures", section 26).
 
 The review run "R8" of ``review/run.sh`` puts every drawn finger's sa and sb
 into a copy of the schematic (``review/stress.py``, 66 instances split into

@@ -6,6 +6,7 @@ import json
 import pathlib
 import re
 import sys
+from collections import Counter
 
 import klayout.db as db
 
@@ -72,6 +73,7 @@ class Device:
     def __init__(self, name, nets, model, params):
         self.name, self.nets, self.model = name, nets, model
         self.w, self.l = params["w"], params["l"]
+        self.nf = round(params.get("nf", 1))
 
     @property
     def drain(self):
@@ -789,6 +791,15 @@ for band in BANDS:
     for block in band.blocks():
         for finger, gate, sa, sb in block.placed:
             placed.append((finger, band_x[band.name] + gate, band_y[band.name] + finger.w / 2, sa, sb))
+
+# The kit's models do not scale with W alone, so the schematic must give
+# every instance the number of fingers it is drawn in as nf.
+drawn = Counter(finger.name for finger, *_ in placed)
+unequal_nf = [f"{name} (nf={device.nf}, {drawn[name]} drawn)" for name, device in DEVICES.items()
+              if name in drawn and drawn[name] != device.nf]
+if unequal_nf:
+    sys.exit(f"error: instances drawn in another number of fingers than their nf: {', '.join(unequal_nf)}")
+print("fingers: every instance is drawn in its nf")
 
 
 def centroid(pattern):

@@ -39,8 +39,8 @@ cload   outp    outn    2p
 * Operating point by Newton's iteration, then gmin and source stepping, and
 * where all of them fail, as at the slow corner, by a 10000 s transient from
 * zero. The transient is that long because the input bulks settle with time
-* constants of up to 1000 s there. Its steps are 5 s, the step at which
-* every bench finds its operating point at ss_cold ("Failures", section 27).
+* constants of up to 1000 s there. Its steps are 5 s, with which this bench
+* finds its operating point at ss_cold ("Failures", section 27).
 optran 1 1 1 5 10000 0
 
 save xdut.xp xdut.xn outp outn vcm vcm#branch

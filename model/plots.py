@@ -6,6 +6,7 @@
 # RUN is one corner's folder of the model bench, RUNS the folder that holds
 # one such folder for each corner.
 
+import re
 import sys
 from pathlib import Path
 
@@ -15,10 +16,18 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import bench, filter, measure, raw
+from . import bench, filter, measure, raw, temperature
 
-CORNERS = {"tt": ("tt", "tab:blue"), "ss_cold": ("ss_cold", "tab:green"),
-           "ff_hot": ("ff_hot", "tab:red")}
+CORNERS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+PARTS = {"ota1 thermal": ("OTA1 thermal", "--"), "ota1 flicker": ("OTA1 flicker", ":"),
+         "ota2 thermal": ("OTA2 thermal", "-."), "ota2 flicker": ("OTA2 flicker", (0, (1, 3)))}
+
+# Transistor tones at these multiples of the model's 1% THD input, beside
+# the bench's own at 1.0, so that the transistors' 1% point lies between two
+TONE_SCALES = (0.8, 1.25)
+
+MARKS = (".. begin of the part written by model/plots.py (make datasheet)",
+         ".. end of the part written by model/plots.py")
 
 
 def vcm(folder):
@@ -27,6 +36,23 @@ def vcm(folder):
         if line.replace(" ", "").lower().startswith(".paramvcm="):
             return float(line.split("=", 1)[1])
     raise measure.MeasureError(f"{folder}: the header sets no vcm")
+
+
+def printed(folder):
+    """The figures that the model bench printed in a run folder."""
+    path = Path(folder) / "command.log"
+    if not path.exists():
+        raise measure.MeasureError(f"{folder}: the model bench left no command.log")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    for name in ("a1_input_mv", "a1_mv", "thd_pct", "thd_model_pct", "thd_output_mv", "noise_uv",
+                 "dr_db", "hd3_pair_pct", "hd3_output_pct"):
+        if name not in figures:
+            raise measure.MeasureError(f"{path}: no figure {name}")
+    return figures
 
 
 def save(figure, path):
@@ -38,6 +64,12 @@ def save(figure, path):
     print(f"wrote {path}")
 
 
+def loops(folder):
+    ota_ac = bench.read_runs(folder, bench.OTA_AC_RUNS)
+    nodes = bench.read_runs(folder, bench.NODE_RUNS)
+    return ota_ac, nodes, {band: bench.small_signal(ota_ac, nodes, band)[0] for band in ("300", "75")}
+
+
 # ----------------------------------------------------------------------------
 # Curves
 # ----------------------------------------------------------------------------
@@ -46,38 +78,66 @@ def response(path, folders):
     """Gain of both ranges, transistors solid and model dashed."""
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner, folder in folders.items():
-        label, colour = CORNERS[corner]
-        nodes = bench.read_runs(folder, bench.NODE_RUNS)
-        runs = bench.read_runs(folder, ["response_300.raw", "response_75.raw"])
-        for band, style in (("300", "-"), ("75", "-")):
-            ota, c1, g1, c2, g2 = bench.small_signal(nodes, band)
-            frequency, transistors = bench.response(runs[f"response_{band}.raw"], ota)
-            modelled = filter.response(frequency, ota, c1, g1, c2, g2)
-            axes.semilogx(frequency, 20 * np.log10(np.abs(transistors)), style, color=colour,
-                          label=f"{label}, transistors" if band == "300" else None)
+        colour = CORNERS[corner]
+        _, _, small = loops(folder)
+        for band in ("300", "75"):
+            run = raw.read(Path(folder) / f"response_{band}.raw")
+            frequency, transistors = bench.response(run, small[band])
+            modelled = filter.response(frequency, small[band])
+            axes.semilogx(frequency, 20 * np.log10(np.abs(transistors)), "-", color=colour,
+                          label=f"{corner}, transistors" if band == "300" else None)
             axes.semilogx(frequency, 20 * np.log10(np.abs(modelled)), "--", color=colour,
-                          label=f"{label}, model" if band == "300" else None)
+                          label=f"{corner}, model" if band == "300" else None)
     axes.set(xlabel="Frequency (Hz)", ylabel="Gain (dB)", ylim=(-45, 5))
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, loc="lower left")
     save(figure, path)
 
 
-def distortion(path, folders, points):
+def noise(path, folders):
+    """Output noise density of the 300 Hz range, transistors against the
+    model and its parts, one panel a corner."""
+    figure, panels = plt.subplots(1, len(folders), figsize=(10, 3.4), sharey=True)
+    for axes, (corner, folder) in zip(np.atleast_1d(panels), folders.items()):
+        ota_ac, _, small = loops(folder)
+        noises, _ = bench.noise(ota_ac)
+        filter_runs = bench.read_runs(folder, ["noise_300.raw"])
+        frequency, transistors, parts = bench.model_noise(filter_runs, small["300"], noises)
+        axes.loglog(frequency, transistors * 1e6, "-", color=CORNERS[corner], linewidth=2.5,
+                    alpha=0.5, label="transistors (.noise)")
+        axes.loglog(frequency, np.sqrt(sum(parts.values())) * 1e6, "-", color="black",
+                    linewidth=1, label="model")
+        for key, (label, style) in PARTS.items():
+            axes.loglog(frequency, np.sqrt(parts[key]) * 1e6, linestyle=style, color="grey",
+                        linewidth=1, label=label)
+        axes.set(title=corner, xlabel="Frequency (Hz)")
+        axes.grid(True, which="both", alpha=0.3)
+    np.atleast_1d(panels)[0].set(ylabel="Output density (uV/sqrt(Hz))")
+    np.atleast_1d(panels)[0].legend(fontsize=7, loc="lower left")
+    save(figure, path)
+
+
+def distortion(path, folders, tones_found):
     """THD at 60 Hz against the output peak, model lines and transistor
     points."""
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner, folder in folders.items():
-        label, colour = CORNERS[corner]
-        loop, _ = bench.large_signal(bench.read_runs(folder, bench.OTA_RUNS),
-                                     bench.read_runs(folder, bench.NODE_RUNS), vcm(folder))
-        outputs, thd = filter.distortion(loop, np.geomspace(0.02, 0.5, 16), bench.SIGNAL_HZ)
-        inside = outputs <= loop.differential.spans[1]
-        axes.loglog(outputs[inside] * 1e3, thd[inside], "-", color=colour, label=f"{label}, model")
-    for corner, corner_points in points.items():
-        label, colour = CORNERS[corner]
-        output_mv, thd = zip(*corner_points)
-        axes.loglog(output_mv, thd, "o", color=colour, label=f"{label}, transistors")
+        colour = CORNERS[corner]
+        _, nodes, small = loops(folder)
+        large, _ = bench.large_signal(bench.read_runs(folder, bench.OTA_RUNS), nodes, vcm(folder),
+                                      small["300"])
+        outputs, thd = [], []
+        for peak in np.geomspace(0.02, 0.6, 16):
+            try:
+                output, distorted, _ = filter.distortion(large, [peak], bench.SIGNAL_HZ)
+            except filter.OutsideFit:
+                break
+            outputs.append(output[0])
+            thd.append(distorted[0])
+        axes.loglog(np.array(outputs) * 1e3, thd, "-", color=colour, label=f"{corner}, model")
+        points = tones_found[corner]
+        axes.loglog([point["output_mv"] for point in points], [point["thd_pct"] for point in points],
+                    "o", color=colour, label=f"{corner}, transistors")
     axes.axhline(1, color="grey", linewidth=0.8)
     axes.set(xlabel="Output peak, differential (mV)", ylabel="THD (%)")
     axes.grid(True, which="both", alpha=0.3)
@@ -85,57 +145,166 @@ def distortion(path, folders, points):
     save(figure, path)
 
 
-def noise(path, folders):
-    """Output noise density and its integral from 1 Hz, 300 Hz range."""
-    figure, (density_axes, total_axes) = plt.subplots(1, 2, figsize=(7, 3.2))
-    for corner, folder in folders.items():
-        label, colour = CORNERS[corner]
-        vectors = raw.read(Path(folder) / "noise_300.raw")
-        frequency = raw.scale(vectors)
-        density = np.real(raw.vector(vectors, "onoise_spectrum"))
-        total = [measure.noise_rms(frequency, density, 1, high) for high in frequency[1:]]
-        density_axes.loglog(frequency, density * 1e6, color=colour, label=label)
-        total_axes.semilogx(frequency[1:], np.array(total) * 1e6, color=colour, label=label)
-    density_axes.set(xlabel="Frequency (Hz)", ylabel="Density (uV/sqrt(Hz))")
-    total_axes.set(xlabel="Upper frequency (Hz)", ylabel="RMS from 1 Hz (uV)")
-    for axes in (density_axes, total_axes):
-        axes.grid(True, which="both", alpha=0.3)
-        axes.legend(fontsize=7)
-    save(figure, path)
-
-
 # ----------------------------------------------------------------------------
 # Transistor tones
 # ----------------------------------------------------------------------------
 
-# No tone at ss_cold: with trapezoidal steps its 10000 s operating-point
-# transient does not finish in ten minutes there.
-TONES_MV = {"tt": (100, 200, 300), "ff_hot": (75, 200)}
-
-
 def tones(folders, work):
-    """Output peak and THD of the transistor filter at 60 Hz for each input
-    peak of TONES_MV. The model bench's own 200 mV tone at tt is reused."""
-    points = {}
+    """Transistor and model tones at 60 Hz around the model's 1% THD input.
+    The model bench's own tone at that input is reused."""
+    found = {}
     for corner, folder in folders.items():
-        if corner not in TONES_MV:
-            continue
         folder = Path(folder).resolve()
+        figures = printed(folder)
         cells = {"HEADER": folder / "header.spice", "NETLIST": folder / "cells.spice",
                  "WELLS": bench.ROOT / "circuits" / "wells.sp"}
-        for peak_mv in TONES_MV[corner]:
-            if corner == "tt" and peak_mv == 200:
-                run, tone = folder, raw.read(folder / "thd.raw")
-            else:
-                run = Path(work).resolve() / f"tone_{corner}_{peak_mv}"
-                run.mkdir(parents=True, exist_ok=True)
-                cells["TOP"] = bench.top_level(run)
-                tone = bench.simulate("filter_thd", run, dict(cells, AMPLITUDE=peak_mv / 2000),
-                                      ["thd.raw"])["thd.raw"]
-            peak, thd = bench.transistor_tone(tone)
-            points.setdefault(corner, []).append((peak * 1e3, thd))
-            print(f"{corner}, {peak_mv} mV in: output peak {peak * 1e3:.1f} mV, THD {thd:.3f} % ({run})")
-    return points
+        _, nodes, small = loops(folder)
+        large, _ = bench.large_signal(bench.read_runs(folder, bench.OTA_RUNS), nodes, vcm(folder),
+                                      small["300"])
+        points = [{"input_mv": figures["a1_input_mv"], "output_mv": figures["thd_output_mv"],
+                   "thd_pct": figures["thd_pct"], "run": f"model bench, {corner}"}]
+        for scale in TONE_SCALES:
+            peak = figures["a1_input_mv"] * scale / 1e3
+            run = Path(work).resolve() / f"tone_{corner}_{scale:g}"
+            run.mkdir(parents=True, exist_ok=True)
+            cells["TOP"] = bench.top_level(run)
+            tone = bench.simulate("filter_thd", run, dict(cells, AMPLITUDE=peak / 2), ["thd.raw"])
+            output, thd = bench.transistor_tone(tone["thd.raw"])
+            points.append({"input_mv": peak * 1e3, "output_mv": output * 1e3, "thd_pct": thd,
+                           "run": f"filter_thd deck, {corner}"})
+        for point in points:
+            try:
+                output, thd, _ = filter.distortion(large, [point["input_mv"] / 1e3], bench.SIGNAL_HZ)
+                point["model_output_mv"], point["model_thd_pct"] = output[0] * 1e3, thd[0]
+            except filter.OutsideFit:
+                point["model_output_mv"] = point["model_thd_pct"] = None
+            print(f"{corner}, {point['input_mv']:.1f} mV in: output peak {point['output_mv']:.1f} mV, "
+                  f"THD {point['thd_pct']:.3f}% ({point['run']})")
+        found[corner] = sorted(points, key=lambda point: point["input_mv"])
+    return found
+
+
+def one_percent(points):
+    """Output peak at 1% THD of the transistors, by log-log interpolation
+    between the two tones around it; None where no two tones bracket it."""
+    for low, high in zip(points, points[1:]):
+        if low["thd_pct"] < 1 <= high["thd_pct"]:
+            share = np.log(1 / low["thd_pct"]) / np.log(high["thd_pct"] / low["thd_pct"])
+            return float(np.exp(np.log(low["output_mv"])
+                                + share * np.log(high["output_mv"] / low["output_mv"])))
+    return None
+
+
+# ----------------------------------------------------------------------------
+# Datasheet text
+# ----------------------------------------------------------------------------
+
+def fixed(value, places):
+    return "no value" if value is None else f"{value:.{places}f}"
+
+
+def table(heading, widths, rows):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for row in [heading] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {cell}" for cell in row[1:])
+    return lines + [""]
+
+
+def section(folders, tones_found):
+    """The written part of the datasheet's section on the model and its
+    curves."""
+    run, design, changed = temperature.commits()
+    state = " with uncommitted changes to them" if changed else ""
+    netlist = temperature.netlist_words(temperature.cells_in(Path(next(iter(folders.values())))
+                                                             / "cells.spice"),
+                                        temperature.parasitics())
+    figures = {corner: printed(folder) for corner, folder in folders.items()}
+
+    lines = temperature.paragraph([
+        f"The figures and curves below come from ``make datasheet`` at commit {run}, whose "
+        f"circuits, layout, benches and sign-off configurations were last changed at commit "
+        f"{design}{state}. It ran the ``model`` bench at tt, ss_cold and ff_hot with {netlist}, "
+        "and two more transient tones of the transistors at each corner through the model's "
+        "``filter_thd`` deck.",
+        "The model's loop equations take each OTA's transconductance from a block run of the "
+        "OTA alone, fitted as a mid-band Gm with the bulks' shelf, one pole and a delay, and the "
+        "capacitance and conductance of X and OUT from the filter with both nodes held, at the "
+        "range's nominal cutoff. w0 and Q below are those of the loop's denominator with the "
+        "mid-band Gm and the node losses. The -3 dB frequencies compare the equations' response, "
+        "pole and delay included, with the transistors' ac run.",
+    ])
+    lines.append("")
+    lines.append("The loop equations at each corner are given below.")
+    lines.append("")
+    rows = []
+    for corner, values in figures.items():
+        for band in ("300", "75"):
+            rows.append([f"{corner}, {band} Hz range", f"{values[f'gm1_{band}_ns']:.2f}",
+                         f"{values[f'pole_{band}_hz']:.0f}", f"{values[f'f0_{band}_hz']:.1f}",
+                         f"{values[f'q_{band}']:.3f}", f"{values[f'f3db_model_{band}_hz']:.2f}",
+                         f"{values[f'f3db_{band}_hz']:.2f}"])
+    lines += table(["Corner and range", "Gm (nS)", "Pole (Hz)", "f0 (Hz)", "Q",
+                    "-3 dB, model (Hz)", "-3 dB, transistors (Hz)"], [24, 11, 11, 11, 9, 17, 17], rows)
+
+    lines += temperature.paragraph([
+        "The output noise of the 300 Hz range is modelled from each OTA's input-referred noise, "
+        "fitted from a .noise run of the OTA alone as a thermal floor and a flicker term in "
+        "1/f^alpha over 1 Hz to 1 kHz, and carried to OUT through the loop's noise gain from "
+        "each OTA's input. The integrated noise over 1 Hz to 1 kHz is compared with the "
+        "transistors' .noise below.",
+    ])
+    lines.append("")
+    rows = [[corner, f"{values['thermal1_nv']:.0f}", f"{values['flicker1_nv'] / 1e3:.1f}",
+             f"{values['exponent1']:.2f}", f"{values['noise_model_uv']:.1f}",
+             f"{values['noise_uv']:.1f}", f"{values['noise_difference_pct']:+.2f}"]
+            for corner, values in figures.items()]
+    lines += table(["Corner", "OTA1 thermal (nV/sqrt(Hz))", "OTA1 flicker at 1 Hz (uV/sqrt(Hz))",
+                    "alpha", "Model (uV rms)", ".noise (uV rms)", "Difference (%)"],
+                   [12, 16, 18, 8, 14, 14, 14], rows)
+
+    # Which term sets the 1% point, and the transistors' own
+    lines += temperature.paragraph([
+        "The model's 1% THD amplitude comes from a time-domain run of the loop with the OTA's "
+        "large-signal currents, fitted from a DC sweep of the OTA alone over the bulks', the "
+        "outputs' and the output common mode's range. The HD3 at that amplitude is split below "
+        "into the pair's own terms (the bulk voltage alone) and the output terms (the junction "
+        "and channel currents of the CMFB halves and every term with the output voltage). At "
+        "each corner a transient of the transistors runs at the model's 1% input and at "
+        f"{TONE_SCALES[0]:g} and {TONE_SCALES[1]:g} times it, and the transistors' 1% point is "
+        "interpolated between the two tones around it on log axes.",
+    ])
+    lines.append("")
+    rows = []
+    for corner, values in figures.items():
+        transistor_peak = one_percent(tones_found[corner])
+        setter = "output terms" if values["hd3_output_pct"] >= values["hd3_pair_pct"] else "pair"
+        dr_transistors = (None if transistor_peak is None else
+                          values["dr_db"] + 20 * np.log10(transistor_peak / values["a1_mv"]))
+        rows.append([corner, f"{values['hd3_pair_pct']:.4f}", f"{values['hd3_output_pct']:.3f}",
+                     setter, f"{values['a1_mv']:.1f}", fixed(transistor_peak, 1),
+                     f"{values['dr_db']:.2f}", fixed(dr_transistors, 2)])
+    lines += table(["Corner", "HD3, pair (%)", "HD3, output terms (%)", "Sets the 1% point",
+                    "1% peak, model (mV)", "1% peak, transistors (mV)", "DR, model (dB)",
+                    "DR, transistors (dB)"], [10, 11, 12, 13, 13, 14, 12, 13], rows)
+    lines += temperature.paragraph([
+        "Both dynamic ranges take the transistors' .noise output noise over 1 Hz to 1 kHz. Where "
+        "the two 1% points differ, the transistors' dynamic range is the figure of the filter, "
+        "and the model's is the one that the ``dr`` row judges.",
+    ])
+    lines.append("")
+    lines.append("The tones are compared with the model in the table below.")
+    lines.append("")
+    rows = []
+    for corner, points in tones_found.items():
+        for point in points:
+            model_text = ("beyond the fit" if point["model_output_mv"] is None else
+                          f"{point['model_output_mv']:.1f} mV, {point['model_thd_pct']:.3f}%")
+            rows.append([corner, f"{point['input_mv']:.1f} mV", f"{point['output_mv']:.1f} mV",
+                         f"{point['thd_pct']:.3f}%", model_text, point["run"]])
+    lines += table(["Corner", "Input peak", "Output, transistors", "THD, transistors", "Model",
+                    "Run"], [10, 13, 15, 14, 22, 26], rows)
+    return lines
 
 
 def main(arguments):
@@ -144,9 +313,11 @@ def main(arguments):
     elif len(arguments) == 4 and arguments[0] == "datasheet":
         runs, work, doc = (Path(argument) for argument in arguments[1:])
         folders = {corner: runs / corner for corner in CORNERS}
+        found = tones(folders, work)
         response(doc / "response.png", folders)
         noise(doc / "noise.png", folders)
-        distortion(doc / "thd_amplitude.png", folders, tones(folders, work))
+        distortion(doc / "thd_amplitude.png", folders, found)
+        temperature.update(doc / "datasheet.rst", section(folders, found), MARKS)
     else:
         sys.exit(__doc__ or "usage: python3 -m model.plots response OUT RUN | datasheet RUNS WORK DOC")
 

@@ -210,6 +210,26 @@ def results(runs, temperatures, row_list, failed=None):
     return values
 
 
+def cells_in(path):
+    """The cells of a run's cells.spice, as {cell: extracting tool or None
+    for the schematic}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    cells, tool = {}, None
+    for line in path.read_text(errors="replace").splitlines():
+        match = EXTRACTED_CELL.match(line)
+        if match:
+            tool = match[1], match[2]
+        match = SUBCIRCUIT.match(line)
+        if match:
+            cells[match[1]] = tool[1] if tool and tool[0] == match[1] else None
+            tool = None
+    if not cells:
+        raise MeasureError(f"{path}: no cell")
+    return cells
+
+
 def netlists(runs, temperatures, failed=None):
     """The cells that every run simulated, as {cell: extracting tool or None
     for the schematic}. Every run must have simulated the same ones."""
@@ -219,19 +239,7 @@ def netlists(runs, temperatures, failed=None):
             path = Path(runs) / bench / f"{CORNER}_temp_{temperature:.1f}" / "cells.spice"
             if not path.is_file() and (bench, float(temperature)) in (failed or {}):
                 continue
-            if not path.is_file():
-                raise MeasureError(f"{path}: no such file")
-            cells, tool = {}, None
-            for line in path.read_text(errors="replace").splitlines():
-                match = EXTRACTED_CELL.match(line)
-                if match:
-                    tool = match[1], match[2]
-                match = SUBCIRCUIT.match(line)
-                if match:
-                    cells[match[1]] = tool[1] if tool and tool[0] == match[1] else None
-                    tool = None
-            if not cells:
-                raise MeasureError(f"{path}: no cell")
+            cells = cells_in(path)
             if found is not None and cells != found:
                 raise MeasureError(f"{path}: other netlists than the runs before it")
             found = cells
@@ -574,12 +582,12 @@ def section(temperatures, values, row_list, summary, sentences, highest, bound, 
     return lines
 
 
-def update(path, lines):
-    """Replace the datasheet's text between the two MARKS."""
+def update(path, lines, marks=MARKS):
+    """Replace the datasheet's text between the two marks."""
     path = Path(path)
     text = path.read_text().split("\n")
     try:
-        begin, end = text.index(MARKS[0]), text.index(MARKS[1])
+        begin, end = text.index(marks[0]), text.index(marks[1])
     except ValueError:
         raise MeasureError(f"{path}: the marks of the written part are missing") from None
     if end < begin:

@@ -40,7 +40,7 @@ cload   outp    outn    2p
 
 .control
 set num_threads=1
-optran 1 1 1 10 10000 0
+optran 1 1 1 5 10000 0
 
 * 300 Hz range, response and output noise
 ac dec 50 0.1 10k
@@ -52,7 +52,7 @@ write noise_300.raw onoise_spectrum
 * 75 Hz range
 alterparam range_75 = 1
 reset
-optran 1 1 1 10 10000 0
+optran 1 1 1 5 10000 0
 ac dec 50 0.1 10k
 write response_75.raw v(outp) v(outn)
 .endc

@@ -52,7 +52,7 @@ ioutn   0       outn    dc 0      ac 0
 
 .control
 set num_threads=1
-optran 1 1 1 10 10000 0
+optran 1 1 1 5 10000 0
 
 * OTA1 current into X from the input, then X and OUT driven alone,
 * differentially
@@ -84,7 +84,7 @@ write nodes_out_cm.raw v(outp) v(outn)
 * 75 Hz range
 alterparam range_75 = 1
 reset
-optran 1 1 1 10 10000 0
+optran 1 1 1 5 10000 0
 ac dec 20 0.5 2k
 write nodes_gm_75.raw i(vxd) i(vod)
 alter vinp acmag = 0

@@ -29,7 +29,7 @@ rinn    sourcen inn     100k
 
 cload   outp    outn    2p
 
-.option gmin=1e-18 itl1=1000
+.option gmin=1e-18 itl1=1000 method=gear
 .nodeset v(xdut.xp)={vcm} v(xdut.xn)={vcm} v(outp)={vcm} v(outn)={vcm}
 + v(xdut.xcore.ota1_bp)={vcm} v(xdut.xcore.ota1_bn)={vcm} v(xdut.xcore.ota2_bp)={vcm} v(xdut.xcore.ota2_bn)={vcm}
 
@@ -39,7 +39,7 @@ cload   outp    outn    2p
 
 .control
 set num_threads=1
-optran 1 1 1 10 10000 0
+optran 1 1 1 5 10000 0
 save outp outn
 tran 25u 133.3333m 0 25u
 write thd.raw v(outp) v(outn)

@@ -41,24 +41,31 @@ ehn     outn    cmo     outp    cmo     -1
 
 .control
 set num_threads=1
-optran 1 1 1 10 10000 0
+optran 1 1 1 5 10000 0
 
-* Output common mode from 40 mV below VCM to 40 mV above
-alter vcmo dc = -0.04
-dc vhp -0.15 0.15 0.0125 vbd -0.04 0.04 0.01
+* Output common mode from 80 mV below VCM to 40 mV above, because the
+* CMFB lets it fall with the swing
+alter vcmo dc = -0.08
+dc vhp -0.15 0.15 0.0125 vbd -0.06 0.06 0.01
 write ota_dc_0.raw i(vhp) i(ehn) v(bp) v(bn) v(outp) v(outn)
-alter vcmo dc = -0.02
-dc vhp -0.15 0.15 0.0125 vbd -0.04 0.04 0.01
+alter vcmo dc = -0.06
+dc vhp -0.15 0.15 0.0125 vbd -0.06 0.06 0.01
 write ota_dc_1.raw i(vhp) i(ehn) v(bp) v(bn) v(outp) v(outn)
-alter vcmo dc = 0
-dc vhp -0.15 0.15 0.0125 vbd -0.04 0.04 0.01
+alter vcmo dc = -0.04
+dc vhp -0.15 0.15 0.0125 vbd -0.06 0.06 0.01
 write ota_dc_2.raw i(vhp) i(ehn) v(bp) v(bn) v(outp) v(outn)
-alter vcmo dc = 0.02
-dc vhp -0.15 0.15 0.0125 vbd -0.04 0.04 0.01
+alter vcmo dc = -0.02
+dc vhp -0.15 0.15 0.0125 vbd -0.06 0.06 0.01
 write ota_dc_3.raw i(vhp) i(ehn) v(bp) v(bn) v(outp) v(outn)
-alter vcmo dc = 0.04
-dc vhp -0.15 0.15 0.0125 vbd -0.04 0.04 0.01
+alter vcmo dc = 0
+dc vhp -0.15 0.15 0.0125 vbd -0.06 0.06 0.01
 write ota_dc_4.raw i(vhp) i(ehn) v(bp) v(bn) v(outp) v(outn)
+alter vcmo dc = 0.02
+dc vhp -0.15 0.15 0.0125 vbd -0.06 0.06 0.01
+write ota_dc_5.raw i(vhp) i(ehn) v(bp) v(bn) v(outp) v(outn)
+alter vcmo dc = 0.04
+dc vhp -0.15 0.15 0.0125 vbd -0.06 0.06 0.01
+write ota_dc_6.raw i(vhp) i(ehn) v(bp) v(bn) v(outp) v(outn)
 .endc
 
 .end

@@ -82,6 +82,10 @@ class Row:
         self.low = entry.get("min")
         self.high = entry.get("max")
         self.unit = entry.get("unit", "")
+        self.corners = entry.get("corners")
+        self.samples = entry.get("samples")
+        self.statistic = entry.get("statistic")
+        self.stretch = bool(entry.get("stretch"))
 
     def margin(self, value):
         """Distance inside the limits, negative where the row is missed, NaN
@@ -105,20 +109,34 @@ class Row:
         return text + ("" if self.unit in ("", "%") else " ") + self.unit
 
 
-def rows(config=CONFIG):
-    """The rows that the swept benches hold, from the configuration and the
-    limits file that it includes."""
-    entries = []
+def configuration(config=CONFIG):
+    """Every array of tables of the configuration and the limits files that
+    it includes, as {name: entries}, and its own plain tables."""
+    merged = {}
     path = Path(config)
     while path:
+        if not path.is_file():
+            raise MeasureError(f"{path}: no such configuration")
         with open(path, "rb") as stream:
             table = tomllib.load(stream)
-        entries += table.get("spec", [])
+        for key, value in table.items():
+            if isinstance(value, list) and all(isinstance(entry, dict) for entry in value):
+                merged.setdefault(key, []).extend(value)
+            elif path == Path(config):
+                merged.setdefault(key, value)
         path = Path(table["include"]) if "include" in table else None
-    selected = [Row(entry) for entry in entries if entry["figure"].split(".")[0] in BENCHES
-                and not entry.get("stretch") and CORNER in entry.get("corners", [CORNER])]
+    return merged
+
+
+def rows(config=CONFIG, benches=BENCHES, corner=CORNER, stretch=False):
+    """The rows that the benches hold at the corner, from the configuration
+    and the limits file that it includes. None takes every bench or corner."""
+    selected = [Row(entry) for entry in configuration(config).get("spec", [])
+                if (benches is None or entry["figure"].split(".")[0] in benches)
+                and (stretch or not entry.get("stretch"))
+                and (corner is None or corner in entry.get("corners", [corner]))]
     if not selected:
-        raise MeasureError(f"{config}: no row holds a figure of {', '.join(BENCHES)}")
+        raise MeasureError(f"{config}: no row holds a figure of {', '.join(benches or ['any bench'])}")
     return selected
 
 
@@ -219,34 +237,48 @@ def netlists(runs, temperatures, failed=None):
             path = Path(runs) / bench / f"{CORNER}_temp_{temperature:.1f}" / "cells.spice"
             if not path.is_file() and (bench, float(temperature)) in (failed or {}):
                 continue
-            if not path.is_file():
-                raise MeasureError(f"{path}: no such file")
-            cells, tool = {}, None
-            for line in path.read_text(errors="replace").splitlines():
-                match = EXTRACTED_CELL.match(line)
-                if match:
-                    tool = match[1], match[2]
-                match = SUBCIRCUIT.match(line)
-                if match:
-                    cells[match[1]] = tool[1] if tool and tool[0] == match[1] else None
-                    tool = None
-            if not cells:
-                raise MeasureError(f"{path}: no cell")
+            cells = netlist_cells(path)
             if found is not None and cells != found:
                 raise MeasureError(f"{path}: other netlists than the runs before it")
             found = cells
     return found
 
 
+def netlist_cells(path):
+    """The cells of one run's cells file, as {cell: extracting tool or None
+    for the schematic}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    cells, tool = {}, None
+    for line in path.read_text(errors="replace").splitlines():
+        match = EXTRACTED_CELL.match(line)
+        if match:
+            tool = match[1], match[2]
+        match = SUBCIRCUIT.match(line)
+        if match:
+            cells[match[1]] = tool[1] if tool and tool[0] == match[1] else None
+            tool = None
+    if not cells:
+        raise MeasureError(f"{path}: no cell")
+    return cells
+
+
 def parasitics(config=CONFIG):
-    """The parasitics that the configuration extracts, by cell."""
+    """The parasitics that the configuration extracts, by cell. A library's
+    own value holds for each of its cells that no cell table sets."""
     with open(config, "rb") as stream:
         table = tomllib.load(stream)
-    return {cell["name"]: cell.get("parasitics", "") for cell in table.get("cell", [])}
+    library = table.get("library", {})
+    found = {cell: library.get("parasitics", "") for cell in library.get("cells", [])}
+    found.update({cell["name"]: cell.get("parasitics", found.get(cell["name"], ""))
+                  for cell in table.get("cell", [])})
+    return found
 
 
-def netlist_words(cells, extracted_parasitics):
-    """The netlists in words, as the datasheet gives them."""
+def netlist_words(cells, extracted_parasitics, top="the top level"):
+    """The netlists in words, as the datasheet gives them. top is None for a
+    run whose deck holds the cell alone."""
     kinds = {"c": "capacitance only", "rc": "resistance and capacitance"}
     extracted, schematic = [], []
     for cell, tool in cells.items():
@@ -256,9 +288,10 @@ def netlist_words(cells, extracted_parasitics):
             extracted.append(f"{name} extracted by {tool}" + (f" ({kind})" if kind else ""))
         else:
             schematic.append(name)
-    schematic.append("the top level")
+    if top:
+        schematic.append(top)
     text = " and ".join(extracted) if extracted else "every cell as schematic"
-    if extracted:
+    if extracted and schematic:
         text += ", and " + " and ".join(schematic) + " as schematic"
     return text
 
@@ -574,12 +607,12 @@ def section(temperatures, values, row_list, summary, sentences, highest, bound, 
     return lines
 
 
-def update(path, lines):
-    """Replace the datasheet's text between the two MARKS."""
+def update(path, lines, marks=MARKS):
+    """Replace the datasheet's text between the two marks."""
     path = Path(path)
     text = path.read_text().split("\n")
     try:
-        begin, end = text.index(MARKS[0]), text.index(MARKS[1])
+        begin, end = text.index(marks[0]), text.index(marks[1])
     except ValueError:
         raise MeasureError(f"{path}: the marks of the written part are missing") from None
     if end < begin:

@@ -33,14 +33,35 @@ layout-png: layout
 	$${PYTHON_EXE:-python3} layout/render.py
 
 # ----------------------------------------------------------------------------
-# Datasheet curves
+# Datasheet figures and curves
 # ----------------------------------------------------------------------------
 
-# The model at the three corners, three more transistor tones at typical,
-# then the plots under doc/. About ten minutes on 3 cores.
+DATASHEET_SOURCES := circuits layout benches model signoff crossings review
+POWER_RUN         := build/signoff/lowpass.power
+
+# The commit file is written before the runs, so that the generator can
+# refuse source changes that were not committed and any run older than the
+# file. The spec run ends PARTIAL, or FAIL where a row fails that is not
+# pending, so its status is ignored, but a run that left no values stops
+# here. The power sim judges the power row at the two corners that it runs
+# in place of the row's own, so its status is ignored too and the generator
+# reads its logs. About 25 minutes on 3 cores.
 datasheet: layout
-	signoff sim signoff/lowpass.toml model -j 3 --out build/signoff/datasheet
-	python3 -m model.plots datasheet build/signoff/datasheet/spec/model build/datasheet doc
+	rm -rf build/datasheet $(POWER_RUN)
+	mkdir -p build/datasheet
+	{ echo "commit $$(git rev-parse --short HEAD)"; \
+	  echo "design $$(git log -1 --format=%h -- $(DATASHEET_SOURCES))"; \
+	  echo "simulator $$(ngspice --version | grep -o -m 1 'ngspice-[0-9][0-9.]*')"; \
+	  git status --porcelain -- $(DATASHEET_SOURCES); } > build/datasheet/commit.txt
+	-signoff run signoff/lowpass.toml --only spec -j 3
+	@values=build/signoff/lowpass/spec/values.csv; \
+	[ -f $$values ] && [ $$(wc -l < $$values) -gt 1 ] || \
+	  { echo "datasheet: the spec run left no values in $$values"; exit 1; }
+	-signoff sim signoff/lowpass.toml power --corner ss_cold,ff_hot -j 2 --out $(POWER_RUN)
+	signoff run signoff/ota.toml -j 3
+	python3 -m model.plots datasheet build/signoff/lowpass/spec/model build/datasheet doc
+	python3 -m model.datasheet build/datasheet/commit.txt build/signoff/lowpass $(POWER_RUN) \
+	  build/signoff/ota doc/datasheet.rst README.md
 
 # ----------------------------------------------------------------------------
 # Working temperature

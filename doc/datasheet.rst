@@ -3,8 +3,8 @@ alabulk-lowpass datasheet
 =====================================
 
 alabulk-lowpass is a fully differential second-order Butterworth low-pass
-filter for a 0.6 V supply, drawing 78 nW, on SKY130 (sky130A). It
-band-limits the vibration channel of a harvester-powered sensor chip ahead
+filter for a 0.6 V supply, drawing under 100 nW at tt (section 3), on SKY130
+(sky130A). It band-limits the vibration channel of a harvester-powered sensor chip ahead
 of its sampling ADC. The RANGE pin selects a cutoff of 300 Hz or 75 Hz.
 
 Two identical bulk-driven OTAs form a two-integrator Gm-C loop with unity DC
@@ -112,6 +112,8 @@ resistors and capacitors).
 
 3 Electrical characteristics
 ============================
+
+.. begin of section 3, written by model/datasheet.py (make datasheet)
 
 The table gives the least, typical and greatest value over the three
 corners. Typical is tt. Each figure names the bench that measured it. The
@@ -263,6 +265,8 @@ THD at 200 mV and 60 Hz at 0.430%, and a transient of the transistors in the
 same bench gives 0.429%. The supply power at ff_hot exceeds 100 nW, a figure
 that the specification holds at typical only.
 
+.. end of section 3, written by model/datasheet.py
+
 3.1 Power-up
 ------------
 
@@ -377,12 +381,17 @@ so their bulks can be a few mV off in the same way.
 4 Curves
 ========
 
+.. begin of the run of section 4, written by model/datasheet.py (make datasheet)
+
 Every plot below is written by ``model/plots.py`` from the runs of the
 ``model`` bench at the three corners. The committed plots come from
 ``make datasheet`` at commit b5e16ae, whose circuits are those of the
-``signoff run`` above (commit a690cb2). The response of
-both ranges is shown in Figure 1, transistors solid and model dashed, from
-the ``model`` bench's ac runs.
+``signoff run`` above (commit a690cb2).
+
+.. end of the run of section 4, written by model/datasheet.py
+
+The response of both ranges is shown in Figure 1, transistors solid and
+model dashed, from the ``model`` bench's ac runs.
 
 .. figure:: response.png
 
@@ -755,8 +764,11 @@ integrators are lossy. The rows below are missed there, and each has three
 recorded attempts with its best figure ("Attempts: junction rows at the hot
 corner", "Attempts: pseudo-resistor corner"). THD at 15 Hz, missed at tt
 until the fifth of its attempts, is met at every corner ("Attempts:
-distortion at 15 Hz"). The present figures come from the ``signoff run`` of
-section 3.
+distortion at 15 Hz").
+
+.. begin of section 6, written by model/datasheet.py (make datasheet)
+
+The present figures come from the ``signoff run`` of section 3.
 
 .. list-table::
    :header-rows: 1
@@ -799,3 +811,5 @@ The dynamic range at ff_hot (50.17 dB, ``model`` bench of the ``signoff
 run`` of section 3) meets the specification's 40 dB. It is set by the 1% THD
 amplitude of the lossy loop, which the model puts at 74.2 mV of output
 (section 4).
+
+.. end of section 6, written by model/datasheet.py

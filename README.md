@@ -50,6 +50,8 @@ VCM's current is the net current of the CMFB halves' wells and junctions. It is 
 
 ## 3 Results
 
+<!-- begin of the results, written by model/datasheet.py (make datasheet) -->
+
 Every figure below comes from `signoff run signoff/lowpass.toml` at commit a690cb2 (the OTA alone from `signoff run signoff/ota.toml` on the same circuits and layout; the supply power at ss_cold and ff_hot, which the power row does not hold, from `signoff sim signoff/lowpass.toml power --corner ss_cold,ff_hot` on the same circuits), in ngspice 45, with the drawn OTA extracted (capacitance only) in both positions, the bias block and the top level as schematic, and the well diodes of `circuits/wells.sp` on the OTA's well pins. The rows marked (model) are computed by the Python model of `model/` from the `model` bench's own block runs at the same corner. The datasheet ("alabulk-lowpass datasheet", `doc/datasheet.rst`) gives the same figures as least, typical and greatest, with the main curves. The corners are tt (0.60 V, 27 C), ss_cold (ss, 0.54 V, 0 C, high R and C) and ff_hot (ff, 0.66 V, 70 C, low R and C).
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
@@ -80,6 +82,8 @@ Every figure below comes from `signoff run signoff/lowpass.toml` at commit a690c
 | Model -3 dB frequency against transistors, worst range (model) | `model` | 0.95% | 0.93% | 2.18% | at most 8% |
 | Model THD at 200 mV and 60 Hz against transistors (model) | `model` | 0.23% | | | at most 10% at tt |
 
+<!-- end of the results, written by model/datasheet.py -->
+
 Every row missed is listed in `signoff/pending` with its cause. At 70 C the forward-biased junctions of the CMFB halves load each output with about as much conductance as the OTA's transconductance. The hot-corner rows have three recorded attempts and an analysis in "Attempts: junction rows at the hot corner" and "Attempts: pseudo-resistor corner". THD at 15 Hz, which the same junctions set at tt, took five attempts ("Attempts: distortion at 15 Hz") and is met at every corner since the fifth, with one narrow PMOS half a side on each output well and output mirrors of gain 4 ("Attempt 5: output gain four, narrow PMOS"). Each record is a folder under `doc/attempts/` with an index, which holds the analysis and the best figures, and one file for each attempt. The rows that the specification's lock marks out of reach name their attempts' records in `out_of_reach`, one file each, and signoff reads those files. These rows stay in `signoff/pending` with their best figures and causes. The working temperature, the highest at which the `ac`, `thd60` and `thd15` rows hold at tt at every step from 0 C, is 30 C, and `thd_15hz` is the first row missed, above 31.3 C (`make temperature` at commit d631dcf, OTA extracted; datasheet, section 5). The drawn OTA is described in "OTA layout" (`doc/layout.rst`, with `doc/ota_layout.png`), the runs at the crossings of supply, temperature and passives in "Corner crossings" (`doc/crossings.rst`, made by `make crossings` at commit 346b8dc on the final OTA of commit a690cb2, extracted), the design failures in "Failures", and the design review, with the run that covers each finding, in "Design review".
 
 ## 4 Tools
@@ -97,7 +101,7 @@ The last line of a `signoff run` is its verdict, as listed below.
 
 ## 5 Testing
 
-The test command is `make check`. It draws the OTA (`make layout`, which writes `build/gds/ota.gds`), runs `signoff run` on every configuration in `signoff/` (the filter in `signoff/lowpass.toml`, the drawn OTA with its DRC, LVS and extraction in `signoff/ota.toml`), prints `signoff/pending`, runs the pytest tests of the model's measurements and equations under `tests/` (their inputs in `tests/cases/`), and fails on a FAIL or ERROR verdict or a failed test. CI runs `.ci/run`, which installs the tools and then runs `make check`.
+The test command is `make check`. It draws the OTA (`make layout`, which writes `build/gds/ota.gds`), runs `signoff run` on every configuration in `signoff/` (the filter in `signoff/lowpass.toml`, the drawn OTA with its DRC, LVS and extraction in `signoff/ota.toml`), prints `signoff/pending`, runs the pytest tests of the model's measurements and equations and of the datasheet's generator under `tests/` (their inputs in `tests/cases/`), and fails on a FAIL or ERROR verdict or a failed test. CI runs `.ci/run`, which installs the tools and then runs `make check`.
 
 The make targets are listed below.
 
@@ -107,7 +111,7 @@ The make targets are listed below.
 | `layout`      | Draws the OTA into `build/gds/ota.gds` |
 | `layout-png`  | Redraws `doc/ota_layout.png` from the GDS |
 | `sim`         | Filter benches and the model at tt, printing their figures, and the response plot in `build/plots/` |
-| `datasheet`   | The model at the three corners, transistor tones at 60 Hz, and the plots under `doc/` |
+| `datasheet`   | Spec run of the filter, supply power at ss_cold and ff_hot, OTA run, transistor tones at 60 Hz, the plots under `doc/`, and the results of section 3 and the datasheet's sections 3, 4 and 6 written from those runs, outside CI |
 | `temperature` | `ac`, `thd60` and `thd15` at tt from 0 to 70 C, outside CI, with the datasheet's working temperature and `doc/temperature.png` |
 | `review`      | Diagnostic runs of the design review (`review/run.sh`) |
 | `mismatch300` | 300-sample mismatch run at tt, outside CI |

@@ -116,15 +116,22 @@ resistors and capacitors).
 .. begin of section 3, written by model/datasheet.py (make datasheet)
 
 The table gives the least, typical and greatest value over the three
-corners. Typical is tt. Each figure names the bench that measured it. The
-transistor figures come from ``signoff run signoff/lowpass.toml`` at commit
-a690cb2, with the OTA drawn and extracted (capacitance only) in both
-positions and the bias block and the top level as schematic. The model
-figures come from the ``model`` bench of the same run, whose fits are taken
-from that run's own block simulations at each corner. A mismatch figure is
-the sigma of 30 fixed-seed samples. The supply power at ss_cold and ff_hot,
-which the power row does not hold, comes from ``signoff sim
-signoff/lowpass.toml power --corner ss_cold,ff_hot`` on the same circuits.
+corners. Typical is tt. Each figure names the bench that measured it, and a
+parameter given at fewer corners names them. A figure that misses its row's
+limit at a corner where the row holds is marked (missed). The transistor
+figures come from ``signoff run signoff/lowpass.toml --only spec`` at commit
+4850b82 in ngspice 45, with the OTA extracted by Magic (capacitance only),
+and the bias block and the top level as schematic. The OTA alone comes from
+``signoff run signoff/ota.toml`` with the OTA extracted by Magic
+(capacitance only), and the supply power at ss_cold and ff_hot, which the
+power row does not hold, from ``signoff sim signoff/lowpass.toml power
+--corner ss_cold,ff_hot`` on the same netlists, both at the same commit. The
+filter run ends SIGNOFF PARTIAL, because ``--only`` leaves the other checks
+out, and the OTA run ends SIGNOFF PASS. ``make datasheet`` made every run
+named here and wrote this table and the paragraphs around it from them. The
+model figures come from the ``model`` bench of the same run, whose fits are
+taken from that run's own block simulations at each corner. A mismatch
+figure is the sigma of 30 fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +146,7 @@ signoff/lowpass.toml power --corner ss_cold,ff_hot`` on the same circuits.
    * - -3 dB frequency, 300 Hz range
      - 252.4
      - 290.7
-     - 272.1
+     - 290.7
      - Hz
      - ``ac``, transistors
    * - -3 dB frequency, 75 Hz range
@@ -149,33 +156,39 @@ signoff/lowpass.toml power --corner ss_cold,ff_hot`` on the same circuits.
      - Hz
      - ``ac``, transistors
    * - Ratio of the -3 dB frequencies
-     - 2.87
+     - 2.87 (missed)
      - 3.80
      - 3.80
      -
      - ``ac``, transistors
-   * - Gain at 60 Hz, 300 Hz range
-     - -6.52
-     - -0.39
-     - -0.32
+   * - Peaking above the 1 Hz gain
+     - 0
+     - 0.002
+     - 0.002
      - dB
-     - ``function``, transistors
+     - ``ac``, transistors
+   * - Gain at 1 Hz, 300 Hz range
+     - -6.00 (missed)
+     - -0.33
+     - -0.24
+     - dB
+     - ``ac``, transistors
    * - Gain at 1 Hz, 75 Hz range
-     - -17.45
+     - -17.45 (missed)
      - -0.64
      - -0.25
      - dB
      - ``ac``, transistors
-   * - Rejection at 3 kHz against 60 Hz
-     - 33.8
-     - 40.4
-     - 42.5
+   * - Gain at 15 Hz, 75 Hz range
+     - -18.72 (missed)
+     - -0.70
+     - -0.33
      - dB
-     - ``function``, transistors
+     - ``ac``, transistors
    * - THD, 200 mV peak at 60 Hz, 300 Hz range
      - 0.38
      - 0.43
-     - 1.71
+     - 1.71 (missed)
      - %
      - ``thd60``, transistors
    * - THD, 200 mV peak at 15 Hz, 75 Hz range
@@ -184,24 +197,6 @@ signoff/lowpass.toml power --corner ss_cold,ff_hot`` on the same circuits.
      - 0.80
      - %
      - ``thd15``, transistors
-   * - Output peak at 1% THD, 60 Hz
-     - 74.2
-     - 256.1
-     - 256.1
-     - mV
-     - ``model``, model
-   * - Output noise, 1 Hz to 1 kHz, 300 Hz range
-     - 162.8
-     - 234.3
-     - 234.3
-     - uV rms
-     - ``model``, transistors (.noise)
-   * - Dynamic range, 300 Hz range
-     - 50.17
-     - 57.76
-     - 58.22
-     - dB
-     - ``model``, model
    * - Output common mode from VCM
      - 7.27
      - 15.34
@@ -220,7 +215,25 @@ signoff/lowpass.toml power --corner ss_cold,ff_hot`` on the same circuits.
      - 20.5
      - mV
      - ``mismatch``, transistors
-   * - Common-mode loop phase margin
+   * - Supply power, 300 Hz range
+     - 76.7
+     - 92.6
+     - 114.5
+     - nW
+     - ``power``, transistors
+   * - Passband gain at 60 Hz, 300 Hz range
+     - -6.52 (missed)
+     - -0.39
+     - -0.32
+     - dB
+     - ``function``, transistors
+   * - Rejection at 3 kHz against 60 Hz
+     - 33.8
+     - 40.4
+     - 42.5
+     - dB
+     - ``function``, transistors
+   * - Common-mode loop phase margin (tt, ss_cold)
      - 90.3
      - 90.7
      - 90.7
@@ -233,37 +246,66 @@ signoff/lowpass.toml power --corner ss_cold,ff_hot`` on the same circuits.
      - ms
      - ``startup``, transistors
    * - Pseudo-resistor corner
-     - 0.0017
-     - 0.026
-     - 3.16
+     - 0.00174
+     - 0.0263
+     - 3.16 (missed)
      - Hz
      - ``pseudo``, transistors
-   * - Supply power, 300 Hz range
-     - 76.7
-     - 92.6
-     - 114.5
-     - nW
-     - ``power``, transistors
+   * - Output common mode of the OTA alone
+     - 7.27
+     - 15.34
+     - 15.34
+     - mV
+     - ``ota_cm`` of ``signoff/ota.toml``, transistors
    * - Held error on the sampling capacitor
      - 0.035
      - 0.231
      - 0.671
      - mV
      - ``sampler``, transistors
-   * - Model -3 dB frequency against transistors
+   * - Output peak at 1% THD, 60 Hz
+     - 74.2
+     - 256.1
+     - 256.1
+     - mV
+     - ``model``, model
+   * - Output noise, 1 Hz to 1 kHz, 300 Hz range
+     - 162.8
+     - 234.3
+     - 234.3
+     - uV rms
+     - ``model``, transistors (.noise)
+   * - Dynamic range, 300 Hz range
+     - 50.17
+     - 57.76
+     - 58.22
+     - dB
+     - ``model``, model
+   * - Model -3 dB frequency against transistors, worst range
      - 0.93
      - 0.95
      - 2.18
      - %
      - ``model``, model
+   * - Model THD against transistors, 60 Hz (tt)
+     -
+     - 0.23
+     -
+     - %
+     - ``model``, model
 
 The output noise is least at ff_hot, where the lossy integrators also lower
-the gain (section 6). The phase margin at ff_hot is not measured, because in
-the 75 Hz range the common-mode loop gain stays below one at every frequency
-(-6.02 dB at 0.1 Hz, "Design review", section 5.1). At tt the model puts the
-THD at 200 mV and 60 Hz at 0.430%, and a transient of the transistors in the
-same bench gives 0.429%. The supply power at ff_hot exceeds 100 nW, a figure
-that the specification holds at typical only.
+the gain (section 6). The common-mode loop phase margin at ff_hot is not
+measured, because in the 75 Hz range the common-mode loop gain does not
+cross one (-6.02 dB at 0.1 Hz, "Design review", section 5.1). At tt the
+model puts the THD of the ``model`` bench's tone (200 mV peak at 60 Hz) at
+0.430%, and a transient of the transistors in the same bench gives 0.429%.
+At ff_hot these figures lie outside limits that the specification holds at
+tt only: "-3 dB frequency, 75 Hz range" at 94.73 Hz against 60 to 90 Hz,
+"Supply power, 300 Hz range" at 114.5 nW against at most 100 nW and
+"Rejection at 3 kHz against 60 Hz" at 33.8 dB against at least 36 dB. The
+drawn OTA with its input capacitors covers 34435 um2 (``lvs`` check of the
+OTA run).
 
 .. end of section 3, written by model/datasheet.py
 
@@ -384,9 +426,9 @@ so their bulks can be a few mV off in the same way.
 .. begin of the run of section 4, written by model/datasheet.py (make datasheet)
 
 Every plot below is written by ``model/plots.py`` from the runs of the
-``model`` bench at the three corners. The committed plots come from
-``make datasheet`` at commit b5e16ae, whose circuits are those of the
-``signoff run`` above (commit a690cb2).
+``model`` bench at the three corners. The committed plots come from ``make
+datasheet`` at commit 4850b82, which draws them from the ``model`` bench's
+runs of the filter run of section 3.
 
 .. end of the run of section 4, written by model/datasheet.py
 
@@ -768,7 +810,8 @@ distortion at 15 Hz").
 
 .. begin of section 6, written by model/datasheet.py (make datasheet)
 
-The present figures come from the ``signoff run`` of section 3.
+The present figures come from the filter run of section 3, at commit
+4850b82.
 
 .. list-table::
    :header-rows: 1
@@ -804,12 +847,12 @@ The present figures come from the ``signoff run`` of section 3.
      - 0.33 Hz
    * - Common-mode loop phase margin
      - at least 45 deg
-     - no crossing at ff_hot, 75 Hz range
-     -
+     - not measured at ff_hot (no crossing in the 75 Hz range)
+     - no crossing in any attempt
 
-The dynamic range at ff_hot (50.17 dB, ``model`` bench of the ``signoff
-run`` of section 3) meets the specification's 40 dB. It is set by the 1% THD
-amplitude of the lossy loop, which the model puts at 74.2 mV of output
+The dynamic range at ff_hot (50.17 dB, ``model`` bench of the filter run of
+section 3) meets the specification's 40 dB. It is set by the 1% THD
+amplitude of the lossy loop, which the model puts at 74.2 mV of output there
 (section 4).
 
 .. end of section 6, written by model/datasheet.py

@@ -52,10 +52,10 @@ VCM's current is the net current of the CMFB halves' wells and junctions. It is 
 
 <!-- begin of the results, written by model/datasheet.py (make datasheet) -->
 
-Every figure below comes from `signoff run signoff/lowpass.toml` at commit a690cb2 (the OTA alone from `signoff run signoff/ota.toml` on the same circuits and layout; the supply power at ss_cold and ff_hot, which the power row does not hold, from `signoff sim signoff/lowpass.toml power --corner ss_cold,ff_hot` on the same circuits), in ngspice 45, with the drawn OTA extracted (capacitance only) in both positions, the bias block and the top level as schematic, and the well diodes of `circuits/wells.sp` on the OTA's well pins. The rows marked (model) are computed by the Python model of `model/` from the `model` bench's own block runs at the same corner. The datasheet ("alabulk-lowpass datasheet", `doc/datasheet.rst`) gives the same figures as least, typical and greatest, with the main curves. The corners are tt (0.60 V, 27 C), ss_cold (ss, 0.54 V, 0 C, high R and C) and ff_hot (ff, 0.66 V, 70 C, low R and C).
+Every figure below comes from `signoff run signoff/lowpass.toml --only spec` at commit 4850b82 in ngspice 45, with the OTA extracted by Magic (capacitance only), and the bias block and the top level as schematic. The OTA alone comes from `signoff run signoff/ota.toml` with the OTA extracted by Magic (capacitance only), and the supply power at ss_cold and ff_hot, which the power row does not hold, from `signoff sim signoff/lowpass.toml power --corner ss_cold,ff_hot` on the same netlists, both at the same commit. The filter run ends SIGNOFF PARTIAL, because `--only` leaves the other checks out, and the OTA run ends SIGNOFF PASS. `make datasheet` made every run named here and wrote this paragraph and the table from them. The well diodes of `circuits/wells.sp` sit on the OTA's well pins. The rows marked (model) are computed by the Python model of `model/` from the `model` bench's own block runs at the same corner. A figure marked (missed) misses its row's limit, and a blank cell is a corner at which no row holds the figure. A mismatch figure is the sigma of 30 fixed-seed samples. The drawn OTA with its input capacitors covers 34435 um2 (`lvs` check of the OTA run). The datasheet ("alabulk-lowpass datasheet", sections 3 and 6) gives the same figures as least, typical and greatest, with the main curves. The corners are tt (0.60 V, 27 C), ss_cold (ss, 0.54 V, 0 C, high R and C) and ff_hot (ff, 0.66 V, 70 C, low R and C).
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
-|--------|-------|----|---------|--------|-------|
+| ------ | ----- | -- | ------- | ------ | ----- |
 | -3 dB frequency, 300 Hz range | `ac` | 290.7 Hz | 252.4 Hz | 272.1 Hz | 240 to 360 Hz at tt |
 | -3 dB frequency, 75 Hz range | `ac` | 76.52 Hz | 68.26 Hz | 94.73 Hz | 60 to 90 Hz at tt |
 | Ratio of the -3 dB frequencies | `ac` | 3.80 | 3.70 | 2.87 (missed) | 3.68 to 4.32 |
@@ -63,24 +63,24 @@ Every figure below comes from `signoff run signoff/lowpass.toml` at commit a690c
 | Gain at 1 Hz, 300 Hz range | `ac` | -0.33 dB | -0.24 dB | -6.00 dB (missed) | -1 to 1 dB |
 | Gain at 1 Hz, 75 Hz range | `ac` | -0.64 dB | -0.25 dB | -17.45 dB (missed) | -1 to 1 dB |
 | Gain at 15 Hz, 75 Hz range | `ac` | -0.70 dB | -0.33 dB | -18.72 dB (missed) | -1 to 1 dB |
-| THD, 200 mV peak at 60 Hz | `thd60` | 0.43% | 0.38% | 1.71% (missed) | at most 1% |
-| THD, 200 mV peak at 15 Hz | `thd15` | 0.80% | 0.40% | 0.65% | at most 1% |
+| THD, 200 mV peak at 60 Hz, 300 Hz range | `thd60` | 0.43% | 0.38% | 1.71% (missed) | at most 1% |
+| THD, 200 mV peak at 15 Hz, 75 Hz range | `thd15` | 0.80% | 0.40% | 0.65% | at most 1% |
 | Output common mode from VCM | `cm` | 15.34 mV | 10.14 mV | 7.27 mV | at most 25 mV |
-| Output common-mode sigma, 30 samples | `mismatch` | 3.15 mV | | | at most 10 mV at tt |
-| Output offset sigma, 30 samples | `mismatch` | 20.5 mV | | 10.2 mV | at most 30 mV at tt and ff_hot |
+| Output common-mode sigma | `mismatch` | 3.15 mV | | | at most 10 mV at tt |
+| Output offset sigma | `mismatch` | 20.5 mV | | 10.2 mV | at most 30 mV at tt and ff_hot |
 | Supply power, 300 Hz range | `power` | 92.6 nW | 76.7 nW | 114.5 nW | at most 100 nW at tt |
-| Passband gain at 60 Hz | `function` | -0.39 dB | -0.32 dB | -6.52 dB (missed) | -1 to 1 dB |
+| Passband gain at 60 Hz, 300 Hz range | `function` | -0.39 dB | -0.32 dB | -6.52 dB (missed) | -1 to 1 dB |
 | Rejection at 3 kHz against 60 Hz | `function` | 40.4 dB | 42.5 dB | 33.8 dB | at least 36 dB at tt |
 | Common-mode loop phase margin | `cmloop` | 90.7 deg | 90.3 deg | no crossing in the 75 Hz range (not measured); 121.3 deg in the 300 Hz range | at least 45 deg |
 | Start-up to settled outputs | `startup` | 1.80 ms | 2.92 ms | 1.81 ms | at most 50 ms |
-| Pseudo-resistor corner | `pseudo` | 0.026 Hz | 0.0017 Hz | 3.16 Hz (missed) | at most 0.1 Hz |
+| Pseudo-resistor corner | `pseudo` | 0.0263 Hz | 0.00174 Hz | 3.16 Hz (missed) | at most 0.1 Hz |
 | Output common mode of the OTA alone | `ota_cm` (`signoff/ota.toml`) | 15.34 mV | 10.15 mV | 7.27 mV | at most 25 mV |
 | Held error on the sampling capacitor | `sampler` | 0.231 mV | 0.671 mV | 0.035 mV | at most 1 mV |
-| Output peak at 1% THD, 60 Hz (model) | `model` | 256.1 mV | 244.0 mV | 74.2 mV | |
-| Output noise, 1 Hz to 1 kHz (.noise) | `model` | 234.3 uV | 211.9 uV | 162.8 uV | |
+| Output peak at 1% THD, 60 Hz (model) | `model` | 256.1 mV | 243.9 mV | 74.2 mV | |
+| Output noise, 1 Hz to 1 kHz, 300 Hz range (.noise) | `model` | 234.3 uV rms | 211.8 uV rms | 162.8 uV rms | |
 | Dynamic range, 300 Hz range (model) | `model` | 57.76 dB | 58.22 dB | 50.17 dB | at least 40 dB (46 dB stretch at tt) |
 | Model -3 dB frequency against transistors, worst range (model) | `model` | 0.95% | 0.93% | 2.18% | at most 8% |
-| Model THD at 200 mV and 60 Hz against transistors (model) | `model` | 0.23% | | | at most 10% at tt |
+| Model THD against transistors, 60 Hz (model) | `model` | 0.23% | | | at most 10% at tt |
 
 <!-- end of the results, written by model/datasheet.py -->
 

@@ -4,7 +4,7 @@
 # python3 -m model.plots response OUT.png RUN
 # python3 -m model.plots datasheet RUNS WORK DOC
 # RUN is one corner's folder of the model bench, RUNS the folder that holds
-# one such folder for each corner.
+# one such folder for each corner. WORK takes the tone runs and tones.csv.
 
 import re
 import sys
@@ -16,7 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import bench, filter, measure, raw, temperature
+from . import bench, filter, measure, raw
 
 CORNERS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 PARTS = {"ota1 thermal": ("OTA1 thermal", "--"), "ota1 flicker": ("OTA1 flicker", ":"),
@@ -25,9 +25,6 @@ PARTS = {"ota1 thermal": ("OTA1 thermal", "--"), "ota1 flicker": ("OTA1 flicker"
 # Transistor tones at these multiples of the model's 1% THD input, beside
 # the bench's own at 1.0, so that the transistors' 1% point lies between two
 TONE_SCALES = (0.8, 1.25)
-
-MARKS = (".. begin of the part written by model/plots.py (make datasheet)",
-         ".. end of the part written by model/plots.py")
 
 
 def vcm(folder):
@@ -184,127 +181,17 @@ def tones(folders, work):
     return found
 
 
-def one_percent(points):
-    """Output peak at 1% THD of the transistors, by log-log interpolation
-    between the two tones around it; None where no two tones bracket it."""
-    for low, high in zip(points, points[1:]):
-        if low["thd_pct"] < 1 <= high["thd_pct"]:
-            share = np.log(1 / low["thd_pct"]) / np.log(high["thd_pct"] / low["thd_pct"])
-            return float(np.exp(np.log(low["output_mv"])
-                                + share * np.log(high["output_mv"] / low["output_mv"])))
-    return None
-
-
-# ----------------------------------------------------------------------------
-# Datasheet text
-# ----------------------------------------------------------------------------
-
-def fixed(value, places):
-    return "no value" if value is None else f"{value:.{places}f}"
-
-
-def table(heading, widths, rows):
-    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
-    for row in [heading] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines.extend(f"     - {cell}" for cell in row[1:])
-    return lines + [""]
-
-
-def section(folders, tones_found):
-    """The written part of the datasheet's section on the model and its
-    curves."""
-    run, design, changed = temperature.commits()
-    state = " with uncommitted changes to them" if changed else ""
-    netlist = temperature.netlist_words(temperature.cells_in(Path(next(iter(folders.values())))
-                                                             / "cells.spice"),
-                                        temperature.parasitics())
-    figures = {corner: printed(folder) for corner, folder in folders.items()}
-
-    lines = temperature.paragraph([
-        f"The figures and curves below come from ``make datasheet`` at commit {run}, whose "
-        f"circuits, layout, benches and sign-off configurations were last changed at commit "
-        f"{design}{state}. It ran the ``model`` bench at tt, ss_cold and ff_hot with {netlist}, "
-        "and two more transient tones of the transistors at each corner through the model's "
-        "``filter_thd`` deck.",
-        "The model's loop equations take each OTA's transconductance from a block run of the "
-        "OTA alone, fitted as a mid-band Gm with the bulks' shelf, one pole and a delay, and the "
-        "capacitance and conductance of X and OUT from the filter with both nodes held, at the "
-        "range's nominal cutoff. w0 and Q below are those of the loop's denominator with the "
-        "mid-band Gm and the node losses. The -3 dB frequencies compare the equations' response, "
-        "pole and delay included, with the transistors' ac run.",
-    ])
-    lines.append("")
-    lines.append("The loop equations at each corner are given below.")
-    lines.append("")
-    rows = []
-    for corner, values in figures.items():
-        for band in ("300", "75"):
-            rows.append([f"{corner}, {band} Hz range", f"{values[f'gm1_{band}_ns']:.2f}",
-                         f"{values[f'pole_{band}_hz']:.0f}", f"{values[f'f0_{band}_hz']:.1f}",
-                         f"{values[f'q_{band}']:.3f}", f"{values[f'f3db_model_{band}_hz']:.2f}",
-                         f"{values[f'f3db_{band}_hz']:.2f}"])
-    lines += table(["Corner and range", "Gm (nS)", "Pole (Hz)", "f0 (Hz)", "Q",
-                    "-3 dB, model (Hz)", "-3 dB, transistors (Hz)"], [24, 11, 11, 11, 9, 17, 17], rows)
-
-    lines += temperature.paragraph([
-        "The output noise of the 300 Hz range is modelled from each OTA's input-referred noise, "
-        "fitted from a .noise run of the OTA alone as a thermal floor and a flicker term in "
-        "1/f^alpha over 1 Hz to 1 kHz, and carried to OUT through the loop's noise gain from "
-        "each OTA's input. The integrated noise over 1 Hz to 1 kHz is compared with the "
-        "transistors' .noise below.",
-    ])
-    lines.append("")
-    rows = [[corner, f"{values['thermal1_nv']:.0f}", f"{values['flicker1_nv'] / 1e3:.1f}",
-             f"{values['exponent1']:.2f}", f"{values['noise_model_uv']:.1f}",
-             f"{values['noise_uv']:.1f}", f"{values['noise_difference_pct']:+.2f}"]
-            for corner, values in figures.items()]
-    lines += table(["Corner", "OTA1 thermal (nV/sqrt(Hz))", "OTA1 flicker at 1 Hz (uV/sqrt(Hz))",
-                    "alpha", "Model (uV rms)", ".noise (uV rms)", "Difference (%)"],
-                   [12, 16, 18, 8, 14, 14, 14], rows)
-
-    # Which term sets the 1% point, and the transistors' own
-    lines += temperature.paragraph([
-        "The model's 1% THD amplitude comes from a time-domain run of the loop with the OTA's "
-        "large-signal currents, fitted from a DC sweep of the OTA alone over the bulks', the "
-        "outputs' and the output common mode's range. The HD3 at that amplitude is split below "
-        "into the pair's own terms (the bulk voltage alone) and the output terms (the junction "
-        "and channel currents of the CMFB halves and every term with the output voltage). At "
-        "each corner a transient of the transistors runs at the model's 1% input and at "
-        f"{TONE_SCALES[0]:g} and {TONE_SCALES[1]:g} times it, and the transistors' 1% point is "
-        "interpolated between the two tones around it on log axes.",
-    ])
-    lines.append("")
-    rows = []
-    for corner, values in figures.items():
-        transistor_peak = one_percent(tones_found[corner])
-        setter = "output terms" if values["hd3_output_pct"] >= values["hd3_pair_pct"] else "pair"
-        dr_transistors = (None if transistor_peak is None else
-                          values["dr_db"] + 20 * np.log10(transistor_peak / values["a1_mv"]))
-        rows.append([corner, f"{values['hd3_pair_pct']:.4f}", f"{values['hd3_output_pct']:.3f}",
-                     setter, f"{values['a1_mv']:.1f}", fixed(transistor_peak, 1),
-                     f"{values['dr_db']:.2f}", fixed(dr_transistors, 2)])
-    lines += table(["Corner", "HD3, pair (%)", "HD3, output terms (%)", "Sets the 1% point",
-                    "1% peak, model (mV)", "1% peak, transistors (mV)", "DR, model (dB)",
-                    "DR, transistors (dB)"], [10, 11, 12, 13, 13, 14, 12, 13], rows)
-    lines += temperature.paragraph([
-        "Both dynamic ranges take the transistors' .noise output noise over 1 Hz to 1 kHz. Where "
-        "the two 1% points differ, the transistors' dynamic range is the figure of the filter, "
-        "and the model's is the one that the ``dr`` row judges.",
-    ])
-    lines.append("")
-    lines.append("The tones are compared with the model in the table below.")
-    lines.append("")
-    rows = []
-    for corner, points in tones_found.items():
+def write_tones(path, found):
+    """The tones as a table for the datasheet generator."""
+    lines = ["corner,input_mv,output_mv,thd_pct,model_output_mv,model_thd_pct,run"]
+    for corner, points in found.items():
         for point in points:
-            model_text = ("beyond the fit" if point["model_output_mv"] is None else
-                          f"{point['model_output_mv']:.1f} mV, {point['model_thd_pct']:.3f}%")
-            rows.append([corner, f"{point['input_mv']:.1f} mV", f"{point['output_mv']:.1f} mV",
-                         f"{point['thd_pct']:.3f}%", model_text, point["run"]])
-    lines += table(["Corner", "Input peak", "Output, transistors", "THD, transistors", "Model",
-                    "Run"], [10, 13, 15, 14, 22, 26], rows)
-    return lines
+            model = (("", "") if point["model_output_mv"] is None else
+                     (f"{point['model_output_mv']:.6g}", f"{point['model_thd_pct']:.6g}"))
+            lines.append(f"{corner},{point['input_mv']:.6g},{point['output_mv']:.6g},"
+                         f"{point['thd_pct']:.6g},{model[0]},{model[1]},{point['run']}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    print(f"wrote {path}")
 
 
 def main(arguments):
@@ -314,12 +201,12 @@ def main(arguments):
         runs, work, doc = (Path(argument) for argument in arguments[1:])
         folders = {corner: runs / corner for corner in CORNERS}
         found = tones(folders, work)
+        write_tones(Path(work) / "tones.csv", found)
         response(doc / "response.png", folders)
         noise(doc / "noise.png", folders)
         distortion(doc / "thd_amplitude.png", folders, found)
-        temperature.update(doc / "datasheet.rst", section(folders, found), MARKS)
     else:
-        sys.exit(__doc__ or "usage: python3 -m model.plots response OUT RUN | datasheet RUNS WORK DOC")
+        sys.exit("usage: python3 -m model.plots response OUT RUN | datasheet RUNS WORK DOC")
 
 
 if __name__ == "__main__":

@@ -82,6 +82,10 @@ class Row:
         self.low = entry.get("min")
         self.high = entry.get("max")
         self.unit = entry.get("unit", "")
+        self.corners = entry.get("corners")
+        self.samples = entry.get("samples")
+        self.statistic = entry.get("statistic")
+        self.stretch = bool(entry.get("stretch"))
 
     def margin(self, value):
         """Distance inside the limits, negative where the row is missed, NaN
@@ -105,20 +109,34 @@ class Row:
         return text + ("" if self.unit in ("", "%") else " ") + self.unit
 
 
-def rows(config=CONFIG):
-    """The rows that the swept benches hold, from the configuration and the
-    limits file that it includes."""
-    entries = []
+def configuration(config=CONFIG):
+    """Every array of tables of the configuration and the limits files that
+    it includes, as {name: entries}, and its own plain tables."""
+    merged = {}
     path = Path(config)
     while path:
+        if not path.is_file():
+            raise MeasureError(f"{path}: no such configuration")
         with open(path, "rb") as stream:
             table = tomllib.load(stream)
-        entries += table.get("spec", [])
+        for key, value in table.items():
+            if isinstance(value, list) and all(isinstance(entry, dict) for entry in value):
+                merged.setdefault(key, []).extend(value)
+            elif path == Path(config):
+                merged.setdefault(key, value)
         path = Path(table["include"]) if "include" in table else None
-    selected = [Row(entry) for entry in entries if entry["figure"].split(".")[0] in BENCHES
-                and not entry.get("stretch") and CORNER in entry.get("corners", [CORNER])]
+    return merged
+
+
+def rows(config=CONFIG, benches=BENCHES, corner=CORNER, stretch=False):
+    """The rows that the benches hold at the corner, from the configuration
+    and the limits file that it includes. None takes every bench or corner."""
+    selected = [Row(entry) for entry in configuration(config).get("spec", [])
+                if (benches is None or entry["figure"].split(".")[0] in benches)
+                and (stretch or not entry.get("stretch"))
+                and (corner is None or corner in entry.get("corners", [corner]))]
     if not selected:
-        raise MeasureError(f"{config}: no row holds a figure of {', '.join(BENCHES)}")
+        raise MeasureError(f"{config}: no row holds a figure of {', '.join(benches or ['any bench'])}")
     return selected
 
 
@@ -210,8 +228,24 @@ def results(runs, temperatures, row_list, failed=None):
     return values
 
 
-def cells_in(path):
-    """The cells of a run's cells.spice, as {cell: extracting tool or None
+def netlists(runs, temperatures, failed=None):
+    """The cells that every run simulated, as {cell: extracting tool or None
+    for the schematic}. Every run must have simulated the same ones."""
+    found = None
+    for temperature in temperatures:
+        for bench in BENCHES:
+            path = Path(runs) / bench / f"{CORNER}_temp_{temperature:.1f}" / "cells.spice"
+            if not path.is_file() and (bench, float(temperature)) in (failed or {}):
+                continue
+            cells = netlist_cells(path)
+            if found is not None and cells != found:
+                raise MeasureError(f"{path}: other netlists than the runs before it")
+            found = cells
+    return found
+
+
+def netlist_cells(path):
+    """The cells of one run's cells file, as {cell: extracting tool or None
     for the schematic}."""
     path = Path(path)
     if not path.is_file():
@@ -230,31 +264,21 @@ def cells_in(path):
     return cells
 
 
-def netlists(runs, temperatures, failed=None):
-    """The cells that every run simulated, as {cell: extracting tool or None
-    for the schematic}. Every run must have simulated the same ones."""
-    found = None
-    for temperature in temperatures:
-        for bench in BENCHES:
-            path = Path(runs) / bench / f"{CORNER}_temp_{temperature:.1f}" / "cells.spice"
-            if not path.is_file() and (bench, float(temperature)) in (failed or {}):
-                continue
-            cells = cells_in(path)
-            if found is not None and cells != found:
-                raise MeasureError(f"{path}: other netlists than the runs before it")
-            found = cells
+def parasitics(config=CONFIG):
+    """The parasitics that the configuration extracts, by cell. A library's
+    own value holds for each of its cells that no cell table sets."""
+    with open(config, "rb") as stream:
+        table = tomllib.load(stream)
+    library = table.get("library", {})
+    found = {cell: library.get("parasitics", "") for cell in library.get("cells", [])}
+    found.update({cell["name"]: cell.get("parasitics", found.get(cell["name"], ""))
+                  for cell in table.get("cell", [])})
     return found
 
 
-def parasitics(config=CONFIG):
-    """The parasitics that the configuration extracts, by cell."""
-    with open(config, "rb") as stream:
-        table = tomllib.load(stream)
-    return {cell["name"]: cell.get("parasitics", "") for cell in table.get("cell", [])}
-
-
-def netlist_words(cells, extracted_parasitics):
-    """The netlists in words, as the datasheet gives them."""
+def netlist_words(cells, extracted_parasitics, top="the top level"):
+    """The netlists in words, as the datasheet gives them. top is None for a
+    run whose deck holds the cell alone."""
     kinds = {"c": "capacitance only", "rc": "resistance and capacitance"}
     extracted, schematic = [], []
     for cell, tool in cells.items():
@@ -264,9 +288,10 @@ def netlist_words(cells, extracted_parasitics):
             extracted.append(f"{name} extracted by {tool}" + (f" ({kind})" if kind else ""))
         else:
             schematic.append(name)
-    schematic.append("the top level")
+    if top:
+        schematic.append(top)
     text = " and ".join(extracted) if extracted else "every cell as schematic"
-    if extracted:
+    if extracted and schematic:
         text += ", and " + " and ".join(schematic) + " as schematic"
     return text
 

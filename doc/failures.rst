@@ -334,3 +334,40 @@ they run. The
 at 60 ms of a transient, which is also the point that its AC runs use for
 the corner. At tt the bulks read this way lie 5 to 11 mV above those read
 from the transient.
+
+28 OTA alone with its inputs at VCM
+===================================
+
+The model's first block run of the OTA alone held every input at VCM. In the
+filter only OTA1's first input sits there, and the other inputs sit at the
+output common mode, 7.3 mV above VCM at ff_hot. At ff_hot the bulks' network
+sets the transconductance below 10 Hz, and with every input at VCM it read
+2% below the filter's own at 1 Hz (41.37 against 42.14 nS, 300 Hz range).
+Through the lossy loop that put the model's 1 Hz gain 0.22 dB low and its
+-3 dB frequency 5.1% high, against the 1 Hz reference (the model's block
+decks, ff_hot, extracted, run by ngspice outside signoff). Each input of the
+OTA run now sits at the DC that it has in the filter, with the OTA's own
+output common mode standing in for X and OUT, and the OTA alone then agrees
+with the filter within 0.01% at every frequency. The same run also read
+each node's conductance at 300 Hz in both ranges. In the 75 Hz range that is
+13% above the node's low-frequency conductance at tt, because the
+conductance rises toward the OTA's pole, and the model's -3 dB frequency
+was 0.96% low there. The nodes are now read at each range's own cutoff, and
+the error at tt is 0.51% (``model`` bench, tt, extracted).
+
+29 Output common mode beyond the OTA sweep
+==========================================
+
+The OTA's DC sweep held the output common mode within 40 mV of VCM, and the
+large-signal fit clipped any value beyond it. Once the fit refused such a
+value instead, the model's 1% THD point at tt stopped at 239 mV of output
+with the THD still below 1%: the CMFB lets the output common mode fall with
+the swing, from 12.9 mV above VCM at rest to 44 mV below it at 265 mV of
+output. The sweep now runs from 80 mV below VCM to 40 mV above, and the
+bulks' from -60 to 60 mV. Over the wider span a fit of order 3 in the
+common mode left 43 pA rms of the OTA's current unexplained, and the model's
+THD at 200 mV and tt read 0.557% against the transistors' 0.429%. At order
+5 in the bulk and common-mode voltages and 11 in the output voltage the
+residual is 0.6 pA rms, and the model gives 0.421% (the model's block decks
+and fit, tt, extracted, outside signoff). The sweep at ss_cold now takes
+about five minutes of the model bench's eleven.

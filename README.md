@@ -88,7 +88,7 @@ Every row missed is listed in `signoff/pending` with its cause. At 70 C the forw
 
 ## 4 Tools
 
-The project needs `signoff`, which is installed on the machine and is not part of the repository. Only a last line of SIGNOFF PASS is signed off. The other tools are ngspice 45, Magic, Netgen, KLayout, GNU Make and Python 3 with pytest, NumPy, spicelib (which reads ngspice raw files for the model), Matplotlib (the datasheet's plots) and the klayout module, which `layout/ota.py` uses to draw the OTA. `.ci/run` installs any of them that is missing, from Debian's packages and PyPI. Note that Debian 13 has no Magic package and serves ngspice 44, so Magic and ngspice 45 must already be on the machine.
+The project needs `signoff`, which is installed on the machine and is not part of the repository. Only a last line of SIGNOFF PASS is signed off. The other tools are ngspice 45, Magic, Netgen, KLayout, GNU Make and Python 3 with pytest, NumPy, SciPy (the model's fits), spicelib (which reads ngspice raw files for the model), Matplotlib (the datasheet's plots) and the klayout module, which `layout/ota.py` uses to draw the OTA. `.ci/run` installs any of them that is missing, from Debian's packages and PyPI. Note that Debian 13 has no Magic package and serves ngspice 44, so Magic and ngspice 45 must already be on the machine.
 
 The last line of a `signoff run` is its verdict, as listed below.
 

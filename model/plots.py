@@ -6,6 +6,7 @@
 # RUN is one corner's folder of the model bench, RUNS the folder that holds
 # one such folder for each corner. WORK takes the tone runs and tones.csv.
 
+import csv
 import re
 import sys
 from pathlib import Path
@@ -183,14 +184,16 @@ def tones(folders, work):
 
 def write_tones(path, found):
     """The tones as a table for the datasheet generator."""
-    lines = ["corner,input_mv,output_mv,thd_pct,model_output_mv,model_thd_pct,run"]
-    for corner, points in found.items():
-        for point in points:
-            model = (("", "") if point["model_output_mv"] is None else
-                     (f"{point['model_output_mv']:.6g}", f"{point['model_thd_pct']:.6g}"))
-            lines.append(f"{corner},{point['input_mv']:.6g},{point['output_mv']:.6g},"
-                         f"{point['thd_pct']:.6g},{model[0]},{model[1]},{point['run']}")
-    Path(path).write_text("\n".join(lines) + "\n")
+    with open(path, "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["corner", "input_mv", "output_mv", "thd_pct", "model_output_mv",
+                        "model_thd_pct", "run"])
+        for corner, points in found.items():
+            for point in points:
+                table.writerow([corner] + [f"{point[key]:.6g}" if point[key] is not None else ""
+                                           for key in ("input_mv", "output_mv", "thd_pct",
+                                                       "model_output_mv", "model_thd_pct")]
+                               + [point["run"]])
     print(f"wrote {path}")
 
 

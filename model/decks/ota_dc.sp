@@ -32,7 +32,10 @@ vcmo    cmo     vcm     0
 vhp     outp    cmo     0
 ehn     outn    cmo     outp    cmo     -1
 
-.option gmin=1e-18 itl1=1000
+* At ss_cold one sweep point in six fell back to gmin stepping after the
+* default 50 iterations, and the sweep took five minutes; with 500 it takes
+* two and a half.
+.option gmin=1e-18 itl1=1000 itl2=500
 .nodeset v(bp)={vcm} v(bn)={vcm}
 
 * ----------------------------------------------------------------------------

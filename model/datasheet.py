@@ -12,7 +12,7 @@ import numpy as np
 
 from .measure import MeasureError
 from .temperature import (configuration, netlist_cells, netlist_label, netlist_words, paragraph,
-                          parasitics, printed, rows, update)
+                          parasitics, printed, read_table, rows, update)
 
 CONFIG = Path("signoff/lowpass.toml")
 OTA_CONFIG = Path("signoff/ota.toml")
@@ -158,20 +158,6 @@ def state(path):
     if not simulator:
         raise MeasureError(f"{path}: no simulator line naming an ngspice version")
     return found["commit"], found["design"], simulator[1]
-
-
-def read_table(path):
-    """values.csv as {(row, where): value}."""
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    table = {}
-    with open(path, newline="") as stream:
-        for line in csv.DictReader(stream):
-            try:
-                table[line["row"], line["where"]] = float(line["value"])
-            except (KeyError, TypeError, ValueError):
-                raise MeasureError(f"{path}: unreadable line {line}") from None
-    return table
 
 
 class Run:

@@ -166,6 +166,21 @@ def failures(log):
     return found
 
 
+def read_table(path):
+    """values.csv as {(row, where): value}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    table = {}
+    with open(path, newline="") as stream:
+        for line in csv.DictReader(stream):
+            try:
+                table[line["row"], line["where"]] = float(line["value"])
+            except (KeyError, TypeError, ValueError):
+                raise MeasureError(f"{path}: unreadable line {line}") from None
+    return table
+
+
 def results(runs, temperatures, row_list, failed=None):
     """Every figure of FIGURES at every temperature, as {figure: array}, NaN
     for a run in failed. The rows' figures are taken from values.csv and must
@@ -193,15 +208,7 @@ def results(runs, temperatures, row_list, failed=None):
                 values[f"{bench}.{name}"][index] = figures[name]
 
     table = runs / "values.csv"
-    if not table.is_file():
-        raise MeasureError(f"{table}: no such file")
-    judged = {}
-    with open(table, newline="") as stream:
-        for line in csv.DictReader(stream):
-            try:
-                judged[line["row"], line["where"]] = float(line["value"])
-            except (KeyError, ValueError):
-                raise MeasureError(f"{table}: unreadable line {line}") from None
+    judged = read_table(table)
     for row in row_list:
         if row.figure not in values:
             raise MeasureError(f"row {row.name} holds {row.figure}, which the table leaves out")

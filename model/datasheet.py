@@ -60,12 +60,13 @@ MODEL_LINES = (
          "transistors (.noise)"),
     Line("Output noise of the model, 1 Hz to 1 kHz, 300 Hz range", "model.noise_model_uv", [],
          "uV rms", ".1f", "model", with_row="noise_error"),
-    Line("Model output noise against .noise", "model.noise_error_pct", ["noise_error"], "%", ".1f",
+    Line("Model output noise against .noise", "model.noise_error_pct", ["noise_error"], "%", ".2f",
          "model", with_row="noise_error"),
     Line("Dynamic range, 300 Hz range", "model.dr_db", [DR_ROW, "dr_stretch"], "dB", ".2f", "model"),
     Line("Model -3 dB frequency against transistors, worst range", "model.f3db_error_pct",
          ["model_agreement"], "%", ".2f", "model"),
-    Line("Model THD against transistors, 60 Hz", "model.thd_error_pct", [MODEL_ROW], "%", ".2f",
+    Line("Model THD at its 1% THD input, 60 Hz, against transistors", "model.thd_error_pct",
+         [MODEL_ROW], "%", ".2f",
          "model", corners="rows"),
 )
 
@@ -769,9 +770,9 @@ class Sheet:
                          f"{point['model_output_mv']:.1f} mV, {point['model_thd_pct']:.3f}%")
                 rows.append([corner, f"{point['input_mv']:.1f} mV", f"{point['output_mv']:.1f} mV",
                              f"{point['thd_pct']:.3f}%", model, point["run"]])
-        return lines + list_table(["Corner", "Input peak", "Output, transistors",
-                                   "THD, transistors", "Model", "Run"],
-                                  [10, 13, 15, 14, 22, 26], rows)
+        lines += list_table(["Corner", "Input peak", "Output, transistors", "THD, transistors",
+                             "Model", "Run"], [10, 13, 15, 14, 22, 26], rows)
+        return lines[:-1]
 
     # Section 6 of the datasheet
 

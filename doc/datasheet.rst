@@ -120,7 +120,7 @@ corners. Typical is tt. Each figure names the bench that measured it, and a
 parameter given at fewer corners names them. A figure that misses its row's
 limit at a corner where the row holds is marked (missed). The transistor
 figures come from ``signoff run signoff/lowpass.toml --only spec`` at commit
-4850b82 in ngspice 45, with the OTA extracted by Magic (capacitance only),
+88ee34e in ngspice 45, with the OTA extracted by Magic (capacitance only),
 and the bias block and the top level as schematic. The OTA alone comes from
 ``signoff run signoff/ota.toml`` with the OTA extracted by Magic
 (capacitance only), and the supply power at ss_cold and ff_hot, which the
@@ -264,9 +264,9 @@ figure is the sigma of 30 fixed-seed samples.
      - mV
      - ``sampler``, transistors
    * - Output peak at 1% THD, 60 Hz
-     - 74.2
-     - 256.1
-     - 256.1
+     - 74.1
+     - 258.9
+     - 261.7
      - mV
      - ``model``, model
    * - Output noise, 1 Hz to 1 kHz, 300 Hz range
@@ -275,37 +275,50 @@ figure is the sigma of 30 fixed-seed samples.
      - 234.3
      - uV rms
      - ``model``, transistors (.noise)
+   * - Output noise of the model, 1 Hz to 1 kHz, 300 Hz range
+     - 161.9
+     - 234.0
+     - 234.0
+     - uV rms
+     - ``model``, model
+   * - Model output noise against .noise
+     - 0.02
+     - 0.15
+     - 0.57
+     - %
+     - ``model``, model
    * - Dynamic range, 300 Hz range
-     - 50.17
-     - 57.76
-     - 58.22
+     - 50.16
+     - 57.86
+     - 58.82
      - dB
      - ``model``, model
    * - Model -3 dB frequency against transistors, worst range
-     - 0.93
-     - 0.95
-     - 2.18
+     - 0.57
+     - 0.57
+     - 1.09
      - %
      - ``model``, model
-   * - Model THD against transistors, 60 Hz (tt)
-     -
-     - 0.23
-     -
+   * - Model THD at its 1% THD input, 60 Hz, against transistors
+     - 0.70
+     - 3.13
+     - 3.13
      - %
      - ``model``, model
 
 The output noise is least at ff_hot, where the lossy integrators also lower
 the gain (section 6). The common-mode loop phase margin at ff_hot is not
 measured, because in the 75 Hz range the common-mode loop gain does not
-cross one (-6.02 dB at 0.1 Hz, "Design review", section 5.1). At tt the
-model puts the THD of the ``model`` bench's tone (200 mV peak at 60 Hz) at
-0.430%, and a transient of the transistors in the same bench gives 0.429%.
-At ff_hot these figures lie outside limits that the specification holds at
-tt only: "-3 dB frequency, 75 Hz range" at 94.73 Hz against 60 to 90 Hz,
-"Supply power, 300 Hz range" at 114.5 nW against at most 100 nW and
-"Rejection at 3 kHz against 60 Hz" at 33.8 dB against at least 36 dB. The
-drawn OTA with its input capacitors covers 34435 um2 (``lvs`` check of the
-OTA run).
+cross one (-6.02 dB at 0.1 Hz, "Design review", section 5.1). The model puts
+the THD of the ``model`` bench's tone (at the model's own 1% THD input, 60
+Hz) at 0.989% (tt), 0.971% (ss_cold) and 1.000% (ff_hot), and a transient of
+the transistors in the same bench gives 1.021% (tt), 0.978% (ss_cold) and
+1.031% (ff_hot). At ff_hot these figures lie outside limits that the
+specification holds at tt only: "-3 dB frequency, 75 Hz range" at 94.73 Hz
+against 60 to 90 Hz, "Supply power, 300 Hz range" at 114.5 nW against at
+most 100 nW and "Rejection at 3 kHz against 60 Hz" at 33.8 dB against at
+least 36 dB. The drawn OTA with its input capacitors covers 34435 um2
+(``lvs`` check of the OTA run).
 
 .. end of section 3, written by model/datasheet.py
 
@@ -432,6 +445,229 @@ figures is written by ``model/datasheet.py``, and the figures are drawn by
 of section 3.
 
 .. begin of the model's part of section 4, written by model/datasheet.py (make datasheet)
+
+The figures below come from the ``model`` bench's runs at tt, ss_cold and
+ff_hot in the filter run of section 3, at commit 88ee34e, and from two more
+transient tones of the transistors at each corner through the model's
+``filter_thd`` deck in the same ``make datasheet``. The loop equations take
+each OTA's transconductance from an ac run of the OTA alone, fitted over
+0.01 Hz to ten times the range's cutoff as a mid-band Gm with the bulks'
+shelf, one pole and a delay, and the capacitance and conductance of X and
+OUT from the filter with both nodes held, at the range's nominal cutoff. f0
+and Q are those of the loop's denominator with the mid-band Gm and the node
+losses, and the -3 dB frequencies compare the equations' response, pole and
+delay included, with the transistors' ac run. They are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 11 11 11 9 17 17
+
+   * - Corner and range
+     - Gm (nS)
+     - Pole (Hz)
+     - f0 (Hz)
+     - Q
+     - -3 dB, model (Hz)
+     - -3 dB, transistors (Hz)
+   * - tt, 300 Hz range
+     - 43.66
+     - 5092
+     - 299.1
+     - 0.629
+     - 289.05
+     - 290.70
+   * - tt, 75 Hz range
+     - 11.75
+     - 1459
+     - 82.0
+     - 0.613
+     - 76.12
+     - 76.51
+   * - ss_cold, 300 Hz range
+     - 42.85
+     - 4969
+     - 262.8
+     - 0.629
+     - 251.13
+     - 252.44
+   * - ss_cold, 75 Hz range
+     - 11.59
+     - 1563
+     - 71.5
+     - 0.627
+     - 67.57
+     - 68.25
+   * - ff_hot, 300 Hz range
+     - 40.45
+     - 5118
+     - 437.5
+     - 0.490
+     - 270.51
+     - 272.00
+   * - ff_hot, 75 Hz range
+     - 10.43
+     - 2121
+     - 229.0
+     - 0.449
+     - 93.68
+     - 94.71
+
+The output noise of the 300 Hz range is modelled from each OTA's
+input-referred noise, fitted from a .noise run of the OTA alone as a thermal
+floor and a flicker term in 1/f^alpha over 1 Hz to 1 kHz, and carried to OUT
+through the loop's noise gain from each OTA's input. Its integral over 1 Hz
+to 1 kHz is compared with the transistors' .noise below, with OTA1's fit
+(OTA2's lies within 1% of it).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 18 8 14 14 14
+
+   * - Corner
+     - OTA1 thermal (nV/sqrt(Hz))
+     - OTA1 flicker at 1 Hz (uV/sqrt(Hz))
+     - alpha
+     - Model (uV rms)
+     - .noise (uV rms)
+     - Difference (%)
+   * - tt
+     - 7668
+     - 31.7
+     - 1.17
+     - 234.0
+     - 234.3
+     - -0.15
+   * - ss_cold
+     - 7180
+     - 31.6
+     - 1.17
+     - 211.9
+     - 211.9
+     - +0.02
+   * - ff_hot
+     - 8604
+     - 37.5
+     - 1.14
+     - 161.9
+     - 162.8
+     - -0.57
+
+The model's 1% THD amplitude comes from a time-domain run of the loop with
+the OTA's output currents, fitted from a DC sweep of the OTA alone on OTA2's
+bias unit over the bulks', the outputs' and the output common mode's range,
+for both integrators. The HD3 at that amplitude is split below into the
+pair's own terms (those of the bulk voltage alone) and the output terms
+(every term with the output voltage, which holds the junction and channel
+currents of the CMFB halves). A transient of the transistors runs at the
+model's 1% input and at two more inputs around it, and the transistors' 1%
+point is interpolated between the two tones around it on log axes. Both
+dynamic ranges take the transistors' .noise output noise over 1 Hz to 1 kHz.
+Where the two 1% points differ, the transistors' dynamic range is the
+filter's, and the ``dr`` row judges the model's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 11 12 13 13 14 12 13
+
+   * - Corner
+     - HD3, pair (%)
+     - HD3, output terms (%)
+     - Sets the 1% point
+     - 1% peak, model (mV)
+     - 1% peak, transistors (mV)
+     - DR, model (dB)
+     - DR, transistors (dB)
+   * - tt
+     - 0.0118
+     - 0.983
+     - output terms
+     - 258.9
+     - 257.4
+     - 57.86
+     - 57.81
+   * - ss_cold
+     - 0.0206
+     - 0.963
+     - output terms
+     - 261.7
+     - 263.2
+     - 58.82
+     - 58.87
+   * - ff_hot
+     - 0.0151
+     - 1.009
+     - output terms
+     - 74.1
+     - 72.9
+     - 50.16
+     - 50.01
+
+The tones are compared with the model in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 13 15 14 22 26
+
+   * - Corner
+     - Input peak
+     - Output, transistors
+     - THD, transistors
+     - Model
+     - Run
+   * - tt
+     - 218.6 mV
+     - 208.4 mV
+     - 0.528%
+     - 208.2 mV, 0.518%
+     - filter_thd deck, tt
+   * - tt
+     - 273.2 mV
+     - 259.2 mV
+     - 1.021%
+     - 259.0 mV, 0.989%
+     - model bench, tt
+   * - tt
+     - 341.5 mV
+     - 316.3 mV
+     - 2.862%
+     - beyond the fit
+     - filter_thd deck, tt
+   * - ss_cold
+     - 217.9 mV
+     - 210.5 mV
+     - 0.460%
+     - 210.1 mV, 0.484%
+     - filter_thd deck, ss_cold
+   * - ss_cold
+     - 272.4 mV
+     - 262.4 mV
+     - 0.978%
+     - 261.9 mV, 0.971%
+     - model bench, ss_cold
+   * - ss_cold
+     - 340.4 mV
+     - 316.7 mV
+     - 3.942%
+     - beyond the fit
+     - filter_thd deck, ss_cold
+   * - ff_hot
+     - 127.0 mV
+     - 59.7 mV
+     - 0.674%
+     - 59.7 mV, 0.657%
+     - filter_thd deck, ff_hot
+   * - ff_hot
+     - 158.8 mV
+     - 74.1 mV
+     - 1.031%
+     - 74.1 mV, 1.000%
+     - model bench, ff_hot
+   * - ff_hot
+     - 198.5 mV
+     - 91.1 mV
+     - 1.676%
+     - 91.2 mV, 1.624%
+     - filter_thd deck, ff_hot
 
 .. end of the model's part of section 4, written by model/datasheet.py
 
@@ -764,7 +1000,7 @@ distortion at 15 Hz").
 .. begin of section 6, written by model/datasheet.py (make datasheet)
 
 The present figures come from the filter run of section 3, at commit
-4850b82.
+88ee34e.
 
 .. list-table::
    :header-rows: 1
@@ -803,9 +1039,9 @@ The present figures come from the filter run of section 3, at commit
      - not measured at ff_hot (no crossing in the 75 Hz range)
      - no crossing in any attempt
 
-The dynamic range at ff_hot (50.17 dB, ``model`` bench of the filter run of
+The dynamic range at ff_hot (50.16 dB, ``model`` bench of the filter run of
 section 3) meets the specification's 40 dB. It is set by the 1% THD
-amplitude of the lossy loop, which the model puts at 74.2 mV of output there
+amplitude of the lossy loop, which the model puts at 74.1 mV of output there
 (section 4).
 
 .. end of section 6, written by model/datasheet.py

@@ -496,6 +496,72 @@ that covers it at the commit that closes attempt 4, and its result.
        offset_sigma are in the variants' table of "Attempts: distortion at
        15 Hz", "Attempt 4: the redrawn OTA", section 2
 
+4.1 Model (R13 to R16)
+----------------------
+
+The findings R13 to R16 concern the model. Each row names the run or test
+that covers it. The figures come from the ``model`` bench of the filter run
+of the datasheet's section 3 (``make datasheet`` at commit 88ee34e, OTA
+extracted), and the tests are those of ``make check``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - Finding
+     - Fix
+     - Run
+     - Result
+   * - R13
+     - A transistor tone at the model's own 1% THD input at every corner,
+       and model_thd at every corner; the tone deck steps by the gear method
+       as the other decks, so the ss_cold tone finishes; a fit refuses a
+       value outside its span, and the OTA's DC sweep spans the common mode
+       and bulks that the loop reaches ("Failures", section 29); the
+       datasheet quotes the transistors' dynamic range, from two tones around
+       their 1% point, beside the model's
+     - ``model_thd`` row of the ``model`` bench at tt, ss_cold and ff_hot;
+       the datasheet's section 4; tests of a fit asked outside its span and
+       of a 1% point beyond the fit
+     - model_thd 3.13%, 0.70% and 2.99% at tt, ss_cold and ff_hot (limit
+       10%), with the transistors at 1.021%, 0.978% and 1.031% THD at the
+       model's 1% input; the ss_cold tone finished; the transistors' dynamic
+       range is 57.81, 58.87 and 50.01 dB against the model's 57.86, 58.82
+       and 50.16 dB
+   * - R14
+     - The cutoff from the loop's equations, with each OTA input's Gm fitted
+       as a mid-band value, the bulks' shelf, one pole and a delay from an ac
+       run of the OTA alone; the output noise from each OTA's thermal and
+       flicker noise, fitted from a .noise run of the OTA alone, through the
+       loop's noise gains, held by the new row noise_error; the pair's HD3
+       printed beside the output terms'
+     - ``model_agreement`` and ``noise_error`` rows of the ``model`` bench at
+       every corner; tests of w0 and Q of a known loop, of the noise gains
+       against ngspice's .noise of a loop of controlled sources, and of a
+       known vb^3 term's HD3 against its analytic value
+     - model_agreement 0.57%, 0.99% and 1.09% (limit 8%; one Gm without the
+       pole gave -9.8% at tt and +33.9% in the 75 Hz range at ff_hot on the
+       model's block decks outside signoff);
+       noise_error 0.15%, 0.02% and 0.57% (limit 20%); the pair's HD3 at the
+       1% point is 0.012%, 0.021% and 0.015% against the output terms' 0.98%,
+       0.96% and 1.01%, so the output terms set the 1% point at every corner;
+       the tests of ``make check`` pass
+   * - R15
+     - A test loop whose node loss equals its Gm, whose returned 1% point
+       must be the output's; a deliberate test bug that takes the input's
+       peaks instead, applied to a copy of the model
+     - tests of the lossy loop and of that loop on the copy with the bug
+     - the returned output peak agrees with a tone at the returned input
+       within 1%, and the test fails on the copy with the bug
+   * - R16
+     - ``make datasheet`` runs the filter, the OTA alone and the plots, and
+       writes the datasheet's sections 3 and 6, the model's part of section
+       4 and the README's results from those runs, naming their commit; it
+       refuses sources not committed and runs older than itself
+     - ``make datasheet``; tests of the generator's refusals
+     - the datasheet's sections 3, 4 and 6 and the README's results name
+       commit 88ee34e and the runs above
+
 5 Review of the third landing
 =============================
 

@@ -371,3 +371,16 @@ THD at 200 mV and tt read 0.557% against the transistors' 0.429%. At order
 residual is 0.6 pA rms, and the model gives 0.421% (the model's block decks
 and fit, tt, extracted, outside signoff). The sweep at ss_cold now takes
 about five minutes of the model bench's eleven.
+
+30 Operating point of the model's tone on the planted fault
+===========================================================
+
+The model's tone deck first stepped its transient fallback by 5 s, as the
+model's other decks do. On the short_unit fault at ss_cold Newton's
+iteration, gmin stepping and source stepping failed, and the fallback had
+not finished after 30 minutes, both within the tone's transient and as a
+plain operating point before it. The same deck finished in 28 to 40 s with
+steps of 1, 2 and 10 s, with and without the gear method (ngspice alone on
+the fault run's deck, ss_cold, extracted). As with ``thd60`` ("Failures",
+section 27), the step that hangs depends on the circuit, so the tone deck now
+steps by 2 s, the step of ``thd60``, whose tone it repeats.

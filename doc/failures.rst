@@ -379,8 +379,12 @@ The model's tone deck first stepped its transient fallback by 5 s, as the
 model's other decks do. On the short_unit fault at ss_cold Newton's
 iteration, gmin stepping and source stepping failed, and the fallback had
 not finished after 30 minutes, both within the tone's transient and as a
-plain operating point before it. The same deck finished in 28 to 40 s with
-steps of 1, 2 and 10 s, with and without the gear method (ngspice alone on
-the fault run's deck, ss_cold, extracted). As with ``thd60`` ("Failures",
-section 27), the step that hangs depends on the circuit, so the tone deck now
-steps by 2 s, the step of ``thd60``, whose tone it repeats.
+plain operating point before it. With 2 s, the step of ``thd60``, the same
+deck finished on the fault but stopped with a timestep too small at ss_cold
+on the design. With 10 s and the gear method it finishes in 9 to 28 s at
+tt, ss_cold and ff_hot, on the design and on the fault, and 1 s did so on
+every case tried (ngspice alone on the model bench's decks, extracted). As
+in section 27, the step that fails depends on the circuit, so the tone deck
+steps by 10 s. The THD of the same tone at ss_cold lies between 0.952% and
+0.971% over steps of 1, 3, 10 and 20 s, because the bulks' DC there depends
+on the fallback (datasheet, section 3.1).

@@ -39,10 +39,10 @@ cload   outp    outn    2p
 
 .control
 set num_threads=1
-* The transient fallback steps by 2 s, as thd60's. With 5 s it did not
-* finish in 30 minutes at ss_cold on the short_unit fault ("Failures",
-* section 30).
-optran 1 1 1 2 10000 0
+* The transient fallback steps by 10 s. With 5 s it did not finish in 30
+* minutes at ss_cold on the short_unit fault, and with 2 s it stopped with a
+* timestep too small at ss_cold on the design ("Failures", section 30).
+optran 1 1 1 10 10000 0
 save outp outn
 tran 25u 133.3333m 0 25u
 write thd.raw v(outp) v(outn)

@@ -120,7 +120,7 @@ corners. Typical is tt. Each figure names the bench that measured it, and a
 parameter given at fewer corners names them. A figure that misses its row's
 limit at a corner where the row holds is marked (missed). The transistor
 figures come from ``signoff run signoff/lowpass.toml --only spec`` at commit
-88ee34e in ngspice 45, with the OTA extracted by Magic (capacitance only),
+3b636f8 in ngspice 45, with the OTA extracted by Magic (capacitance only),
 and the bias block and the top level as schematic. The OTA alone comes from
 ``signoff run signoff/ota.toml`` with the OTA extracted by Magic
 (capacitance only), and the supply power at ss_cold and ff_hot, which the
@@ -300,7 +300,7 @@ figure is the sigma of 30 fixed-seed samples.
      - %
      - ``model``, model
    * - Model THD at its 1% THD input, 60 Hz, against transistors
-     - 0.70
+     - 0.04
      - 3.13
      - 3.13
      - %
@@ -312,7 +312,7 @@ measured, because in the 75 Hz range the common-mode loop gain does not
 cross one (-6.02 dB at 0.1 Hz, "Design review", section 5.1). The model puts
 the THD of the ``model`` bench's tone (at the model's own 1% THD input, 60
 Hz) at 0.989% (tt), 0.971% (ss_cold) and 1.000% (ff_hot), and a transient of
-the transistors in the same bench gives 1.021% (tt), 0.978% (ss_cold) and
+the transistors in the same bench gives 1.021% (tt), 0.971% (ss_cold) and
 1.031% (ff_hot). At ff_hot these figures lie outside limits that the
 specification holds at tt only: "-3 dB frequency, 75 Hz range" at 94.73 Hz
 against 60 to 90 Hz, "Supply power, 300 Hz range" at 114.5 nW against at
@@ -447,7 +447,7 @@ of section 3.
 .. begin of the model's part of section 4, written by model/datasheet.py (make datasheet)
 
 The figures below come from the ``model`` bench's runs at tt, ss_cold and
-ff_hot in the filter run of section 3, at commit 88ee34e, and from two more
+ff_hot in the filter run of section 3, at commit 3b636f8, and from two more
 transient tones of the transistors at each corner through the model's
 ``filter_thd`` deck in the same ``make datasheet``. The loop equations take
 each OTA's transconductance from an ac run of the OTA alone, fitted over
@@ -590,9 +590,9 @@ filter's, and the ``dr`` row judges the model's.
      - 0.963
      - output terms
      - 261.7
-     - 263.2
+     - 263.4
      - 58.82
-     - 58.87
+     - 58.88
    * - ff_hot
      - 0.0151
      - 1.009
@@ -635,19 +635,19 @@ The tones are compared with the model in the table below.
    * - ss_cold
      - 217.9 mV
      - 210.5 mV
-     - 0.460%
+     - 0.459%
      - 210.1 mV, 0.484%
      - filter_thd deck, ss_cold
    * - ss_cold
      - 272.4 mV
      - 262.4 mV
-     - 0.978%
+     - 0.971%
      - 261.9 mV, 0.971%
      - model bench, ss_cold
    * - ss_cold
      - 340.4 mV
      - 316.7 mV
-     - 3.942%
+     - 3.943%
      - beyond the fit
      - filter_thd deck, ss_cold
    * - ff_hot
@@ -1000,7 +1000,7 @@ distortion at 15 Hz").
 .. begin of section 6, written by model/datasheet.py (make datasheet)
 
 The present figures come from the filter run of section 3, at commit
-88ee34e.
+3b636f8.
 
 .. list-table::
    :header-rows: 1

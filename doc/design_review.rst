@@ -501,7 +501,7 @@ that covers it at the commit that closes attempt 4, and its result.
 
 The findings R13 to R16 concern the model. Each row names the run or test
 that covers it. The figures come from the ``model`` bench of the filter run
-of the datasheet's section 3 (``make datasheet`` at commit 88ee34e, OTA
+of the datasheet's section 3 (``make datasheet`` at commit 3b636f8, OTA
 extracted), and the tests are those of ``make check``.
 
 .. list-table::
@@ -523,11 +523,11 @@ extracted), and the tests are those of ``make check``.
      - ``model_thd`` row of the ``model`` bench at tt, ss_cold and ff_hot;
        the datasheet's section 4; tests of a fit asked outside its span and
        of a 1% point beyond the fit
-     - model_thd 3.13%, 0.70% and 2.99% at tt, ss_cold and ff_hot (limit
-       10%), with the transistors at 1.021%, 0.978% and 1.031% THD at the
-       model's 1% input; the ss_cold tone finished; the transistors' dynamic
-       range is 57.81, 58.87 and 50.01 dB against the model's 57.86, 58.82
-       and 50.16 dB
+     - model_thd 3.13%, 0.04% and 2.99% at tt, ss_cold and ff_hot (limit
+       10%), with the transistors at 1.021%, 0.971% and 1.031% THD at the
+       model's 1% input; the ss_cold tone finished ("Failures", section 30);
+       the transistors' dynamic range is 57.81, 58.88 and 50.01 dB against
+       the model's 57.86, 58.82 and 50.16 dB
    * - R14
      - The cutoff from the loop's equations, with each OTA input's Gm fitted
        as a mid-band value, the bulks' shelf, one pole and a delay from an ac
@@ -560,7 +560,7 @@ extracted), and the tests are those of ``make check``.
        refuses sources not committed and runs older than itself
      - ``make datasheet``; tests of the generator's refusals
      - the datasheet's sections 3, 4 and 6 and the README's results name
-       commit 88ee34e and the runs above
+       commit 3b636f8 and the runs above
 
 5 Review of the third landing
 =============================

@@ -10,9 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError
+from .measure import MeasureError, printed
 from .temperature import (configuration, netlist_cells, netlist_label, netlist_words, paragraph,
-                          parasitics, printed, read_table, rows, update)
+                          parasitics, read_table, rows, update)
 
 CONFIG = Path("signoff/lowpass.toml")
 OTA_CONFIG = Path("signoff/ota.toml")

@@ -2,11 +2,28 @@
 # measure.py  harmonics, noise, -3 dB point and worst case
 # ----------------------------------------------------------------------------
 
+import re
+
 import numpy as np
+
+
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
 
 class MeasureError(ValueError):
     pass
+
+
+def printed(log):
+    """Every figure that a run printed as name = number."""
+    if not log.is_file():
+        raise MeasureError(f"{log}: no such run log")
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures[match[1]] = float(match[2])
+    return figures
 
 
 def inside(values, sweep):

@@ -21,7 +21,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from .measure import MeasureError
+from .measure import MeasureError, printed
 from .plots import save
 
 CONFIG = Path("signoff/lowpass.toml")
@@ -65,7 +65,6 @@ MARKS = (".. begin of the part written by model/temperature.py (make temperature
 
 EXTRACTED_CELL = re.compile(r"^\* (\w+), extracted by (\w+)")
 SUBCIRCUIT = re.compile(r"^\.subckt (\w+)", re.IGNORECASE)
-FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 SIGNOFF_RUN = re.compile(r"^(\w+) (\w+) temp=([-+]?\d+(?:\.\d*)?): (.*)$")
 ASSIGNMENT = re.compile(r"^\w+=")
 REASON_TAIL = re.compile(r"\s*\([^)]*\)|;\s*see .*$")
@@ -138,18 +137,6 @@ def rows(config=CONFIG, benches=BENCHES, corner=CORNER, stretch=False):
     if not selected:
         raise MeasureError(f"{config}: no row holds a figure of {', '.join(benches or ['any bench'])}")
     return selected
-
-
-def printed(log):
-    """Every figure that a run printed as name = number."""
-    if not log.is_file():
-        raise MeasureError(f"{log}: no such run log")
-    figures = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            figures[match[1]] = float(match[2])
-    return figures
 
 
 def failures(log):

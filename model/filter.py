@@ -51,14 +51,27 @@ class Ota:
         return self.gm * shelf * np.exp(-s * self.delay_s) / (1 + s / (2 * np.pi * self.pole_hz))
 
 
-def fit_ota(frequency, gm, span):
-    """Least-squares fit of Ota to a measured transconductance, relative
-    error, over the span."""
+def measured_in(frequency, values, span, what):
+    """The measured points inside a fit's span, at least ten of them."""
     frequency = np.asarray(frequency, dtype=float)
     taken = measure.inside(frequency, span)
     if np.count_nonzero(taken) < 10:
-        raise measure.MeasureError("fewer than ten measured points in the span of the OTA fit")
-    frequency, gm = frequency[taken], np.asarray(gm)[taken]
+        raise measure.MeasureError(f"fewer than ten measured points in the span of the {what} fit")
+    return frequency[taken], np.asarray(values)[taken]
+
+
+def solve(build, residual, start, what):
+    """Least-squares parameters, the fitted object and its worst residual."""
+    solution = least_squares(residual, start)
+    if not solution.success:
+        raise measure.MeasureError(f"the {what} fit did not converge: {solution.message}")
+    return build(solution.x), float(np.max(np.abs(residual(solution.x))))
+
+
+def fit_ota(frequency, gm, span):
+    """Least-squares fit of Ota to a measured transconductance, relative
+    error, over the span."""
+    frequency, gm = measured_in(frequency, gm, span, "OTA")
 
     def build(p):
         return Ota(np.exp(p[0]), np.exp(p[1]), np.exp(p[2]), np.exp(p[3]), p[4] * 1e-6, span)
@@ -69,10 +82,7 @@ def fit_ota(frequency, gm, span):
 
     middle = np.abs(gm[np.argmin(np.abs(frequency - np.sqrt(span[0] * span[1])))])
     start = [np.log(middle), np.log(0.01), np.log(0.02), np.log(span[1]), 1.0]
-    solution = least_squares(residual, start)
-    if not solution.success:
-        raise measure.MeasureError(f"the OTA fit did not converge: {solution.message}")
-    return build(solution.x), float(np.max(np.abs(residual(solution.x))))
+    return solve(build, residual, start, "OTA")
 
 
 # ----------------------------------------------------------------------------
@@ -151,11 +161,8 @@ class Noise:
 def fit_noise(frequency, density, span):
     """Least-squares fit of Noise to a measured input-referred density in
     V/sqrt(Hz), in log terms, over the span."""
-    frequency = np.asarray(frequency, dtype=float)
-    taken = measure.inside(frequency, span)
-    if np.count_nonzero(taken) < 10:
-        raise measure.MeasureError("fewer than ten measured points in the span of the noise fit")
-    frequency, power = frequency[taken], np.square(np.real(np.asarray(density)[taken]))
+    frequency, density = measured_in(frequency, density, span, "noise")
+    power = np.square(np.real(density))
 
     def build(p):
         return Noise(np.exp(p[0]), np.exp(p[1]), p[2], span)
@@ -163,10 +170,7 @@ def fit_noise(frequency, density, span):
     def residual(p):
         return np.log(build(p).density(frequency) / power)
 
-    solution = least_squares(residual, [np.log(power[-1]), np.log(power[0]), 1.0])
-    if not solution.success:
-        raise measure.MeasureError(f"the noise fit did not converge: {solution.message}")
-    return build(solution.x), float(np.max(np.abs(residual(solution.x))))
+    return solve(build, residual, [np.log(power[-1]), np.log(power[0]), 1.0], "noise")
 
 
 def output_noise(frequency, loop, noise1, noise2):
@@ -197,8 +201,12 @@ class Transfer:
                 for v, span, order, name in zip(np.broadcast_arrays(vb, vd, vc), self.spans,
                                                 self.coefficients.shape, ("vb", "vd", "vc"))]
 
-    def current(self, vb, vd, vc, powers=None):
-        bulk, output, common = self.powers(vb, vd, vc) if powers is None else powers
+    def current(self, vb, vd, vc):
+        return self.evaluate(self.powers(vb, vd, vc))
+
+    def evaluate(self, powers):
+        """The current from the powers of vb, vd and vc that powers() gives."""
+        bulk, output, common = powers
         shape = bulk.shape[1:]
         bulk, output, common = (p.reshape(len(p), -1) for p in (bulk, output, common))
         terms = np.tensordot(self.coefficients, common, axes=([2], [0]))
@@ -283,8 +291,8 @@ def tone(loop, amplitude, frequency, periods=8, steps=400):
         source = amplitude * np.sin(2 * np.pi * frequency * t)
         powers = loop.differential.powers(loop.divider * np.concatenate([source - out, x - out]),
                                           np.concatenate([x, out]), np.concatenate([x_cm, out_cm]))
-        differential = loop.differential.current(None, None, None, powers)
-        common = loop.common.current(None, None, None, powers)
+        differential = loop.differential.evaluate(powers)
+        common = loop.common.evaluate(powers)
         return np.array([differential[:runs] / loop.c1, common[:runs] / loop.c1_side,
                          differential[runs:] / loop.c2, common[runs:] / loop.c2_side])
 

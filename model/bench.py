@@ -118,8 +118,8 @@ def side_capacitance(vectors, positive, negative, at_hz=300):
 # Model at one corner
 # ----------------------------------------------------------------------------
 
-NODE_RUNS = ["nodes_gm_300.raw", "nodes_x_300.raw", "nodes_out_300.raw", "nodes_x_cm.raw",
-             "nodes_out_cm.raw", "nodes_gm_75.raw", "nodes_x_75.raw", "nodes_out_75.raw"]
+NODE_RUNS = ["nodes_x_300.raw", "nodes_out_300.raw", "nodes_x_cm.raw", "nodes_out_cm.raw",
+             "nodes_x_75.raw", "nodes_out_75.raw"]
 OTA_RUNS = [f"ota_dc_{n}.raw" for n in range(7)]
 OTA_AC_RUNS = [f"ota_{kind}_{band}.raw" for band in ("300", "75")
                for kind in ("gm1", "gm2", "noise1", "noise2")]
@@ -239,15 +239,15 @@ def figures(ota_runs, ota_ac, nodes, filter_runs, vcm):
     # 1% THD amplitude at 60 Hz in the 300 Hz range, and the pair's share
     large, common_mode = large_signal(ota_runs, nodes, vcm, loops["300"])
     peak_in, a1, capped = filter.amplitude_at(large, SIGNAL_HZ)
-    hd3 = {name: filter.distortion(part, [peak_in], SIGNAL_HZ)[2][0]
-           for name, part in (("all", large), ("pair", large.part(pair=True)),
-                              ("output", large.part(pair=False)))}
+    _, thd, hd3 = filter.distortion(large, [peak_in], SIGNAL_HZ)
+    hd3_pair = filter.distortion(large.part(pair=True), [peak_in], SIGNAL_HZ)[2]
+    hd3_output = filter.distortion(large.part(pair=False), [peak_in], SIGNAL_HZ)[2]
     result.update({"divider": large.divider, "common_mode_mv": common_mode * 1e3,
                    "a1_mv": a1 * 1e3, "a1_input_mv": peak_in * 1e3, "a1_capped": int(capped),
-                   "hd3_pct": hd3["all"], "hd3_pair_pct": hd3["pair"],
-                   "hd3_output_pct": hd3["output"],
+                   "hd3_pct": hd3[0], "hd3_pair_pct": hd3_pair[0], "hd3_output_pct": hd3_output[0],
+                   "thd_model_pct": thd[0],
                    "dr_db": 20 * np.log10(a1 / np.sqrt(2) / noise_rms)})
-    return result, large
+    return result
 
 
 # ----------------------------------------------------------------------------
@@ -259,30 +259,28 @@ def environment():
         folder = Path(os.environ["SIGNOFF_DIR"])
         cells = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"],
                  "WELLS": ROOT / "circuits" / "wells.sp"}
-        return folder, os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VCM"]), cells
+        return folder, float(os.environ["SIGNOFF_VCM"]), cells
     except KeyError as missing:
         sys.exit(f"model bench: {missing} is not set; signoff runs this bench")
 
 
 def main():
-    folder, corner, vcm, cells = environment()
+    folder, vcm, cells = environment()
     cells["TOP"] = top_level(folder)
 
     ota_runs = simulate("ota_dc", folder, cells, OTA_RUNS)
     ota_ac = simulate("ota_ac", folder, cells, OTA_AC_RUNS)
     nodes = simulate("filter_nodes", folder, cells, NODE_RUNS)
     filter_runs = simulate("filter_ac", folder, cells, FILTER_RUNS)
-    result, large = figures(ota_runs, ota_ac, nodes, filter_runs, vcm)
+    result = figures(ota_runs, ota_ac, nodes, filter_runs, vcm)
 
-    # Transistors and model at the model's own 1% THD input
+    # Transistors at the model's own 1% THD input, against the model there
     peak_in = result["a1_input_mv"] / 1e3
     tone = simulate("filter_thd", folder, dict(cells, AMPLITUDE=peak_in / 2), ["thd.raw"])
     output, thd_transistors = transistor_tone(tone["thd.raw"])
-    thd_model = filter.distortion(large, [peak_in], SIGNAL_HZ)[1][0]
-    difference = 100 * (thd_model / thd_transistors - 1)
+    difference = 100 * (result["thd_model_pct"] / thd_transistors - 1)
     result.update({"thd_output_mv": output * 1e3, "thd_pct": thd_transistors,
-                   "thd_model_pct": thd_model, "thd_difference_pct": difference,
-                   "thd_error_pct": abs(difference)})
+                   "thd_difference_pct": difference, "thd_error_pct": abs(difference)})
 
     for name, value in result.items():
         print(f"{name} = {float(value):.6g}")

@@ -1,6 +1,6 @@
-alabulk-lowpass model: transconductance and node capacitances in the filter
+alabulk-lowpass model: node capacitances and conductances in the filter
 * ----------------------------------------------------------------------------
-* filter_nodes.sp  OTA1 transconductance and C1, C2 with X and OUT held
+* filter_nodes.sp  C1, G1, C2 and G2 with X and OUT held
 * ----------------------------------------------------------------------------
 * The model bench replaces HEADER, NETLIST, WELLS and TOP by the corner's
 * header, the cells under test, circuits/wells.sp and the top level.
@@ -24,8 +24,8 @@ vcm     vcm     0       {vcm}
 iref    vdd     iref    5n
 vrange  range   0       {range_75*vdd}
 
-vinp    sourcep 0       dc {vcm}  ac 0.5
-vinn    sourcen 0       dc {vcm}  ac 0.5 180
+vinp    sourcep 0       dc {vcm}
+vinn    sourcen 0       dc {vcm}
 rinp    sourcep inp     100k
 rinn    sourcen inn     100k
 
@@ -33,7 +33,7 @@ cload   outp    outn    2p
 
 * Floating sources hold the differential voltages of X and OUT at zero and
 * leave their common modes to the CMFB. Their currents are the nodes' own.
-vxd     xp      xn      dc 0      ac 0
+vxd     xp      xn      dc 0      ac 1
 vod     outp    outn    dc 0      ac 0
 
 * Common-mode currents, 1 A a side in the ac runs that use them
@@ -54,13 +54,7 @@ ioutn   0       outn    dc 0      ac 0
 set num_threads=1
 optran 1 1 1 5 10000 0
 
-* OTA1 current into X from the input, then X and OUT driven alone,
-* differentially
-ac dec 20 0.5 2k
-write nodes_gm_300.raw i(vxd) i(vod)
-alter vinp acmag = 0
-alter vinn acmag = 0
-alter vxd acmag = 1
+* X, then OUT, driven alone, differentially
 ac dec 20 0.5 2k
 write nodes_x_300.raw i(vxd) i(vod)
 alter vxd acmag = 0
@@ -85,11 +79,6 @@ write nodes_out_cm.raw v(outp) v(outn)
 alterparam range_75 = 1
 reset
 optran 1 1 1 5 10000 0
-ac dec 20 0.5 2k
-write nodes_gm_75.raw i(vxd) i(vod)
-alter vinp acmag = 0
-alter vinn acmag = 0
-alter vxd acmag = 1
 ac dec 20 0.5 2k
 write nodes_x_75.raw i(vxd) i(vod)
 alter vxd acmag = 0

@@ -7,8 +7,8 @@
 # one such folder for each corner. WORK takes the tone runs and tones.csv.
 
 import csv
-import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import matplotlib
@@ -39,13 +39,7 @@ def vcm(folder):
 def printed(folder):
     """The figures that the model bench printed in a run folder."""
     path = Path(folder) / "command.log"
-    if not path.exists():
-        raise measure.MeasureError(f"{folder}: the model bench left no command.log")
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = measure.printed(path)
     for name in ("a1_input_mv", "a1_mv", "thd_pct", "thd_model_pct", "thd_output_mv", "noise_uv",
                  "dr_db", "hd3_pair_pct", "hd3_output_pct"):
         if name not in figures:
@@ -62,26 +56,38 @@ def save(figure, path):
     print(f"wrote {path}")
 
 
-def loops(folder):
+@dataclass
+class Corner:
+    """The model bench's run folder at one corner, and the model's fits
+    from it."""
+    folder: Path
+    small: dict
+    noises: list
+    large: filter.Loop
+
+
+def fits(folder):
     ota_ac = bench.read_runs(folder, bench.OTA_AC_RUNS)
     nodes = bench.read_runs(folder, bench.NODE_RUNS)
-    return ota_ac, nodes, {band: bench.small_signal(ota_ac, nodes, band)[0] for band in ("300", "75")}
+    small = {band: bench.small_signal(ota_ac, nodes, band)[0] for band in ("300", "75")}
+    large, _ = bench.large_signal(bench.read_runs(folder, bench.OTA_RUNS), nodes, vcm(folder),
+                                  small["300"])
+    return Corner(Path(folder), small, bench.noise(ota_ac)[0], large)
 
 
 # ----------------------------------------------------------------------------
 # Curves
 # ----------------------------------------------------------------------------
 
-def response(path, folders):
+def response(path, corners):
     """Gain of both ranges, transistors solid and model dashed."""
     figure, axes = plt.subplots(figsize=(6, 3.6))
-    for corner, folder in folders.items():
+    for corner, model in corners.items():
         colour = CORNERS[corner]
-        _, _, small = loops(folder)
         for band in ("300", "75"):
-            run = raw.read(Path(folder) / f"response_{band}.raw")
-            frequency, transistors = bench.response(run, small[band])
-            modelled = filter.response(frequency, small[band])
+            run = raw.read(model.folder / f"response_{band}.raw")
+            frequency, transistors = bench.response(run, model.small[band])
+            modelled = filter.response(frequency, model.small[band])
             axes.semilogx(frequency, 20 * np.log10(np.abs(transistors)), "-", color=colour,
                           label=f"{corner}, transistors" if band == "300" else None)
             axes.semilogx(frequency, 20 * np.log10(np.abs(modelled)), "--", color=colour,
@@ -92,15 +98,14 @@ def response(path, folders):
     save(figure, path)
 
 
-def noise(path, folders):
+def noise(path, corners):
     """Output noise density of the 300 Hz range, transistors against the
     model and its parts, one panel a corner."""
-    figure, panels = plt.subplots(1, len(folders), figsize=(10, 3.4), sharey=True)
-    for axes, (corner, folder) in zip(np.atleast_1d(panels), folders.items()):
-        ota_ac, _, small = loops(folder)
-        noises, _ = bench.noise(ota_ac)
-        filter_runs = bench.read_runs(folder, ["noise_300.raw"])
-        frequency, transistors, parts = bench.model_noise(filter_runs, small["300"], noises)
+    figure, panels = plt.subplots(1, len(corners), figsize=(10, 3.4), sharey=True)
+    for axes, (corner, model) in zip(np.atleast_1d(panels), corners.items()):
+        filter_runs = bench.read_runs(model.folder, ["noise_300.raw"])
+        frequency, transistors, parts = bench.model_noise(filter_runs, model.small["300"],
+                                                          model.noises)
         axes.loglog(frequency, transistors * 1e6, "-", color=CORNERS[corner], linewidth=2.5,
                     alpha=0.5, label="transistors (.noise)")
         axes.loglog(frequency, np.sqrt(sum(parts.values())) * 1e6, "-", color="black",
@@ -115,19 +120,16 @@ def noise(path, folders):
     save(figure, path)
 
 
-def distortion(path, folders, tones_found):
+def distortion(path, corners, tones_found):
     """THD at 60 Hz against the output peak, model lines and transistor
     points."""
     figure, axes = plt.subplots(figsize=(6, 3.6))
-    for corner, folder in folders.items():
+    for corner, model in corners.items():
         colour = CORNERS[corner]
-        _, nodes, small = loops(folder)
-        large, _ = bench.large_signal(bench.read_runs(folder, bench.OTA_RUNS), nodes, vcm(folder),
-                                      small["300"])
         outputs, thd = [], []
         for peak in np.geomspace(0.02, 0.6, 16):
             try:
-                output, distorted, _ = filter.distortion(large, [peak], bench.SIGNAL_HZ)
+                output, distorted, _ = filter.distortion(model.large, [peak], bench.SIGNAL_HZ)
             except filter.OutsideFit:
                 break
             outputs.append(output[0])
@@ -147,18 +149,15 @@ def distortion(path, folders, tones_found):
 # Transistor tones
 # ----------------------------------------------------------------------------
 
-def tones(folders, work):
+def tones(corners, work):
     """Transistor and model tones at 60 Hz around the model's 1% THD input.
     The model bench's own tone at that input is reused."""
     found = {}
-    for corner, folder in folders.items():
-        folder = Path(folder).resolve()
+    for corner, model in corners.items():
+        folder = model.folder.resolve()
         figures = printed(folder)
         cells = {"HEADER": folder / "header.spice", "NETLIST": folder / "cells.spice",
                  "WELLS": bench.ROOT / "circuits" / "wells.sp"}
-        _, nodes, small = loops(folder)
-        large, _ = bench.large_signal(bench.read_runs(folder, bench.OTA_RUNS), nodes, vcm(folder),
-                                      small["300"])
         points = [{"input_mv": figures["a1_input_mv"], "output_mv": figures["thd_output_mv"],
                    "thd_pct": figures["thd_pct"], "run": f"model bench, {corner}"}]
         for scale in TONE_SCALES:
@@ -172,7 +171,8 @@ def tones(folders, work):
                            "run": f"filter_thd deck, {corner}"})
         for point in points:
             try:
-                output, thd, _ = filter.distortion(large, [point["input_mv"] / 1e3], bench.SIGNAL_HZ)
+                output, thd, _ = filter.distortion(model.large, [point["input_mv"] / 1e3],
+                                                   bench.SIGNAL_HZ)
                 point["model_output_mv"], point["model_thd_pct"] = output[0] * 1e3, thd[0]
             except filter.OutsideFit:
                 point["model_output_mv"] = point["model_thd_pct"] = None
@@ -199,15 +199,15 @@ def write_tones(path, found):
 
 def main(arguments):
     if len(arguments) == 3 and arguments[0] == "response":
-        response(arguments[1], {"tt": Path(arguments[2])})
+        response(arguments[1], {"tt": fits(arguments[2])})
     elif len(arguments) == 4 and arguments[0] == "datasheet":
         runs, work, doc = (Path(argument) for argument in arguments[1:])
-        folders = {corner: runs / corner for corner in CORNERS}
-        found = tones(folders, work)
+        corners = {corner: fits(runs / corner) for corner in CORNERS}
+        found = tones(corners, work)
         write_tones(Path(work) / "tones.csv", found)
-        response(doc / "response.png", folders)
-        noise(doc / "noise.png", folders)
-        distortion(doc / "thd_amplitude.png", folders, found)
+        response(doc / "response.png", corners)
+        noise(doc / "noise.png", corners)
+        distortion(doc / "thd_amplitude.png", corners, found)
     else:
         sys.exit("usage: python3 -m model.plots response OUT RUN | datasheet RUNS WORK DOC")
 

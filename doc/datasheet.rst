@@ -120,7 +120,7 @@ corners. Typical is tt. Each figure names the bench that measured it, and a
 parameter given at fewer corners names them. A figure that misses its row's
 limit at a corner where the row holds is marked (missed). The transistor
 figures come from ``signoff run signoff/lowpass.toml --only spec`` at commit
-3b636f8 in ngspice 45, with the OTA extracted by Magic (capacitance only),
+e369794 in ngspice 45, with the OTA extracted by Magic (capacitance only),
 and the bias block and the top level as schematic. The OTA alone comes from
 ``signoff run signoff/ota.toml`` with the OTA extracted by Magic
 (capacitance only), and the supply power at ss_cold and ff_hot, which the
@@ -447,7 +447,7 @@ of section 3.
 .. begin of the model's part of section 4, written by model/datasheet.py (make datasheet)
 
 The figures below come from the ``model`` bench's runs at tt, ss_cold and
-ff_hot in the filter run of section 3, at commit 3b636f8, and from two more
+ff_hot in the filter run of section 3, at commit e369794, and from two more
 transient tones of the transistors at each corner through the model's
 ``filter_thd`` deck in the same ``make datasheet``. The loop equations take
 each OTA's transconductance from an ac run of the OTA alone, fitted over
@@ -1000,7 +1000,7 @@ distortion at 15 Hz").
 .. begin of section 6, written by model/datasheet.py (make datasheet)
 
 The present figures come from the filter run of section 3, at commit
-3b636f8.
+e369794.
 
 .. list-table::
    :header-rows: 1

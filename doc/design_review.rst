@@ -501,7 +501,7 @@ that covers it at the commit that closes attempt 4, and its result.
 
 The findings R13 to R16 concern the model. Each row names the run or test
 that covers it. The figures come from the ``model`` bench of the filter run
-of the datasheet's section 3 (``make datasheet`` at commit 3b636f8, OTA
+of the datasheet's section 3 (``make datasheet`` at commit e369794, OTA
 extracted), and the tests are those of ``make check``.
 
 .. list-table::
@@ -560,7 +560,7 @@ extracted), and the tests are those of ``make check``.
        refuses sources not committed and runs older than itself
      - ``make datasheet``; tests of the generator's refusals
      - the datasheet's sections 3, 4 and 6 and the README's results name
-       commit 3b636f8 and the runs above
+       commit e369794 and the runs above
 
 5 Review of the third landing
 =============================

@@ -52,7 +52,7 @@ VCM's current is the net current of the CMFB halves' wells and junctions. It is 
 
 <!-- begin of the results, written by model/datasheet.py (make datasheet) -->
 
-Every figure below comes from `signoff run signoff/lowpass.toml --only spec` at commit 3b636f8 in ngspice 45, with the OTA extracted by Magic (capacitance only), and the bias block and the top level as schematic. The OTA alone comes from `signoff run signoff/ota.toml` with the OTA extracted by Magic (capacitance only), and the supply power at ss_cold and ff_hot, which the power row does not hold, from `signoff sim signoff/lowpass.toml power --corner ss_cold,ff_hot` on the same netlists, both at the same commit. The filter run ends SIGNOFF PARTIAL, because `--only` leaves the other checks out, and the OTA run ends SIGNOFF PASS. `make datasheet` made every run named here and wrote this paragraph and the table from them. The well diodes of `circuits/wells.sp` sit on the OTA's well pins. The rows marked (model) are computed by the Python model of `model/` from the `model` bench's own block runs at the same corner. A figure marked (missed) misses its row's limit, and a blank cell is a corner at which no row holds the figure. A mismatch figure is the sigma of 30 fixed-seed samples. The drawn OTA with its input capacitors covers 34435 um2 (`lvs` check of the OTA run). The datasheet ("alabulk-lowpass datasheet", sections 3 and 6) gives the same figures as least, typical and greatest, with the main curves. The corners are tt (0.60 V, 27 C), ss_cold (ss, 0.54 V, 0 C, high R and C) and ff_hot (ff, 0.66 V, 70 C, low R and C).
+Every figure below comes from `signoff run signoff/lowpass.toml --only spec` at commit e369794 in ngspice 45, with the OTA extracted by Magic (capacitance only), and the bias block and the top level as schematic. The OTA alone comes from `signoff run signoff/ota.toml` with the OTA extracted by Magic (capacitance only), and the supply power at ss_cold and ff_hot, which the power row does not hold, from `signoff sim signoff/lowpass.toml power --corner ss_cold,ff_hot` on the same netlists, both at the same commit. The filter run ends SIGNOFF PARTIAL, because `--only` leaves the other checks out, and the OTA run ends SIGNOFF PASS. `make datasheet` made every run named here and wrote this paragraph and the table from them. The well diodes of `circuits/wells.sp` sit on the OTA's well pins. The rows marked (model) are computed by the Python model of `model/` from the `model` bench's own block runs at the same corner. A figure marked (missed) misses its row's limit, and a blank cell is a corner at which no row holds the figure. A mismatch figure is the sigma of 30 fixed-seed samples. The drawn OTA with its input capacitors covers 34435 um2 (`lvs` check of the OTA run). The datasheet ("alabulk-lowpass datasheet", sections 3 and 6) gives the same figures as least, typical and greatest, with the main curves. The corners are tt (0.60 V, 27 C), ss_cold (ss, 0.54 V, 0 C, high R and C) and ff_hot (ff, 0.66 V, 70 C, low R and C).
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 | ------ | ----- | -- | ------- | ------ | ----- |

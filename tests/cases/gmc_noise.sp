@@ -22,6 +22,8 @@ c2      out     0       15p
 
 .temp 27
 
+.option gmin=1e-15
+
 .control
 set num_threads=1
 ac dec 20 1 1k

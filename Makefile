@@ -109,7 +109,8 @@ review:
 mismatch300:
 	signoff sim signoff/lowpass.toml mismatch --corner tt --samples 300 -j 8 --out build/mismatch300
 
-# The shortest benches at the supply and temperature crossings, on 3 cores.
+# The shortest benches and both THD benches at the supply and temperature
+# crossings, on 3 cores unless JOBS says otherwise.
 crossings: layout
 	bash crossings/run.sh
 

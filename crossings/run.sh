@@ -5,8 +5,9 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
-jobs=3
-corners="ss_cold_rc_typ ff_hot_low_vdd ff_hot_rc_high ss_hot_rc_low"
+jobs=${JOBS:-3}
+corners="ss_cold_rc_typ ff_hot_low_vdd ff_hot_rc_high ss_hot_rc_low
+         tt_hot_low_vdd tt_hot_high_vdd ss_hot_low_vdd ss_hot_high_vdd"
 out=build/crossings/all
 
 # Other corners of crossings/corners.toml can be named on the command line.
@@ -20,6 +21,8 @@ benches="
 crossings/lowpass.toml startup
 crossings/lowpass.toml power
 crossings/lowpass.toml ac
+crossings/lowpass.toml thd60
+crossings/lowpass.toml thd15
 crossings/lowpass.toml cm
 crossings/ota.toml     ota_cm
 "

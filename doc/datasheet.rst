@@ -90,7 +90,7 @@ resistors and capacitors).
      -
    * - Temperature
      - 0 to 70 C
-     - Every row holds up to the working temperature only (section 5)
+     - The junction rows are missed at 70 C at every process (section 5)
    * - VCM
      - VDD/2
      - Drives bulks and wells only
@@ -705,12 +705,22 @@ The drawn OTA is shown in Figure 4 ("OTA layout").
    34,435 um2
    (``layout/ota.py``, drawn by ``layout/render.py``).
 
-5 Working temperature
-=====================
+5 Temperature
+=============
 
 Every CMFB half is forward biased by about VDD/2, so its junction current on
-the outputs about doubles for every 8 C of temperature. The integrators
-become lossy as it grows, and the gain, the cutoffs and the THD move with it.
+the outputs about doubles for every 8 C of temperature, at every process.
+The integrators become lossy as it grows, and the gain, the cutoffs and the
+THD move with it. At 70 C the 1 Hz and 15 Hz gains, the passband gain at
+60 Hz and THD at 60 Hz are missed at tt, ss and ff at both ends of the
+supply, THD at 15 Hz at every crossing at 70 C except ff_hot_rc_high, and
+the range ratio at 0.66 V and at ff and 0.54 V ("Corner crossings",
+section 4, ``make crossings`` at commit 0dacdf1, OTA extracted). Each of
+these misses is listed in ``signoff/pending`` with its figures, and three
+attempts to cancel the junctions' load are recorded in "Attempts: junction
+rows at 70 C". The rest of this section follows the rows at tt and 0.60 V
+from 0 to 70 C.
+
 The working temperature is the highest step at which every row of the
 ``ac``, ``thd60`` and ``thd15`` benches holds at tt process and 0.60 V, with
 the rows also held at every colder step. ``make temperature`` runs those
@@ -989,13 +999,15 @@ The input pair is pfet_01v8_lvt, not pfet_01v8, because a pfet_01v8 of
 W/L = 15 needs a source-gate voltage above the supply to carry 5 nA (README,
 section 6). The pseudo-resistors keep pfet_01v8.
 
-At ff_hot the forward-biased junctions of the NMOS CMFB halves load each
-output with about as much conductance as the OTA's transconductance, so the
-integrators are lossy. The rows below are missed there, and each has three
-recorded attempts with its best figure ("Attempts: junction rows at the hot
-corner", "Attempts: pseudo-resistor corner"). THD at 15 Hz, missed at tt
-until the fifth of its attempts, is met at every corner ("Attempts:
-distortion at 15 Hz").
+At 70 C the forward-biased junctions of the NMOS CMFB halves load each
+output with about as much conductance as the OTA's transconductance, at
+every process, so the integrators are lossy. The rows below are missed at
+ff_hot, and each has three recorded attempts with its best figure
+("Attempts: junction rows at the hot corner", "Attempts: pseudo-resistor
+corner"). The same rows, THD at 15 Hz among them, are missed at 70 C at tt
+and ss too, as listed in section 5 ("Attempts: junction rows at 70 C").
+THD at 15 Hz is met at the three sign-off corners and missed above 31.3 C
+at tt (section 5).
 
 .. begin of section 6, written by model/datasheet.py (make datasheet)
 

@@ -701,6 +701,12 @@ OTA was extracted or its schematic simulated.
        noted as unmet and recorded as out of reach with their three record
        files, and cm_stability not measured. Both faults are caught. It
        ends SIGNOFF FAIL, because a release allows no open row.
+   * - R28
+     - At 70 C, tt and ss miss the gain, function, ratio and THD rows,
+       unrun and unlisted
+     - high
+     - Crossings at tt and ss, 70 C, with THD; three attempts; misses listed
+     - ``make crossings`` at 0dacdf1; ``review/junctions_70c.sh``
 
 5.1 Common-mode loop (R22)
 --------------------------

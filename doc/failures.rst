@@ -388,3 +388,39 @@ in section 27, the step that fails depends on the circuit, so the tone deck
 steps by 10 s. The THD of the same tone at ss_cold lies between 0.952% and
 0.971% over steps of 1, 3, 10 and 20 s, because the bulks' DC there depends
 on the fallback (datasheet, section 3.1).
+
+31 THD at 60 Hz with no result at ss_cold_rc_typ
+================================================
+
+The crossings run ``thd60`` since commit 0dacdf1. At ss_cold_rc_typ (ss,
+0.54 V, 0 C, typical passives) Newton's iteration, gmin stepping and source
+stepping fail, and the transient fallback of the operating point, stepped by
+2 s, had not finished when signoff's 30-minute time-out stopped it. The
+same deck with the fallback stepped by 1, 5 or 10 s finishes there in under
+a minute, with THD of 0.336%, 0.328% and 0.329% (``signoff sim
+crossings/lowpass.toml thd60 --corner ss_cold_rc_typ`` on copies of commit
+0dacdf1 with the step changed, extracted). As in section 27, the step that
+hangs depends on the corner: 5 s hangs at tt and 0 C and 1 s stops at
+ss_cold. The bench keeps its 2 s step, with which every sign-off corner
+finishes, and the run without a result is listed in ``signoff/pending``.
+
+32 Junction rows missed at 70 C at tt and ss
+============================================
+
+The CMFB halves' junctions were taken to load the outputs at ff_hot only.
+The sign-off corners run tt at 27 C and ss at 0 C, the crossings at 70 C
+were all at ff or had crossed passives, and none of them ran the THD
+benches. ``make temperature`` showed the misses at tt and 0.60 V above 31 C,
+which were stated as a working temperature and not listed. The junction
+current doubles about every 8 C at any process, so at 70 C tt and ss miss
+the same rows as ff_hot: at tt and 0.66 V the 1 Hz gain of the 75 Hz range is
+-13.64 dB, the range ratio 3.135 and THD at 15 Hz 2.00%, and at 0.54 V
+-5.36 dB, 4.271 and 1.83% ("Corner crossings", section 4, extracted). The
+crossings now include tt and ss at 70 C at both supplies with typical
+passives and run ``ac``, ``thd60`` and ``thd15`` at every crossing. Three
+attempts to cancel the junctions' load with replica junctions on the
+mirrors' references restored the gains in part but raised THD at 70 C, and
+would miss THD at 15 Hz at ff_hot, which is met there only because the
+output has fallen ("Attempts: junction rows at 70 C"). The design is
+unchanged, and every row missed at 70 C is listed in ``signoff/pending``
+with its figures.

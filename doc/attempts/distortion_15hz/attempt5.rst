@@ -405,7 +405,8 @@ commit a690cb2), and every schematic junction equals the extracted one
 6 Result
 ========
 
-THD at 15 Hz is met at every corner with the extracted OTA: 0.804% at tt,
+THD at 15 Hz is met at the three sign-off corners with the extracted OTA:
+0.804% at tt,
 0.404% at ss_cold and 0.654% at ff_hot (``thd15``, ``signoff run
 signoff/lowpass.toml``, commit a690cb2), against the 1% limit and the
 0.9% target at tt. Its pending row was removed. Every row met at tt and

@@ -3,7 +3,9 @@ Attempts: distortion at 15 Hz
 =============================
 
 THD at 15 Hz (``thd15``: 200 mV peak at the output, 75 Hz range) was missed at
-tt, limit 1%, until attempt 5, which meets it at every corner. Attempts 1 to 3
+tt, limit 1%, until attempt 5, which meets it at the three sign-off corners.
+It is missed at tt above 31.3 C and at 70 C at most crossings ("Attempts:
+junction rows at 70 C"). Attempts 1 to 3
 are those of "Attempts: junction rows at the hot corner", and the design as
 drawn after them gave 1.63% at tt (``thd15``, tt, extracted). Attempt 4 aimed
 at 0.8% at tt with every other row at tt and ss_cold still met, and attempt 5
@@ -126,9 +128,11 @@ extracted).
 3 Best figure
 =============
 
-THD at 15 Hz is met at every corner with attempt 5, the design as built:
+THD at 15 Hz is met at the three sign-off corners with attempt 5, the design
+as built:
 0.804% at tt, 0.404% at ss_cold and 0.654% at ff_hot (``thd15``, ``signoff
 run signoff/lowpass.toml``, extracted, commit a690cb2), under the 0.9%
-target at tt. Its pending row was removed. The junction split that attempt
+target at tt. Its pending row for tt was removed. Above 31.3 C at tt and at
+70 C at the crossings it is missed and listed under ``crossings.thd_15hz``. The junction split that attempt
 5 measured, and the analysis redone with it, are in "Attempt 5: output gain
 four, narrow PMOS", sections 2 and 3.

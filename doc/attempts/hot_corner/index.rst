@@ -85,7 +85,9 @@ and 5 of "Attempts: distortion at 15 Hz", and the design as built is that
 of attempt 5. The best figure of each row still missed is listed below, with
 the attempt that gave it, against the figure as built (``signoff run
 signoff/lowpass.toml``, ff_hot, extracted, commit a690cb2). THD at 15 Hz,
-missed after these attempts, is now met at every corner.
+missed after these attempts, is met at the three sign-off corners and
+missed above 31.3 C at tt (datasheet, section 5), and at 70 C at most
+crossings ("Attempts: junction rows at 70 C").
 
 .. list-table::
    :header-rows: 1

@@ -86,7 +86,7 @@ Every figure below comes from `signoff run signoff/lowpass.toml --only spec` at 
 
 <!-- end of the results, written by model/datasheet.py -->
 
-Every row missed is listed in `signoff/pending` with its cause. At 70 C the forward-biased junctions of the CMFB halves load each output with about as much conductance as the OTA's transconductance. The hot-corner rows have three recorded attempts and an analysis in "Attempts: junction rows at the hot corner" and "Attempts: pseudo-resistor corner". THD at 15 Hz, which the same junctions set at tt, took five attempts ("Attempts: distortion at 15 Hz") and is met at every corner since the fifth, with one narrow PMOS half a side on each output well and output mirrors of gain 4 ("Attempt 5: output gain four, narrow PMOS"). Each record is a folder under `doc/attempts/` with an index, which holds the analysis and the best figures, and one file for each attempt. The rows that the specification's lock marks out of reach name their attempts' records in `out_of_reach`, one file each, and signoff reads those files. These rows stay in `signoff/pending` with their best figures and causes. The working temperature, the highest at which the `ac`, `thd60` and `thd15` rows hold at tt at every step from 0 C, is 30 C, and `thd_15hz` is the first row missed, above 31.3 C (`make temperature` at commit d631dcf, OTA extracted; datasheet, section 5). The drawn OTA is described in "OTA layout" (`doc/layout.rst`, with `doc/ota_layout.png`), the runs at the crossings of supply, temperature and passives in "Corner crossings" (`doc/crossings.rst`, made by `make crossings` at commit 346b8dc on the final OTA of commit a690cb2, extracted), the design failures in "Failures", and the design review, with the run that covers each finding, in "Design review".
+Every row missed is listed in `signoff/pending` with its cause, row by row and with each corner where it is missed. At 70 C the forward-biased junctions of the CMFB halves load each output with about as much conductance as the OTA's transconductance, at every process and supply. The gain, `function`, range-ratio and THD rows are therefore missed at ff_hot and at the crossings at 70 C, tt and ss included ("Corner crossings", section 4). The ff_hot rows have three recorded attempts and an analysis in "Attempts: junction rows at the hot corner" and "Attempts: pseudo-resistor corner", and the rows at the crossings at 70 C in "Attempts: junction rows at 70 C". THD at 15 Hz, which the same junctions set at tt, took five attempts ("Attempts: distortion at 15 Hz"). It is met at the three sign-off corners and missed above 31.3 C at tt (datasheet, section 5), and at every crossing at 70 C except ff_hot_rc_high, where, as at ff_hot, the output has fallen to about 24 mV peak. Each record is a folder under `doc/attempts/` with an index, which holds the analysis and the best figures, and one file for each attempt. The rows that the specification's lock marks out of reach name their attempts' records in `out_of_reach`, one file each, and signoff reads those files. These rows stay in `signoff/pending` with their best figures and causes. At tt and 0.60 V every row of the `ac`, `thd60` and `thd15` benches holds from 0 C up to 30 C (`make temperature` at commit d631dcf, OTA extracted; datasheet, section 5). The drawn OTA is described in "OTA layout" (`doc/layout.rst`, with `doc/ota_layout.png`), the runs at the crossings of supply, temperature and passives in "Corner crossings" (`doc/crossings.rst`, made by `make crossings` at commit 0dacdf1 on the final OTA of commit a690cb2, extracted), the design failures in "Failures", and the design review, with the run that covers each finding, in "Design review".
 
 ## 4 Tools
 
@@ -114,10 +114,10 @@ The make targets are listed below.
 | `layout-png`  | Redraws `doc/ota_layout.png` from the GDS |
 | `sim`         | Filter benches and the model at tt, printing their figures, and the response plot in `build/plots/` |
 | `datasheet`   | Spec run of the filter, supply power at ss_cold and ff_hot, OTA run, transistor tones at 60 Hz, the plots under `doc/`, and the results of section 3 and the datasheet's sections 3, 4 and 6 written from those runs, outside CI |
-| `temperature` | `ac`, `thd60` and `thd15` at tt from 0 to 70 C, outside CI, with the datasheet's working temperature and `doc/temperature.png` |
+| `temperature` | `ac`, `thd60` and `thd15` at tt from 0 to 70 C, outside CI, with the datasheet's section 5 and `doc/temperature.png` |
 | `review`      | Diagnostic runs of the design review (`review/run.sh`) |
 | `mismatch300` | 300-sample mismatch run at tt, outside CI |
-| `crossings`   | Shortest benches at the crossings of supply, temperature and passives, outside CI |
+| `crossings`   | Shortest benches and both THD benches at the crossings of supply, temperature and passives, outside CI |
 | `clean`       | Removes `build/` |
 
 Every bench finds its operating point by Newton's iteration, gmin stepping and source stepping, and where all of them fail, as at ss_cold with gmin at 1e-18, by a 10000 s transient from zero (ngspice's `optran`). The transient is that long because the input bulks settle with time constants of about 1000 s at ss_cold.

@@ -26,8 +26,6 @@ cload   outp    outn    2p
 * itl1 is raised from 100 because the operating point's first transient step
 * at ss and 0 C runs out of iterations on a pseudo-resistor's middle well.
 .option gmin=1e-18 itl1=1000
-.nodeset v(xdut.xp)={vcm} v(xdut.xn)={vcm} v(outp)={vcm} v(outn)={vcm}
-+ v(xdut.xcore.ota1_bp)={vcm} v(xdut.xcore.ota1_bn)={vcm} v(xdut.xcore.ota2_bp)={vcm} v(xdut.xcore.ota2_bn)={vcm}
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -39,6 +37,8 @@ save xdut.xp xdut.xn outp outn vcm
 * Power-up from zero
 * The run starts with uic rather than from an operating point, because the
 * operating point at zero supply is very slow to find at the slow corner.
+* No node is preset: with uic a nodeset becomes the starting state, and X,
+* the outputs and the bulks would then start at VCM.
 tran 10u 100m 0 50u uic
 
 * Settling condition

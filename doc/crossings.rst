@@ -211,7 +211,11 @@ The figures of the record run are listed below, the four earlier crossings
 first. A verdict in parentheses belongs to a row held at tt only. The
 passband gain of ``function`` (60 Hz, 300 Hz range) comes from ``signoff sim
 crossings/lowpass.toml function`` at the eight crossings at commit 0dacdf1,
-a run outside ``crossings/run.sh`` on the same netlists.
+a run outside ``crossings/run.sh`` on the same netlists. The start-up times
+come from ``signoff sim crossings/lowpass.toml startup`` at the ten
+crossings at commit a471010, whose start-up bench powers up from zero. The
+record's own start-up runs started with X, the outputs and the input bulks
+at VCM and gave shorter times.
 
 .. list-table::
    :header-rows: 1
@@ -227,10 +231,10 @@ a run outside ``crossings/run.sh`` on the same netlists.
    * - startup
      - startup
      - at most 50 ms
-     - 2.92 ms, met
+     - 7.62 ms, met
      - no result
-     - 2.18 ms, met
-     - 3.78 ms, met
+     - 2.55 ms, met
+     - 5.29 ms, met
    * - power
      - power
      - at most 100 nW
@@ -340,10 +344,10 @@ below.
    * - startup
      - startup
      - at most 50 ms
-     - 1.56 ms, met
-     - 3.29 ms, met
-     - 1.80 ms, met
-     - 3.95 ms, met
+     - 4.29 ms, met
+     - 4.24 ms, met
+     - 5.08 ms, met
+     - 5.85 ms, met
    * - power
      - power
      - at most 100 nW
@@ -452,9 +456,10 @@ unchanged. Every row missed here and each run without a result is listed in
 For comparison, the same benches at ff_hot give a range ratio of 2.872,
 gains of -6.00 dB (1 Hz, 300 Hz range), -17.45 dB (1 Hz, 75 Hz range) and
 -18.72 dB (15 Hz, 75 Hz range), THD of 1.71% at 60 Hz and 0.65% at 15 Hz,
-cm_error 7.27 mV and a start-up time of 1.81 ms (``signoff run
-signoff/lowpass.toml --only spec`` at commit e369794, extracted; README,
-section 3).
+and cm_error 7.27 mV (``signoff run signoff/lowpass.toml --only spec`` at
+commit e369794, extracted), and a start-up time of 2.05 ms (``signoff sim
+signoff/lowpass.toml startup --corner ff_hot`` at commit a471010,
+extracted).
 
 4.1 ss_cold_rc_typ
 ------------------
@@ -544,7 +549,8 @@ design by ``bash crossings/run.sh ff_cold_rc_high ss_cold_rc_low`` at
 commit 346b8dc, with a clean tree and the same fingerprint before and after.
 All 10 runs met every row that holds at their corner, in 90 s of wall time.
 The THD benches were not part of that run and have not been run at these
-two corners. The figures are listed below.
+two corners. The figures are listed below, the start-up times from the run
+at commit a471010 named in section 4.
 
 .. list-table::
    :header-rows: 1
@@ -558,8 +564,8 @@ two corners. The figures are listed below.
    * - startup
      - startup
      - at most 50 ms
-     - 1.65 ms, met
-     - 2.97 ms, met
+     - 6.63 ms, met
+     - 7.00 ms, met
    * - power
      - power
      - at most 100 nW

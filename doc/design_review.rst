@@ -707,6 +707,12 @@ OTA was extracted or its schematic simulated.
      - high
      - Crossings at tt and ss, 70 C, with THD; three attempts; misses listed
      - ``make crossings`` at 0dacdf1; ``review/junctions_70c.sh``
+   * - R29
+     - ``startup`` began with X, outputs and bulks at VCM, as uic takes the
+       nodeset
+     - medium
+     - No node preset in the start-up deck
+     - ``startup`` at the sign-off corners and ten crossings, a471010
 
 5.1 Common-mode loop (R22)
 --------------------------

@@ -424,3 +424,16 @@ would miss THD at 15 Hz at ff_hot, which is met there only because the
 output has fallen ("Attempts: junction rows at 70 C"). The design is
 unchanged, and every row missed at 70 C is listed in ``signoff/pending``
 with its figures.
+
+33 Start-up from preset nodes
+=============================
+
+The ``startup`` bench runs its transient with uic, and it also carried the
+nodeset on X, the outputs and the four input bulks that the other benches
+use to find their operating point. ngspice takes a nodeset as the starting
+state of a uic transient, so the power-up began with those nodes already at
+VCM, and the start-up times (1.80, 2.92 and 1.81 ms at tt, ss_cold and
+ff_hot) described no power-up from zero. Without the nodeset the times are
+5.94, 8.32 and 2.05 ms (``signoff sim signoff/lowpass.toml startup
+--corner tt,ss_cold,ff_hot`` at commit a471010, extracted). The bench now
+presets no node.

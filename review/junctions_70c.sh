@@ -41,22 +41,25 @@ run() {
   } | tee -a "$out/summary.txt"
 }
 
-# Replica junctions: an off NMOS (gate on vss) with both diffusions on a
-# reference mirror's mid node, in the sense p-well of one output. Its
-# junction current enters the reference and leaves the mirror's outputs
-# multiplied, so it acts against the output junctions.
+# Replica junctions: an off device with both diffusions on a reference
+# mirror's mid node, in a sense well. An NMOS sits in the p-well of the
+# output that its reference drives up; its junction current enters the
+# reference and leaves the mirror's outputs multiplied, so it acts against
+# the output junctions. A PMOS sits in the n-well of the other output.
 replicas() {
-  local file=$1 width=$2 area=$3 perimeter=$4
-  sed -i "s/^\.ends ota$/xm3r    m3   vss  m3   senp sky130_fd_pr__nfet_01v8_lvt w=$width l=0.5 as=$area ad=$area ps=$perimeter pd=$perimeter\nxm5r    m5   vss  m5   senn sky130_fd_pr__nfet_01v8_lvt w=$width l=0.5 as=$area ad=$area ps=$perimeter pd=$perimeter\n.ends ota/" "$file"
-  grep -q "^xm5r " "$file"
-}
-
-# The same with an off PMOS in the sense n-well of the other output, on the
-# PMOS references' mid nodes
-pmos_replicas() {
-  local file=$1 width=$2 area=$3 perimeter=$4
-  sed -i "s/^\.ends ota$/xm13r   m13  vdd  m13  senn sky130_fd_pr__pfet_01v8_lvt w=$width l=0.5 as=$area ad=$area ps=$perimeter pd=$perimeter\nxm15r   m15  vdd  m15  senp sky130_fd_pr__pfet_01v8_lvt w=$width l=0.5 as=$area ad=$area ps=$perimeter pd=$perimeter\n.ends ota/" "$file"
-  grep -q "^xm15r " "$file"
+  local file=$1 kind=$2 width=$3 area=$4 perimeter=$5 devices lines="" name node gate well last
+  if [ "$kind" = nfet ]; then
+    devices="xm3r m3 vss senp,xm5r m5 vss senn"
+  else
+    devices="xm13r m13 vdd senn,xm15r m15 vdd senp"
+  fi
+  while read -r name node gate well; do
+    lines+="$(printf '%-7s %-4s %-4s %-4s %s' "$name" "$node" "$gate" "$node" "$well")"
+    lines+=" sky130_fd_pr__${kind}_01v8_lvt w=$width l=0.5 as=$area ad=$area ps=$perimeter pd=$perimeter\\n"
+    last=$name
+  done <<< "${devices//,/$'\n'}"
+  sed -i "s/^\\.ends ota$/${lines}.ends ota/" "$file"
+  grep -q "^$last " "$file"
 }
 
 # ----------------------------------------------------------------------------
@@ -67,24 +70,24 @@ run "as designed" "$(variant plain)"
 
 # Attempt 1: replicas sized so that the output conductance cancels at tt 70 C
 dir=$(variant nmos_1.26)
-replicas "$dir"/circuits/ota.sp 1.26 0.3654 3.1
+replicas "$dir"/circuits/ota.sp nfet 1.26 0.3654 3.1
 run "attempt 1, NMOS replicas W 1.26 um" "$dir"
 
 # Attempt 2: weaker replicas, down to the smallest diffusion, and below it as
 # a what-if with the geometry scaled
 for width in 0.84 0.42; do
   dir=$(variant "nmos_$width")
-  replicas "$dir"/circuits/ota.sp "$width" "$(echo "$width * 0.29" | bc -l)" "$(echo "2 * $width + 0.58" | bc -l)"
+  replicas "$dir"/circuits/ota.sp nfet "$width" "$(echo "$width * 0.29" | bc -l)" "$(echo "2 * $width + 0.58" | bc -l)"
   run "attempt 2, NMOS replicas W $width um" "$dir"
 done
 dir=$(variant nmos_what_if)
-replicas "$dir"/circuits/ota.sp 0.42 0.0435 0.88
+replicas "$dir"/circuits/ota.sp nfet 0.42 0.0435 0.88
 run "attempt 2, what-if: NMOS replicas of a 0.15 um diffusion (not drawable)" "$dir"
 
 # Attempt 3: PMOS replicas on the PMOS references
 for width in 1.26 2.52; do
   dir=$(variant "pmos_$width")
-  pmos_replicas "$dir"/circuits/ota.sp "$width" "$(echo "$width * 0.29" | bc -l)" "$(echo "2 * $width + 0.58" | bc -l)"
+  replicas "$dir"/circuits/ota.sp pfet "$width" "$(echo "$width * 0.29" | bc -l)" "$(echo "2 * $width + 0.58" | bc -l)"
   run "attempt 3, PMOS replicas W $width um" "$dir"
 done
 

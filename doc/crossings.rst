@@ -103,12 +103,12 @@ process, not at ff alone.
 
 Each block is covered by its shortest bench that judges a row. The filter is
 covered by cm, ac and power, and both THD benches are run with them, because
-the junctions at 70 C set THD as they set the gains. Startup is added because
-it is the only bench that starts the bias block from zero supply, and it
-does so in the 75 Hz range, which power does not use. The benches are listed below with their CPU
-time at tt, user and system, of one ``signoff sim signoff/lowpass.toml BENCH
---corner tt`` call (``signoff/ota.toml`` for ota_cm) with extraction
-included, run three at a time at commit 346b8dc.
+the junctions at 70 C set THD as they set the gains. Startup is added
+because it is the only bench that starts the bias block from zero supply,
+and it does so in the 75 Hz range, which power does not use. The benches are
+listed below with their CPU time at tt, user and system, of one ``signoff
+sim signoff/lowpass.toml BENCH --corner tt`` call (``signoff/ota.toml`` for
+ota_cm) with extraction included, run three at a time at commit 346b8dc.
 
 .. list-table::
    :header-rows: 1

@@ -120,7 +120,7 @@ corners. Typical is tt. Each figure names the bench that measured it, and a
 parameter given at fewer corners names them. A figure that misses its row's
 limit at a corner where the row holds is marked (missed). The transistor
 figures come from ``signoff run signoff/lowpass.toml --only spec`` at commit
-e369794 in ngspice 45, with the OTA extracted by Magic (capacitance only),
+c27bc3f in ngspice 45, with the OTA extracted by Magic (capacitance only),
 and the bias block and the top level as schematic. The OTA alone comes from
 ``signoff run signoff/ota.toml`` with the OTA extracted by Magic
 (capacitance only), and the supply power at ss_cold and ff_hot, which the
@@ -240,9 +240,9 @@ figure is the sigma of 30 fixed-seed samples.
      - deg
      - ``cmloop``, transistors
    * - Start-up to settled outputs
-     - 1.80
-     - 1.80
-     - 2.92
+     - 2.05
+     - 5.94
+     - 8.32
      - ms
      - ``startup``, transistors
    * - Pseudo-resistor corner
@@ -325,8 +325,9 @@ least 36 dB. The drawn OTA with its input capacitors covers 34435 um2
 3.1 Power-up
 ------------
 
-The outputs settle within 2.92 ms of power-up (``startup``, above), but the
-four input bulks settle through the pseudo-resistors, far more slowly. The
+The outputs settle within 8.32 ms of a power-up from zero (ss_cold; 5.94 ms
+at tt and 2.05 ms at ff_hot, ``startup``, above), but the four input bulks
+settle through the pseudo-resistors, far more slowly. The
 ``powerup`` bench ramps VDD and VCM together from zero in 100 us, in the
 300 Hz range with both inputs at VCM, and runs for 20000 s with steps of at
 most 2 s. The last point of that run is taken as each bulk's final value,
@@ -447,7 +448,7 @@ of section 3.
 .. begin of the model's part of section 4, written by model/datasheet.py (make datasheet)
 
 The figures below come from the ``model`` bench's runs at tt, ss_cold and
-ff_hot in the filter run of section 3, at commit e369794, and from two more
+ff_hot in the filter run of section 3, at commit c27bc3f, and from two more
 transient tones of the transistors at each corner through the model's
 ``filter_thd`` deck in the same ``make datasheet``. The loop equations take
 each OTA's transconductance from an ac run of the OTA alone, fitted over
@@ -1012,7 +1013,7 @@ at tt (section 5).
 .. begin of section 6, written by model/datasheet.py (make datasheet)
 
 The present figures come from the filter run of section 3, at commit
-e369794.
+c27bc3f.
 
 .. list-table::
    :header-rows: 1

@@ -52,7 +52,7 @@ VCM's current is the net current of the CMFB halves' wells and junctions. It is 
 
 <!-- begin of the results, written by model/datasheet.py (make datasheet) -->
 
-Every figure below comes from `signoff run signoff/lowpass.toml --only spec` at commit e369794 in ngspice 45, with the OTA extracted by Magic (capacitance only), and the bias block and the top level as schematic. The OTA alone comes from `signoff run signoff/ota.toml` with the OTA extracted by Magic (capacitance only), and the supply power at ss_cold and ff_hot, which the power row does not hold, from `signoff sim signoff/lowpass.toml power --corner ss_cold,ff_hot` on the same netlists, both at the same commit. The filter run ends SIGNOFF PARTIAL, because `--only` leaves the other checks out, and the OTA run ends SIGNOFF PASS. `make datasheet` made every run named here and wrote this paragraph and the table from them. The well diodes of `circuits/wells.sp` sit on the OTA's well pins. The rows marked (model) are computed by the Python model of `model/` from the `model` bench's own block runs at the same corner. A figure marked (missed) misses its row's limit, and a blank cell is a corner at which no row holds the figure. A mismatch figure is the sigma of 30 fixed-seed samples. The drawn OTA with its input capacitors covers 34435 um2 (`lvs` check of the OTA run). The datasheet ("alabulk-lowpass datasheet", sections 3 and 6) gives the same figures as least, typical and greatest, with the main curves. The corners are tt (0.60 V, 27 C), ss_cold (ss, 0.54 V, 0 C, high R and C) and ff_hot (ff, 0.66 V, 70 C, low R and C).
+Every figure below comes from `signoff run signoff/lowpass.toml --only spec` at commit c27bc3f in ngspice 45, with the OTA extracted by Magic (capacitance only), and the bias block and the top level as schematic. The OTA alone comes from `signoff run signoff/ota.toml` with the OTA extracted by Magic (capacitance only), and the supply power at ss_cold and ff_hot, which the power row does not hold, from `signoff sim signoff/lowpass.toml power --corner ss_cold,ff_hot` on the same netlists, both at the same commit. The filter run ends SIGNOFF PARTIAL, because `--only` leaves the other checks out, and the OTA run ends SIGNOFF PASS. `make datasheet` made every run named here and wrote this paragraph and the table from them. The well diodes of `circuits/wells.sp` sit on the OTA's well pins. The rows marked (model) are computed by the Python model of `model/` from the `model` bench's own block runs at the same corner. A figure marked (missed) misses its row's limit, and a blank cell is a corner at which no row holds the figure. A mismatch figure is the sigma of 30 fixed-seed samples. The drawn OTA with its input capacitors covers 34435 um2 (`lvs` check of the OTA run). The datasheet ("alabulk-lowpass datasheet", sections 3 and 6) gives the same figures as least, typical and greatest, with the main curves. The corners are tt (0.60 V, 27 C), ss_cold (ss, 0.54 V, 0 C, high R and C) and ff_hot (ff, 0.66 V, 70 C, low R and C).
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 | ------ | ----- | -- | ------- | ------ | ----- |
@@ -72,7 +72,7 @@ Every figure below comes from `signoff run signoff/lowpass.toml --only spec` at 
 | Passband gain at 60 Hz, 300 Hz range | `function` | -0.39 dB | -0.32 dB | -6.52 dB (missed) | -1 to 1 dB |
 | Rejection at 3 kHz against 60 Hz | `function` | 40.4 dB | 42.5 dB | 33.8 dB | at least 36 dB at tt |
 | Common-mode loop phase margin | `cmloop` | 90.7 deg | 90.3 deg | no crossing in the 75 Hz range (not measured); 121.3 deg in the 300 Hz range | at least 45 deg |
-| Start-up to settled outputs | `startup` | 1.80 ms | 2.92 ms | 1.81 ms | at most 50 ms |
+| Start-up to settled outputs | `startup` | 5.94 ms | 8.32 ms | 2.05 ms | at most 50 ms |
 | Pseudo-resistor corner | `pseudo` | 0.0263 Hz | 0.00174 Hz | 3.16 Hz (missed) | at most 0.1 Hz |
 | Output common mode of the OTA alone | `ota_cm` (`signoff/ota.toml`) | 15.34 mV | 10.15 mV | 7.27 mV | at most 25 mV |
 | Held error on the sampling capacitor | `sampler` | 0.231 mV | 0.671 mV | 0.035 mV | at most 1 mV |

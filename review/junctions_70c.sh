@@ -69,27 +69,24 @@ replicas() {
 run "as designed" "$(variant plain)"
 
 # Attempt 1: replicas sized so that the output conductance cancels at tt 70 C
-dir=$(variant nmos_1.26)
+dir=$(variant nfet_1.26)
 replicas "$dir"/circuits/ota.sp nfet 1.26 0.3654 3.1
 run "attempt 1, NMOS replicas W 1.26 um" "$dir"
 
-# Attempt 2: weaker replicas, down to the smallest diffusion, and below it as
-# a what-if with the geometry scaled
-for width in 0.84 0.42; do
-  dir=$(variant "nmos_$width")
-  replicas "$dir"/circuits/ota.sp nfet "$width" "$(echo "$width * 0.29" | bc -l)" "$(echo "2 * $width + 0.58" | bc -l)"
-  run "attempt 2, NMOS replicas W $width um" "$dir"
+# Attempt 2: weaker replicas, down to the smallest diffusion. Attempt 3:
+# PMOS replicas on the PMOS references.
+for trial in "2 nfet NMOS 0.84" "2 nfet NMOS 0.42" "3 pfet PMOS 1.26" "3 pfet PMOS 2.52"; do
+  read -r attempt kind label width <<< "$trial"
+  dir=$(variant "${kind}_$width")
+  replicas "$dir"/circuits/ota.sp "$kind" "$width" "$(echo "$width * 0.29" | bc -l)" "$(echo "2 * $width + 0.58" | bc -l)"
+  run "attempt $attempt, $label replicas W $width um" "$dir"
 done
-dir=$(variant nmos_what_if)
+
+# Attempt 2 as a what-if below the smallest diffusion, with its geometry
+# scaled
+dir=$(variant nfet_what_if)
 replicas "$dir"/circuits/ota.sp nfet 0.42 0.0435 0.88
 run "attempt 2, what-if: NMOS replicas of a 0.15 um diffusion (not drawable)" "$dir"
-
-# Attempt 3: PMOS replicas on the PMOS references
-for width in 1.26 2.52; do
-  dir=$(variant "pmos_$width")
-  replicas "$dir"/circuits/ota.sp pfet "$width" "$(echo "$width * 0.29" | bc -l)" "$(echo "2 * $width + 0.58" | bc -l)"
-  run "attempt 3, PMOS replicas W $width um" "$dir"
-done
 
 # Diagnostic with ideal sources, not a design: each node gives up half the
 # difference of the two sense wells' currents of its OTA, which cancels the

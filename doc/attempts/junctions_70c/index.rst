@@ -45,14 +45,14 @@ the other output's mirror adds to the load ("Attempts: distortion at 15 Hz",
 section 1). A replica junction in the same sense well, whose cathode is the
 mid node of the reference mirror at d1 (senp) or d2 (senn), does reverse the
 sign. In weak inversion a current I entering the mid node of a self-cascode
-reference moves its outputs as a reference current of a I would, with a = 1
-- exp(-V_mid / U_T), where V_mid is the mid node's voltage. The NMOS
+reference moves its outputs as a reference current of a I would, with ``a =
+1 - exp(-V_mid / U_T)``, where V_mid is the mid node's voltage. The NMOS
 mirrors' mid nodes sit near 60 mV at tt and 70 C (``signoff sim
 signoff/lowpass.toml ota_op --corner tt --at temp=70 --schematic``, 65 mV in
 the 300 Hz range and 60 mV in the 75 Hz range), so a is about 0.87, and with
 the output mirrors' gain of 4 on both outputs a replica of about a sixth of
 the halves' junction cancels the output conductance. The mid node's voltage
-rises with the entering current, as U_T ln(1 + a I / I_ref), so at the
+rises with the entering current, as ``U_T ln(1 + a I / I_ref)``, so at the
 signal's peaks the replica's current is compressed where the halves' current
 is not, and the cancellation fails exactly where the thd rows need it. The
 PMOS mirrors' mid nodes sit 1.5 to 2.8 mV below VDD, so there a is below 0.1

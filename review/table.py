@@ -2,35 +2,31 @@
 # ----------------------------------------------------------------------------
 # table.py  corner-by-row table of a signoff values file
 # ----------------------------------------------------------------------------
-import csv
+import pathlib
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from model.measure import MeasureError  # noqa: E402
+from model.temperature import read_table  # noqa: E402
 
 if len(sys.argv) != 2:
     sys.exit("usage: table.py VALUES_CSV")
 
 try:
-    records = list(csv.DictReader(open(sys.argv[1])))
-except OSError as error:
+    values = read_table(sys.argv[1])
+except MeasureError as error:
     sys.exit(f"table.py: {error}")
-if not records or not {"row", "where", "value"} <= set(records[0]):
+if not values:
     sys.exit(f"table.py: no rows in {sys.argv[1]}")
 
-rows, corners, values = [], [], {}
-for record in records:
-    if record["row"] not in rows:
-        rows.append(record["row"])
-    if record["where"] not in corners:
-        corners.append(record["where"])
-    values[record["where"], record["row"]] = record["value"]
+rows = list(dict.fromkeys(row for row, _ in values))
+corners = list(dict.fromkeys(corner for _, corner in values))
 
 
-# A run that left no figure shows as a dash.
+# signoff leaves a row out where its run gave no figure; that shows as a dash.
 def cell(corner, row):
-    value = values.get((corner, row), "")
-    try:
-        return f"{float(value):.4g}"
-    except ValueError:
-        return "-"
+    value = values.get((row, corner))
+    return "-" if value is None else f"{value:.4g}"
 
 
 width = max(len(row) for row in rows) + 2

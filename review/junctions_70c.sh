@@ -15,14 +15,7 @@ mkdir -p "$out"
 # Helpers
 # ----------------------------------------------------------------------------
 
-# A variant is a copy of the sources, changed by the commands after it.
-variant() {
-  local dir="$out/$1"
-  mkdir -p "$dir/build"
-  cp -r circuits benches review signoff crossings layout "$dir/"
-  cp -r build/gds "$dir/build/"
-  echo "$dir"
-}
+source review/variant.sh
 
 # Every variant changes ota.sp, so every run takes the OTA's schematic. A
 # variant misses rows by design, so signoff's exit status is not checked;

@@ -14,18 +14,7 @@ summary="$out/summary.txt"
 # Helpers
 # ----------------------------------------------------------------------------
 
-# A variant is a copy of the circuits, benches, configuration and drawn OTA,
-# changed by the commands that follow its creation. A change to ota.sp reaches
-# the simulation only with --schematic, because the filter's rows otherwise
-# simulate the extracted OTA.
-variant() {
-  local dir="$out/$1"
-  mkdir -p "$dir"
-  cp -r circuits benches review signoff layout "$dir/"
-  mkdir -p "$dir/build"
-  cp -r build/gds "$dir/build/"
-  echo "$dir"
-}
+source review/variant.sh
 
 # run LABEL DIR BENCH CORNER [signoff sim options]
 # A variant is expected to miss rows, so signoff's exit status is printed
